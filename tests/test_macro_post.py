@@ -1,0 +1,180 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import macro_post as post  # noqa: E402
+import pattern_gen as plan  # noqa: E402
+
+VDD = 1.2
+NS = 1e-9
+PERIOD = plan.PERIOD_NS * NS
+
+
+def steps(time, start, changes):
+    """Logic waveform sampled on `time`: level `start`, then (t, level) edges of 50 ps."""
+    out = []
+    for t in time:
+        level = start
+        for t_edge, new in changes:
+            if t >= t_edge + 50e-12:
+                level = new
+            elif t > t_edge:
+                level = level + (new - level) * (t - t_edge) / 50e-12
+                break
+        out.append(level * VDD)
+    return out
+
+
+def macro(reads, access_ns=2.0, split_v=0.15, late=None, wrong_bit=None, wrong_edge=None):
+    """Synthetic waveforms of a macro that reads `reads` [(rise_s, word, data)]."""
+    stop = reads[-1][0] + 1.5 * PERIOD
+    time = [k * 10e-12 for k in range(int(stop / 10e-12))]
+    table = {"time": time}
+    rises = [r for r, _, _ in reads]
+    table["clk"] = steps(time, 0, [e for r in rises for e in ((r, 1), (r + PERIOD / 2, 0))])
+    table["xcore.sae"] = steps(time, 0, [e for r in rises for e in ((r + 1.5 * NS, 1), (r + PERIOD / 2 + 0.1 * NS, 0))])
+    table["xcore.pchb"] = steps(time, 0, [e for r in rises for e in ((r + 0.1 * NS, 1), (r + PERIOD / 2 + 0.5 * NS, 0))])
+    for w in range(plan.WORDS):
+        edges = []
+        for r, word, _ in reads:
+            if word == w:
+                edges += [(r + 0.5 * NS, 1), (r + 1.7 * NS, 0)]
+        table[f"xcore.wl{w}"] = steps(time, 0, edges)
+    level = [0] * plan.BITS
+    douts = {bit: [] for bit in range(plan.BITS)}
+    for k, (r, _, data) in enumerate(reads):
+        delay = (late or {}).get(k, access_ns) * NS
+        for bit in range(plan.BITS):
+            want = (data >> bit) & 1
+            if (k, bit) == wrong_bit:
+                want ^= 1
+            if want != level[bit] and (k, bit) != wrong_edge:
+                douts[bit].append((r + delay, want))
+                level[bit] = want
+    for bit in range(plan.BITS):
+        table[f"dout{bit}"] = steps(time, 0, douts[bit])
+    for column in post.COLUMNS:
+        bl, blb = [], []
+        for t in time:
+            v_bl = v_blb = VDD
+            for r, _, data in reads:
+                if r + 0.5 * NS <= t <= r + PERIOD / 2:
+                    drop = min(split_v * (t - r - 0.5 * NS) / NS, 0.3)
+                    if (data >> column) & 1:
+                        v_blb -= drop
+                    else:
+                        v_bl -= drop
+            bl.append(v_bl)
+            blb.append(v_blb)
+        table[f"xcore.xarr.xcol{column}.bl"] = bl
+        table[f"xcore.xarr.xcol{column}.blb"] = blb
+    return table
+
+
+def reads_of(words):
+    """Reads whose data alternate, so every bit toggles on every read."""
+    return [(plan.rise_ns(k) * NS, w, 0x5555 if k % 2 == 0 else 0xAAAA) for k, w in enumerate(words)]
+
+
+def accesses_of(reads):
+    return [(r, w, "read") for r, w, _ in reads]
+
+
+def test_known_access_and_split():
+    reads = reads_of([0, 1, 2])
+    figures, problem = post.pattern_figures(macro(reads, access_ns=2.0), VDD, reads, accesses_of(reads))
+    assert problem is None
+    assert figures["bit_errors"] == 0
+    # CLK crosses 50% 25 ps after the nominal edge, DOUT 25 ps after its own
+    assert figures["access_ns"] == pytest.approx(2.0, abs=0.02)
+    # SAE at 1.5 ns + 25 ps, bitline falling from 0.5 ns at 0.15 V/ns
+    assert figures["split_mv"] == pytest.approx(150 * 1.0, rel=0.05)
+    assert figures["clk_wl_ns"] == pytest.approx(0.5, abs=0.02)
+    assert figures["pch_wl_gap_ps"] == pytest.approx(400, abs=20)
+    assert figures["sae_pch_gap_ps"] == pytest.approx(400, abs=20)
+
+
+@pytest.mark.parametrize("slow", [0, 2])
+def test_worst_access_either_order(slow):
+    reads = reads_of([3, 4, 5])
+    table = macro(reads, access_ns=1.5, late={slow: 3.0})
+    figures, problem = post.pattern_figures(table, VDD, reads, accesses_of(reads))
+    assert problem is None
+    assert figures["access_ns"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_wrong_bit_is_counted():
+    reads = reads_of([0, 1, 2, 3])
+    table = macro(reads, wrong_bit=(2, 5))
+    figures, problem = post.pattern_figures(table, VDD, reads, accesses_of(reads))
+    assert figures["bit_errors"] == 1
+    assert problem is not None  # the wrong bit moved the wrong way at read 2
+
+
+def test_missing_crossing_fails_access():
+    reads = reads_of([6, 7])
+    table = macro(reads, wrong_edge=(1, 3))
+    figures, problem = post.pattern_figures(table, VDD, reads, accesses_of(reads))
+    assert "access_ns" not in figures
+    assert "DOUT3" in problem
+    assert figures["bit_errors"] == 1
+
+
+def test_aliased_words_give_errors():
+    """A decoder that drops ADDR[3:1] stores two words: the march reads wrong data."""
+    march = plan.march()
+    rows = {}
+    got = []
+    for op, word, data in march:
+        row = word & 1
+        if op == "write":
+            rows[row] = data
+        else:
+            got.append(rows[row] != data)
+    assert sum(got) > 0
+
+
+def test_crossing_edges():
+    time = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.0, 0.0, 1.0]
+    assert post.crossing(time, values, 0.5, "rise", 0, 3) == pytest.approx(0.5)
+    assert post.crossing(time, values, 0.5, "fall", 0, 3) == pytest.approx(1.5)
+    assert post.crossing(time, values, 0.5, "rise", 1, 3) == pytest.approx(2.5)
+    assert post.crossing(time, values, 0.5, "fall", 2, 3) is None
+
+
+def test_missing_and_garbled_files(tmp_path):
+    with pytest.raises(post.MeasureError):
+        post.read_table(tmp_path / "absent.dat")
+    bad = tmp_path / "bad.dat"
+    bad.write_text("time v(clk)\n0 0\n1e-9 x\n")
+    with pytest.raises(post.MeasureError):
+        post.read_table(bad)
+    short = tmp_path / "short.dat"
+    short.write_text("time v(clk)\n0 0 0\n")
+    with pytest.raises(post.MeasureError):
+        post.read_table(short)
+
+
+def test_missing_vector_fails():
+    reads = reads_of([0, 1])
+    table = macro(reads)
+    del table["xcore.sae"]
+    with pytest.raises(post.MeasureError):
+        post.pattern_figures(table, VDD, reads, accesses_of(reads))
+
+
+def test_mid_rail_count():
+    table = {"time": [0.0, 1.0], "v(x.q)": [0.0, 0.6], "v(x.qb)": [1.2, 1.19], "v(y.q)": [0.0, 0.01]}
+    assert post.mid_rail_nodes(table, VDD, 1.0) == (1, 3)
+    with pytest.raises(post.MeasureError):
+        post.mid_rail_nodes({"time": [0.0, 1.0], "v(clk)": [0, 1]}, VDD, 0.5)
+
+
+def test_command_fails_without_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert post.main(["macro_post.py", "pattern"]) == 1
+    assert post.main(["macro_post.py", "nonsense"]) == 2
