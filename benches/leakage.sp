@@ -1,0 +1,29 @@
+GOMRA retention leakage: checkerboard written, reset with IREF off, read back after release
+.param trim0=1 trim1=0 trim2=1
+.include $ROOT/benches/include/gomra_macro_tb.sp
+.include $ROOT/benches/include/leakage_stim.sp
+.include $ROOT/benches/include/storage_save.sp
+
+* Reset falls at 605 ns and rises at 1205 ns; the current is averaged over the last 290 ns of it.
+.save v(clk) i(vdd) i(varray) i(viref)
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.tran 1n 1790n
+
+.meas tran i_supply avg par('-i(vdd)') from=905n to=1195n
+.meas tran i_array avg i(varray) from=905n to=1195n
+.meas tran i_iref avg par('-i(viref)') from=905n to=1195n
+.meas tran i_vdd_ua param='(i_supply+i_iref)*1e6'
+.meas tran i_array_ua param='i_array*1e6'
+.meas tran i_periphery_ua param='(i_supply+i_iref-i_array)*1e6'
+.meas tran i_iref_na param='i_iref*1e9'
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata readback.dat v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+linearize
+wrdata nodes.dat all
+.endc
+.end
