@@ -4,15 +4,15 @@ GOMRA retention leakage: checkerboard written, reset with IREF off, read back af
 .include $ROOT/benches/include/leakage_stim.sp
 .include $ROOT/benches/include/storage_save.sp
 
-* Reset falls at 605 ns and rises at 1205 ns; the current is averaged over the last 290 ns of it.
+* RST_N falls at 593 ns, 3 ns into a write, and rises at 1152 ns; the current is averaged from 893 to 1142 ns.
 .save v(clk) i(vdd) i(varray) i(viref)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-.tran 1n 1790n
+.tran 1n 1750n
 
-.meas tran i_supply avg par('-i(vdd)') from=905n to=1195n
-.meas tran i_array avg i(varray) from=905n to=1195n
-.meas tran i_iref avg par('-i(viref)') from=905n to=1195n
+.meas tran i_supply avg par('-i(vdd)') from=893n to=1142n
+.meas tran i_array avg i(varray) from=893n to=1142n
+.meas tran i_iref avg par('-i(viref)') from=893n to=1142n
 .meas tran i_vdd_ua param='(i_supply+i_iref)*1e6'
 .meas tran i_array_ua param='i_array*1e6'
 .meas tran i_periphery_ua param='(i_supply+i_iref-i_array)*1e6'

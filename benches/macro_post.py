@@ -243,7 +243,7 @@ def main(argv):
         else:
             reads = seconds(plan.read_cycles(plan.readback(), offset=plan.LEAK_READ))
             errors = readback_errors(read_table(folder / "readback.dat"), vdd, reads)
-            t_window = (plan.rise_ns(plan.LEAK_RELEASE) - plan.SETUP_NS - 1.0) * 1e-9
+            t_window = plan.LEAK_WINDOW_NS[1] * 1e-9
             count, total = mid_rail_nodes(read_table(folder / "nodes.dat"), vdd, t_window)
             print(f"retention_errors = {errors}")
             print(f"mid_rail_nodes = {count}")

@@ -79,27 +79,31 @@ class Wave:
         return f"i{name} VDDIREF {node} pwl({body})"
 
 
-def stimulus(segments, stop_ns, title):
-    """segments: [(start cycle, plan)], with RST_N low outside the windows
-    given by `reset` entries of the form (cycle, 'reset', level)."""
+def stimulus(segments, stop_ns, title, clock_high=None):
+    """segments: [(start cycle, plan)], or (cycle, "reset_low" or "reset_high", offset_ns)
+    for an RST_N edge at that cycle's rising edge plus offset_ns. clock_high=(first, last)
+    holds CLK high from the rise of cycle `first` to the fall of cycle `last`."""
     clk = Wave(0)
     t = FIRST_RISE_NS
     while t < stop_ns:
+        if clock_high and rise_ns(clock_high[0]) < t <= rise_ns(clock_high[1]):
+            t += PERIOD_NS
+            continue
         clk.set(t, 1)
-        clk.set(t + PERIOD_NS / 2, 0)
+        if not (clock_high and rise_ns(clock_high[0]) <= t < rise_ns(clock_high[1])):
+            clk.set(t + PERIOD_NS / 2, 0)
         t += PERIOD_NS
     rst = Wave(0)
     rst.set(RESET_RELEASE_NS, 1)
     en, we = Wave(0), Wave(0)
     addr = [Wave(0) for _ in range(4)]
     din = [Wave(0) for _ in range(BITS)]
-    for start, plan in segments:
-        if plan == "reset_low":
-            rst.set(rise_ns(start) - SETUP_NS, 0)
+    for segment in segments:
+        if len(segment) == 3:
+            cycle, edge, offset = segment
+            rst.set(rise_ns(cycle) + offset, 1 if edge == "reset_high" else 0)
             continue
-        if plan == "reset_high":
-            rst.set(rise_ns(start) - SETUP_NS, 1)
-            continue
+        start, plan = segment
         for k, (op, word, data) in enumerate(plan):
             t_in = rise_ns(start + k) - SETUP_NS
             en.set(t_in, 1)
@@ -124,11 +128,17 @@ def stimulus(segments, stop_ns, title):
 
 
 PATTERN_STOP_NS = rise_ns(len(march())) + PERIOD_NS
-# Leakage: write, reset for 600 ns (30 cycles), release, read back after 11 idle cycles
+# Leakage: checkerboard written, then RST_N falls 3 ns into a write of word 9 (same data)
+# and CLK stops high. RST_N rises 28 cycles later with CLK still high; CLK runs again one
+# cycle after, and the words are read back 12 idle cycles later (past the 200 ns settling).
 LEAK_WRITE = 0
-LEAK_RESET = WORDS + 1
-LEAK_RELEASE = LEAK_RESET + 30
-LEAK_READ = LEAK_RELEASE + 12
+LEAK_ABORT = WORDS
+LEAK_RESET_NS = rise_ns(LEAK_ABORT) + 3.0
+LEAK_RELEASE_CYCLE = LEAK_ABORT + 28
+LEAK_RELEASE_NS = rise_ns(LEAK_RELEASE_CYCLE) + 2.0
+LEAK_CLOCK_HIGH = (LEAK_ABORT, LEAK_RELEASE_CYCLE + 1)
+LEAK_READ = LEAK_RELEASE_CYCLE + 13
+LEAK_WINDOW_NS = (LEAK_RESET_NS + 300.0, LEAK_RELEASE_NS - 10.0)
 LEAKAGE_STOP_NS = rise_ns(LEAK_READ + WORDS) + PERIOD_NS
 # Energy: write two words, then read them; the second read is the one counted
 ENERGY_PLAN = [("write", 0, CHECKER[0]), ("write", 1, CHECKER[1]),
@@ -152,9 +162,11 @@ def main():
     (out / "pattern_stim.sp").write_text(
         stimulus([(0, march())], PATTERN_STOP_NS, "Pattern inputs: checkerboard, then read-invert up and down"))
     (out / "leakage_stim.sp").write_text(
-        stimulus([(LEAK_WRITE, retention()), (LEAK_RESET, "reset_low"), (LEAK_RELEASE, "reset_high"),
+        stimulus([(LEAK_WRITE, retention() + [("write", 9, CHECKER[9])]),
+                  (LEAK_ABORT, "reset_low", 3.0), (LEAK_RELEASE_CYCLE, "reset_high", 2.0),
                   (LEAK_READ, readback())], LEAKAGE_STOP_NS,
-                 "Leakage inputs: checkerboard, reset with IREF off, release, read back"))
+                 "Leakage inputs: checkerboard, reset during a write with CLK stopped high, "
+                 "release with CLK high, read back", clock_high=LEAK_CLOCK_HIGH))
     (out / "energy_stim.sp").write_text(
         stimulus([(0, ENERGY_PLAN)], ENERGY_STOP_NS, "Energy inputs: two writes, three reads"))
     return 0
