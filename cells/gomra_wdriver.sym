@@ -1,0 +1,33 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -60 -80 60 {}
+L 4 80 -60 80 60 {}
+L 4 -100 -30 -80 -30 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=BL dir=inout}
+T {BL} -75 -35 0 0 0.15 0.15 {}
+L 4 80 -30 100 -30 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=BLB dir=inout}
+T {BLB} 75 -35 0 1 0.15 0.15 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=D dir=in}
+T {D} -75 -5 0 0 0.15 0.15 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=WDE dir=in}
+T {WDE} -75 25 0 0 0.15 0.15 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=VDD dir=inout}
+T {VDD} 75 -5 0 1 0.15 0.15 {}
+L 4 80 30 100 30 {}
+B 5 97.5 27.5 102.5 32.5 {name=VSS dir=inout}
+T {VSS} 75 25 0 1 0.15 0.15 {}
+T {@symname} 0 -75 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}
