@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit work, by reading it against the
+specification and the locked limits. The table keeps each failing case that held,
+how severe it was, what the design does about it, and the run or test that covers
+it. Findings R1 to R12 come from the first review and S1 to S4 from the second.
+"Pending" means that the covering part is not built yet; every such part is listed
+in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A read wordline held for the whole 10 ns high phase empties the bitlines,
+       and restoring 16 of them costs 0.5 to 0.9 pJ, so a read exceeds 1.5 pJ.
+     - serious
+     - SAE ends the read wordline. gomra_ctrl latches a read-done flag on SAE and
+       clears it only when precharge starts, so the wordline NAND3 cannot rise
+       again when SAE falls with CLK. Writes keep the full phase.
+     - energy bench (read_energy), pattern figure bl_swing_mv
+   * - R2
+     - PCH_N and WLEN leave the sequencer on the same edge and only WLEN goes
+       through the decoder, so precharge would return about 1 ns before the
+       wordline falls at ss.
+     - serious
+     - A dummy wordline (replica enable delay, predecoder leg and driver, one
+       wordline's load) gates precharge: PCHB stays high until PCH_N, DWL and SAE
+       are all low.
+     - pattern figures pch_wl_gap_ps and wl_pch_gap_ps, project rows at least 0 at
+       every corner
+   * - R3
+     - A starved line delays the falling edge of SAE as well, so SAE stays high up
+       to 2.5 ns into precharge and EQ shorts a conducting latch.
+     - serious
+     - SAE = SEN AND line output, so it falls one gate after SEN, and precharge
+       waits for SAE low.
+     - pattern figure sae_pch_gap_ps (project row at least 0), bit_errors
+   * - R4
+     - A linear I t / C split model predicts more than VDD at ff, code 0.
+     - serious
+     - The delay line starts from DWL; the model will integrate
+       C dV/dt = -I_cell(V_BL).
+     - dline figure window_code0_ps; model bench pending
+   * - R5
+     - A trim sweep from code 0 plus a rerun chains past the 30 minute bench limit
+       and CI's time.
+     - serious
+     - The trim bench computes the model code first and runs the pattern there,
+       stepping up on a failure; the full sweep is a make target.
+     - pending (trim bench)
+   * - R6
+     - A leakage run held in reset from the start measures an unwritten array
+       whose cells can sit at their trip point.
+     - serious
+     - The leakage bench writes the checkerboard, resets, counts storage nodes
+       away from their rails, releases reset and reads all words back.
+     - leakage bench, project rows mid_rail_nodes and retention_errors
+   * - R7
+     - IREF kept sinking 10 uA in retention while only VDD was counted.
+     - serious
+     - IREF is off while RST_N is low (pin rule, modelled in the benches with its
+       10 MOhm shunt), and the leakage figure adds the IREF pin to VDD.
+     - leakage bench (retention_leakage), figure i_iref_na
+   * - R8
+     - Enables made as CLK AND a flag registered on the same edge pulse at a
+       write-to-read boundary.
+     - serious
+     - The sequencer holds its enables in latches transparent while CLK is low.
+     - pattern (every read follows a write of the word before it); the
+       clock-gating check of the flow is pending
+   * - R9
+     - Reads with no output transition hide a slow or stuck output.
+     - minor
+     - Every read of the pattern toggles every output, DOUT resets to 0, and the
+       access measure fails on a missing crossing.
+     - tests/test_macro_post.py
+   * - R10
+     - CLK to wordline had two budgets.
+     - minor
+     - One budget, 1.6 ns at ss from CLK 50% to WL 50%, sequencer buffer included.
+     - pattern figure clk_wl_ns, project row at ss_1v08_m40
+   * - R11
+     - The kit has no Liberty view at ff and 85 C for the sequencer's leakage.
+     - minor
+     - Report the Liberty figure with its corner named and the sum of the
+       sequencer's cells in kit SPICE.
+     - pending (synthesised sequencer)
+   * - R12
+     - A cell-current spread from threshold mismatch alone misses about 4%.
+     - minor
+     - The model takes all four mismatch terms.
+     - pending (model bench)
+   * - S1
+     - At a rising edge the enables follow CLK through one gate while A_Q and D_Q
+       follow a flop, so a write could hit the previous word with stale data.
+     - serious
+     - The predecoder delays the rising edge of its enable by four long-channel
+       inverters (about 0.35 ns at tt) and ends it at once; the write drivers are
+       enabled by WDEN AND DWL, so both wait for the settled address and data.
+     - the margin against the routed sequencer's clock-to-output is pending (flow);
+       the d_cosim sequencer moves all outputs at once and cannot show it
+   * - S2
+     - A code trimmed at one supply and temperature is kept over the whole range,
+       where the split can fall below 90 mV.
+     - serious
+     - The trim procedure must choose one code per part from the lowest model split
+       over supply and temperature, and the trim bench must run that code at the
+       extremes.
+     - pending (trim and model benches)
+   * - S3
+     - RST_N falling while CLK is high in a write, then released with CLK high,
+       could write word 0 with zeros.
+     - serious
+     - The enables are cleared at once by RST_N and rearmed only by a rising edge
+       out of reset; A_Q and D_Q clear synchronously, so they never move while a
+       wordline is up.
+     - leakage bench (reset 3 ns into a write of word 9, CLK stopped high, release
+       with CLK high, then all words read back), tests/test_seq_cosim.py,
+       benches/seq_smoke.sp
+   * - S4
+     - The checkerboard passes with three address bits ignored.
+     - serious
+     - After the checkerboard, each word is read and inverted in turn, upward and
+       then downward.
+     - pattern bench, tests/test_macro_post.py
