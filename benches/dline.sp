@@ -1,0 +1,131 @@
+GOMRA sense-enable delay line at its eight trim codes, started by the replica wordline
+.param trim0=0 trim1=0 trim2=0
+
+* SUPPLIES
+* The line has a supply of its own so that its share of the read energy can be counted
+vdd VDD 0 {vdd}
+vline VDDLINE 0 {vdd}
+.csparam supply={vdd}
+
+* REFERENCE CURRENT
+iref VDD IREF 10u
+rref VDD IREF 10meg
+
+* CONTROLS
+* RST_N is low to 2.1 ns, and a wordline pulse at 0.5 ns comes inside it, so the
+* cut mirror legs can be seen to hold X high. The counted read starts at 3.0 ns.
+vrst RST_src 0 PWL(0 0 2.0n 0 2.1n {vdd})
+rrst RST_src RST_N 1k
+vwlen WLEN_src 0 PWL(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 3.0n 0 3.1n {vdd} 5.0n {vdd} 5.1n 0)
+rwlen WLEN_src WLEN 1k
+vpch PCH_src 0 PWL(0 0 2.5n 0 2.6n {vdd} 5.2n {vdd} 5.3n 0)
+rpch PCH_src PCH_N 1k
+vsen SEN_src 0 PWL(0 0 2.5n 0 2.6n {vdd} 5.2n {vdd} 5.3n 0)
+rsen SEN_src SEN 1k
+vwden WDEN_src 0 0
+rwden WDEN_src WDEN 1k
+vtrim0 TRIM0_src 0 {trim0*vdd}
+rtrim0 TRIM0_src TRIM0 1k
+vtrim1 TRIM1_src 0 {trim1*vdd}
+rtrim1 TRIM1_src TRIM1 1k
+vtrim2 TRIM2_src 0 {trim2*vdd}
+rtrim2 TRIM2_src TRIM2 1k
+
+* DEVICE UNDER TEST
+xdwl WLEN DWL VDD 0 gomra_dummywl
+xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE VDDLINE 0 gomra_dline
+
+* SAE LOAD
+* Sixteen sense amplifiers and the phase control, with their outputs loaded, and the SAE wire
+xctl PCH_N DWL SAE WDEN PCHB WDE WLCUTB VDD 0 gomra_ctrl
+cpchb PCHB 0 40f
+cwde WDE 0 30f
+cwlcut WLCUTB 0 10f
+csae SAE 0 10f
+xsa0 VDD VDD SAE PCHB SO0 SOB0 VDD 0 gomra_senseamp
+xsa1 VDD VDD SAE PCHB SO1 SOB1 VDD 0 gomra_senseamp
+xsa2 VDD VDD SAE PCHB SO2 SOB2 VDD 0 gomra_senseamp
+xsa3 VDD VDD SAE PCHB SO3 SOB3 VDD 0 gomra_senseamp
+xsa4 VDD VDD SAE PCHB SO4 SOB4 VDD 0 gomra_senseamp
+xsa5 VDD VDD SAE PCHB SO5 SOB5 VDD 0 gomra_senseamp
+xsa6 VDD VDD SAE PCHB SO6 SOB6 VDD 0 gomra_senseamp
+xsa7 VDD VDD SAE PCHB SO7 SOB7 VDD 0 gomra_senseamp
+xsa8 VDD VDD SAE PCHB SO8 SOB8 VDD 0 gomra_senseamp
+xsa9 VDD VDD SAE PCHB SO9 SOB9 VDD 0 gomra_senseamp
+xsa10 VDD VDD SAE PCHB SO10 SOB10 VDD 0 gomra_senseamp
+xsa11 VDD VDD SAE PCHB SO11 SOB11 VDD 0 gomra_senseamp
+xsa12 VDD VDD SAE PCHB SO12 SOB12 VDD 0 gomra_senseamp
+xsa13 VDD VDD SAE PCHB SO13 SOB13 VDD 0 gomra_senseamp
+xsa14 VDD VDD SAE PCHB SO14 SOB14 VDD 0 gomra_senseamp
+xsa15 VDD VDD SAE PCHB SO15 SOB15 VDD 0 gomra_senseamp
+
+.control
+save v(dwl) v(sae) v(xdl.x) i(vline)
+set wr_singlescale
+set wr_vecnames
+let windows = vector(8)
+set failed = 0
+let code = 0
+while code < 8
+  let bit0 = code - 2 * floor(code / 2)
+  let bit1 = floor(code / 2) - 2 * floor(code / 4)
+  let bit2 = floor(code / 4)
+  set bit0 = "$&bit0"
+  set bit1 = "$&bit1"
+  set bit2 = "$&bit2"
+  alterparam trim0 = $bit0
+  alterparam trim1 = $bit1
+  alterparam trim2 = $bit2
+  reset
+  tran 2p 6n
+
+  * CUT LEGS IN RESET
+  meas tran x_reset_min min v(xdl.x) from=0.6n to=1.5n
+  meas tran sae_reset_max max v(sae) from=0 to=2.1n
+
+  * WINDOW
+  meas tran window trig v(dwl) val=$&supply/2 rise=2 targ v(sae) val=$&supply/2 rise=1
+  if window > 0
+    let windows[code] = window
+  else
+    echo "dline: no SAE edge after DWL at code $&code"
+    set failed = 1
+  end
+
+  * LINE ENERGY
+  if code = 5
+    meas tran q_line integ i(vline) from=2.9n to=5.9n
+    let e_line = -q_line * supply * 1e12
+    set e_line = "$&e_line"
+  end
+  if code = 0
+    let x_low = x_reset_min * 1e3
+    let sae_high = sae_reset_max * 1e3
+    set x_low = "$&x_low"
+    set sae_high = "$&sae_high"
+  end
+  destroy all
+  let code = code + 1
+end
+
+* FIGURES
+* The eight windows go to windows.dat, from which dline_post.py takes the step and its linearity
+if $failed = 1
+  echo "dline: windows withheld, see the messages above"
+else
+  echo "code window_s" > windows.dat
+  let k = 0
+  while k < 8
+    let w = windows[k]
+    echo "$&k $&w" >> windows.dat
+    let wps = w * 1e12
+    set label = window_code$&k
+    echo "{$label}_ps = $&wps"
+    let k = k + 1
+  end
+end
+echo "e_line_code5_pj = $e_line"
+echo "x_reset_min_mv = $x_low"
+echo "sae_reset_max_mv = $sae_high"
+.endc
+.end
