@@ -104,8 +104,10 @@ in signoff/pending.
      - The predecoder delays the rising edge of its enable by four long-channel
        inverters (about 0.35 ns at tt) and ends it at once; the write drivers are
        enabled by WDEN AND DWL, so both wait for the settled address and data.
-     - the margin against the routed sequencer's clock-to-output is pending (flow);
-       the d_cosim sequencer moves all outputs at once and cannot show it
+     - addr_race bench (kit flip-flops and clock gate stand in for the sequencer,
+       decoder with 16 loaded columns, eight reads across 3 to 4, 7 to 8, 15 to 0;
+       project row stray_wordline, at most 100 mV at tt, ss and ff). The margin
+       against the routed sequencer's delays is pending with the flow
    * - S2
      - A code trimmed at one supply and temperature is kept over the whole range,
        where the split can fall below 90 mV.

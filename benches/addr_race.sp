@@ -1,0 +1,122 @@
+GOMRA address race: wordline enable against the registered address at the decoder
+* The sequencer's clock gate and address flops are stood in by kit cells on
+* their own supply, so WLEN leaves one gate after CLK while A_Q waits for a
+* flop's clock-to-output. No wordline but the addressed one may rise.
+.include $ROOT/spice/gomra_decoder.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES
+vdd VDD 0 {vdd}
+vseq VDDSEQ 0 {vdd}
+
+* CLOCK AND ADDRESS
+* Reads of words 3 4 7 8 15 0 5 10, rising edges at 10 30 ... 150 ns.
+vclk CLK_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+rclk CLK_src CLK 1k
+va0 ADDR0_src 0 pwl(0 {vdd} 25n {vdd} 25.1n 0 45n 0 45.1n {vdd} 65n {vdd} 65.1n 0 85n 0 85.1n {vdd} 105n {vdd} 105.1n 0 125n 0 125.1n {vdd} 145n {vdd} 145.1n 0)
+va1 ADDR1_src 0 pwl(0 {vdd} 25n {vdd} 25.1n 0 45n 0 45.1n {vdd} 65n {vdd} 65.1n 0 85n 0 85.1n {vdd} 105n {vdd} 105.1n 0 145n 0 145.1n {vdd})
+va2 ADDR2_src 0 pwl(0 0 25n 0 25.1n {vdd} 65n {vdd} 65.1n 0 85n 0 85.1n {vdd} 105n {vdd} 105.1n 0 125n 0 125.1n {vdd} 145n {vdd} 145.1n 0)
+va3 ADDR3_src 0 pwl(0 0 65n 0 65.1n {vdd} 105n {vdd} 105.1n 0 145n 0 145.1n {vdd})
+ra0 ADDR0_src ADDR0 1k
+ra1 ADDR1_src ADDR1 1k
+ra2 ADDR2_src ADDR2 1k
+ra3 ADDR3_src ADDR3 1k
+
+* SEQUENCER STAND-IN
+xff0 AQ0 CLK ADDR0 VDDSEQ VDDSEQ 0 sg13g2_dfrbpq_1
+xff1 AQ1 CLK ADDR1 VDDSEQ VDDSEQ 0 sg13g2_dfrbpq_1
+xff2 AQ2 CLK ADDR2 VDDSEQ VDDSEQ 0 sg13g2_dfrbpq_1
+xff3 AQ3 CLK ADDR3 VDDSEQ VDDSEQ 0 sg13g2_dfrbpq_1
+xbuf0 A0 AQ0 VDDSEQ 0 sg13g2_buf_2
+xbuf1 A1 AQ1 VDDSEQ 0 sg13g2_buf_2
+xbuf2 A2 AQ2 VDDSEQ 0 sg13g2_buf_2
+xbuf3 A3 AQ3 VDDSEQ 0 sg13g2_buf_2
+xgate GCLK CLK VDDSEQ VDDSEQ 0 sg13g2_lgcp_1
+xbufen WLEN GCLK VDDSEQ 0 sg13g2_buf_2
+
+* DECODER
+xdec A0 A1 A2 A3 WLEN VDD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
++ WL12 WL13 WL14 WL15 VDD 0 gomra_decoder
+
+* WORDLINE LOAD
+* Sixteen columns of sixteen cells on precharged bitlines, as in the array.
+.subckt race_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+xpch BL BLB VSS VDD gomra_precharge
+xc0 BL BLB WL0 VDD VSS gomra_bitcell
+xc1 BL BLB WL1 VDD VSS gomra_bitcell
+xc2 BL BLB WL2 VDD VSS gomra_bitcell
+xc3 BL BLB WL3 VDD VSS gomra_bitcell
+xc4 BL BLB WL4 VDD VSS gomra_bitcell
+xc5 BL BLB WL5 VDD VSS gomra_bitcell
+xc6 BL BLB WL6 VDD VSS gomra_bitcell
+xc7 BL BLB WL7 VDD VSS gomra_bitcell
+xc8 BL BLB WL8 VDD VSS gomra_bitcell
+xc9 BL BLB WL9 VDD VSS gomra_bitcell
+xc10 BL BLB WL10 VDD VSS gomra_bitcell
+xc11 BL BLB WL11 VDD VSS gomra_bitcell
+xc12 BL BLB WL12 VDD VSS gomra_bitcell
+xc13 BL BLB WL13 VDD VSS gomra_bitcell
+xc14 BL BLB WL14 VDD VSS gomra_bitcell
+xc15 BL BLB WL15 VDD VSS gomra_bitcell
+cbl BL VSS 10f
+cblb BLB VSS 10f
+.ends race_column
+xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+
+.tran 10p 170n
+
+* MEASUREMENT
+* Each cycle is judged from 1 ns before its rising edge to its falling edge.
+* A selected wordline that never reaches 90% of VDD leaves the bench void.
+.control
+run
+let stray = 0
+let weakest = 1e3
+let cycle = 0
+foreach word 3 4 7 8 15 0 5 10
+  let start = 9n + 20n * cycle
+  let stop = start + 11n
+  let w = 0
+  while w < 16
+    meas tran peak max v(wl$&w) from=$&start to=$&stop
+    if w = $word
+      if peak < weakest
+        let weakest = peak
+      end
+      let selected_mv = 1000 * peak
+      echo "addr_race: cycle $&cycle word $word reaches $&selected_mv mV"
+    else
+      if peak > stray
+        let stray = peak
+      end
+    end
+    let w = w + 1
+  end
+  let cycle = cycle + 1
+end
+let stray_wl_mv = 1000 * stray
+let selected_wl_mv = 1000 * weakest
+let supply = v(vdd)[0]
+if weakest < 0.9 * supply
+  echo "addr_race: a selected wordline stayed below 90% of VDD"
+  quit 1
+end
+echo "stray_wl_mv = $&stray_wl_mv"
+echo "selected_wl_mv = $&selected_wl_mv"
+.endc
+.end

@@ -1,0 +1,41 @@
+Design failures
+===============
+
+Each failure met in simulation is kept here with its cause and its fix. Figures
+name the run that showed them; all come from the schematic.
+
+Trim steps that grew with the code
+----------------------------------
+
+The first delay line put each trim capacitor to VSS through a PMOS switch at the
+top plate. At tt its steps grew from 21.5 ps at code 0 to 29.1 ps at code 7, a
+17% deviation from the mean step (dline bench, tt_1v20_27), where 10% is allowed.
+Near the trip point the switch had only about 0.6 V of gate drive, so each
+capacitor lagged X by an RC comparable to the ramp. A longer ramp let the
+capacitors follow more closely, so every added unit counted for more. Wider
+switches halved the lag but loaded X with their junctions.
+
+The capacitors now sit between X and a bottom-plate node that a PMOS switch ties
+to VDD with the full gate drive. An unused unit floats between the rails, in
+series with only its switch junction. The deviation is 4.85% at tt.
+
+Sense-enable window too long
+----------------------------
+
+The same first cut gave 269 ps from DWL to SAE at code 0 and tt, against the
+0.25 ns allowed at ff. Of this, 190 ps was logic: a small trip inverter into a
+4 um NAND, and a P8/N4 driver into an SAE load that an AC run put at 97 to 128 fF.
+The mirror was raised from 1:4 to 1:6 (60 uA), the trip inverter to P2/N0.5, the
+NAND to P3/N4 and the driver to P12/N6. The window at code 0 is now 241 ps at tt.
+
+Sense amplifier slow to decide and pulled by its output latch
+-------------------------------------------------------------
+
+The offset search printed no offset at tt. The weak latch pull-ups (W0.8 L0.5)
+let SO and SOB sink together to about 0.45 V, where the NMOS pair has little
+gain, so near the offset the latch had not decided 1.1 ns after SAE. The output
+latch hung straight on SO and SOB, and its Q output, rising while the decision
+was still open, pushed SOB and added about +14 mV of systematic offset. The
+pull-ups became W1.6 L0.25 (same gate area, four times the W/L), and identical
+inverters now isolate SO and SOB from a new set/reset latch. At tt the offset
+sigma is 6.6 mV over 30 samples.
