@@ -2,6 +2,9 @@ GOMRA address race: wordline enable against the registered address at the decode
 * The sequencer's clock gate and address flops are stood in by kit cells on
 * their own supply, so WLEN leaves one gate after CLK while A_Q waits for a
 * flop's clock-to-output. No wordline but the addressed one may rise.
+* The decoder and its loads are timed to picoseconds, not microvolts, so the
+* default reltol serves and keeps the run short.
+.option reltol=1e-3
 .include $ROOT/spice/gomra_decoder.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -1,4 +1,7 @@
 GOMRA read energy: two writes, then reads of words 0, 1 and 0; the read of word 1 is counted
+* The whole macro is timed to picoseconds, not microvolts, so the default
+* reltol serves and keeps the run within its CPU budget.
+.option reltol=1e-3
 .param trim0=1 trim1=0 trim2=1
 .include $ROOT/benches/include/gomra_macro_tb.sp
 .include $ROOT/benches/include/energy_stim.sp

@@ -1,4 +1,7 @@
 GOMRA retention leakage: checkerboard written, reset with IREF off, read back after release
+* The whole macro is timed to picoseconds, not microvolts, so the default
+* reltol serves and keeps the run within its CPU budget.
+.option reltol=1e-3
 .param trim0=1 trim1=0 trim2=1
 .include $ROOT/benches/include/gomra_macro_tb.sp
 .include $ROOT/benches/include/leakage_stim.sp

@@ -1,4 +1,7 @@
 GOMRA pattern: checkerboard, then read and invert every word up and down, trim code 5
+* The whole macro is timed to picoseconds, not microvolts, so the default
+* reltol serves and keeps the run within its CPU budget.
+.option reltol=1e-3
 .param trim0=1 trim1=0 trim2=1
 .include $ROOT/benches/include/gomra_macro_tb.sp
 .include $ROOT/benches/include/pattern_stim.sp
