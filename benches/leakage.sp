@@ -13,13 +13,14 @@ GOMRA retention leakage: checkerboard written, reset with IREF off, read back af
 .save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .tran 1n 1750n
 
-.meas tran i_supply avg par('-i(vdd)') from=893n to=1142n
+* Source currents are negative when they deliver, so the supply currents are negated
+.meas tran i_supply avg i(vdd) from=893n to=1142n
 .meas tran i_array avg i(varray) from=893n to=1142n
-.meas tran i_iref avg par('-i(viref)') from=893n to=1142n
-.meas tran i_vdd_ua param='(i_supply+i_iref)*1e6'
+.meas tran i_iref avg i(viref) from=893n to=1142n
+.meas tran i_vdd_ua param='-(i_supply+i_iref)*1e6'
 .meas tran i_array_ua param='i_array*1e6'
-.meas tran i_periphery_ua param='(i_supply+i_iref-i_array)*1e6'
-.meas tran i_iref_na param='i_iref*1e9'
+.meas tran i_periphery_ua param='(-(i_supply+i_iref)-i_array)*1e6'
+.meas tran i_iref_na param='-i_iref*1e9'
 
 .control
 run

@@ -6,24 +6,25 @@ S {}
 E {}
 C {ipin.sym} -600 -500 0 0 {name=p1 lab=SO}
 C {ipin.sym} -600 -470 0 0 {name=p2 lab=SOB}
+C {ipin.sym} -600 -530 0 0 {name=p7 lab=SAE}
 C {ipin.sym} -600 -440 0 0 {name=p3 lab=RST_N}
 C {opin.sym} -600 -410 0 0 {name=p4 lab=DOUT}
 C {iopin.sym} -600 -380 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -600 -350 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -150 0 0 {name=MPSON l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -180 0 1 {name=l1 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -150 0 0 {name=MPSON l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -180 0 1 {name=l1 lab=SONP}
 C {lab_pin.sym} -320 -150 0 0 {name=l2 lab=SO}
 C {lab_pin.sym} -280 -120 0 1 {name=l3 lab=SON}
 C {lab_pin.sym} -280 -150 0 1 {name=l4 lab=VDD}
-T {input inverter, P0.4 N0.6: trips low, so it switches only once SO leaves the common-mode dip of the latch} -260 -110 0 0 0.2 0.2 {}
+T {SON = NOR(SO, SAEB), series P0.8 (as one P0.4) against N0.6: trips low, so it switches only once SO leaves the common-mode dip of the latch} -260 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 50 0 0 {name=MNSON l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 20 0 1 {name=l5 lab=SON}
 C {lab_pin.sym} -320 50 0 0 {name=l6 lab=SO}
 C {lab_pin.sym} -280 80 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -280 50 0 1 {name=l8 lab=VSS}
-T {as MPSON; SO drives nothing else, so its load does not depend on the latch state} -260 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -150 0 0 {name=MPSOBN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 -180 0 1 {name=l9 lab=VDD}
+T {as MPSON. SO drives nothing else, so its load does not depend on the latch state} -260 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -150 0 0 {name=MPSOBN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -180 0 1 {name=l9 lab=SOBNP}
 C {lab_pin.sym} -120 -150 0 0 {name=l10 lab=SOB}
 C {lab_pin.sym} -80 -120 0 1 {name=l11 lab=SOBN}
 C {lab_pin.sym} -80 -150 0 1 {name=l12 lab=VDD}
@@ -106,3 +107,39 @@ C {lab_pin.sym} 980 50 0 0 {name=l62 lab=QN}
 C {lab_pin.sym} 1020 80 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1020 50 0 1 {name=l64 lab=VSS}
 T {half the PMOS for a balanced edge} 1040 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -350 0 0 {name=MPSONE l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -380 0 1 {name=l101 lab=VDD}
+C {lab_pin.sym} -320 -350 0 0 {name=l102 lab=SAEB}
+C {lab_pin.sym} -280 -320 0 1 {name=l103 lab=SONP}
+C {lab_pin.sym} -280 -350 0 1 {name=l104 lab=VDD}
+T {SAEB cuts the inputs outside SAE. In a write the isolation devices pass the driven bitlines to SO and SOB, and DOUT must hold} -260 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 250 0 0 {name=MNSONE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 220 0 1 {name=l105 lab=SON}
+C {lab_pin.sym} -320 250 0 0 {name=l106 lab=SAEB}
+C {lab_pin.sym} -280 280 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} -280 250 0 1 {name=l108 lab=VSS}
+T {holds SON low outside SAE, minimum} -260 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -350 0 0 {name=MPSOBNE l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -380 0 1 {name=l109 lab=VDD}
+C {lab_pin.sym} -120 -350 0 0 {name=l110 lab=SAEB}
+C {lab_pin.sym} -80 -320 0 1 {name=l111 lab=SOBNP}
+C {lab_pin.sym} -80 -350 0 1 {name=l112 lab=VDD}
+T {as MPSONE} -60 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 250 0 0 {name=MNSOBNE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 220 0 1 {name=l113 lab=SOBN}
+C {lab_pin.sym} -120 250 0 0 {name=l114 lab=SAEB}
+C {lab_pin.sym} -80 280 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} -80 250 0 1 {name=l116 lab=VSS}
+T {as MNSONE} -60 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -350 0 0 {name=MPSAEB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 -380 0 1 {name=l117 lab=VDD}
+C {lab_pin.sym} -520 -350 0 0 {name=l118 lab=SAE}
+C {lab_pin.sym} -480 -320 0 1 {name=l119 lab=SAEB}
+C {lab_pin.sym} -480 -350 0 1 {name=l120 lab=VDD}
+T {local SAE inverter, minimum: four gates of load} -460 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 250 0 0 {name=MNSAEB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 220 0 1 {name=l121 lab=SAEB}
+C {lab_pin.sym} -520 250 0 0 {name=l122 lab=SAE}
+C {lab_pin.sym} -480 280 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} -480 250 0 1 {name=l124 lab=VSS}
+T {as MPSAEB} -460 290 0 0 0.2 0.2 {}

@@ -17,6 +17,9 @@ T {SO} -75 -45 0 0 0.15 0.15 {}
 L 4 -100 -20 -80 -20 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=SOB dir=in}
 T {SOB} -75 -25 0 0 0.15 0.15 {}
+L 4 -100 -60 -80 -60 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=SAE dir=in}
+T {SAE} -75 -65 0 0 0.15 0.15 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=RST_N dir=in}
 T {RST_N} -75 -5 0 0 0.15 0.15 {}

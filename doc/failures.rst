@@ -39,3 +39,22 @@ was still open, pushed SOB and added about +14 mV of systematic offset. The
 pull-ups became W1.6 L0.25 (same gate area, four times the W/L), and identical
 inverters now isolate SO and SOB from a new set/reset latch. At tt the offset
 sigma is 6.6 mV over 30 samples.
+
+Output latch following a write
+------------------------------
+
+The first whole-macro pattern at tt ended with no bit errors, but the access
+measure found no DOUT edge in the read of word 0 at 630 ns. DOUT had already
+changed in the write before it. The isolation devices of the sense amplifier
+are on whenever SAE is low, so in a write the driven bitlines pulled SO or SOB
+to ground, and the output latch took that as a read. DOUT must hold until the
+next read. The latch inputs are now NOR gates of SO (or SOB) and an inverted
+SAE, so the latch moves only while SAE is high.
+
+Leakage figures lost to a saved-vector rule
+-------------------------------------------
+
+The leakage bench averaged ``par('-i(vdd)')``. With ``.save`` naming the
+vectors to keep, ngspice did not keep the expression's vector, and the
+measurement failed after a full run. The averages now take the source currents
+themselves and negate them in the parameters.

@@ -20,7 +20,7 @@ xc14 BL BLB WL14 VDDAR VSS gomra_bitcell
 xc15 BL BLB WL15 VDDAR VSS gomra_bitcell
 xwd BL BLB D WDE VDD VSS gomra_wdriver
 xsa BL BLB SAE PCHB SO SOB VDD VSS gomra_senseamp
-xol SO SOB RST_N DOUT VDD VSS gomra_outlatch
+xol SO SOB SAE RST_N DOUT VDD VSS gomra_outlatch
 
 * ESTIMATED WIRE LOADS
 * Metal2 bitlines over 16 cells of about 2.6 um and the periphery, 0.2 fF/um with coupling
