@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
