@@ -31,21 +31,32 @@ block is drawn yet.
 
 ## Results
 
-All figures come from the schematic; no block is drawn or extracted yet. Each
-names the `signoff sim` run (bench and corner) that made it. Limits marked with
-a star are the project's own; the others are the specification's.
+All figures come from the schematic; no block is drawn or extracted yet. They
+were printed by the CI run of `signoff run signoff/gomra.toml` recorded in
+doc/runtimes.rst, except the two ratio rows, which come from
+`signoff sim signoff/gomra.toml ratio --corner tt_1v20_27`. Each names its bench
+and corner. Limits marked with a
+star are the project's own; the others are the specification's.
 
-| Figure | Result | Limit | Run |
+| Figure | Result | Limit | Bench, corner |
 |---|---|---|---|
-| Bit errors of the pattern, code 5 | see sign-off | 0 | pattern, tt_1v20_27 |
-| Read SNM, mean less 3 sigma of 30 samples | 171.7 mV | at least 70 mV | snm, tt_1v20_27 |
-| Sense-amplifier offset sigma, 30 samples | 6.6 mV (tt), 6.6 mV (ss) | at most 15 mV | sa_offset, tt_1v20_27 and ss_1v08_m40 |
+| Bit errors of the pattern, code 5 | 0 at tt, ff, sf and fs | 0 | pattern, each corner |
+| CLK to data valid, code 5 | 1.54 ns (tt), 1.93 ns (fs) | | pattern |
+| Bitline split at SAE, code 5 | 805 mV (tt), 616 mV (sf) | | pattern |
+| CLK to selected wordline | 0.78 ns (tt), 0.97 ns (fs) | at most 1.6 ns at ss * | pattern |
+| Precharge to wordline, wordline to precharge, SAE to precharge | at least 334, 243 and 433 ps (ff) | at least 0 * | pattern |
+| Read SNM, mean less 3 sigma of 30 samples | 115 mV (fs) to 197 mV (ss) | at least 70 mV | snm, each corner |
+| Sense-amplifier offset sigma, 30 samples | 6.2 to 6.6 mV | at most 15 mV | sa_offset, each corner |
 | DWL to SAE at code 0 | 174 ps (ff), 241 ps (tt), 378 ps (ss) | at most 250 ps at ff * | dline |
-| Trim step, and its largest deviation from the mean | 16.3 ps, 4.85% (tt) | at most 10% * | dline, tt_1v20_27 |
+| Trim step, and its largest deviation from the mean | 11.5 to 25.8 ps, at most 8.4% (fs) | at most 10% * | dline, each corner |
 | Highest unselected wordline at an address change | 0.5 mV (tt), 0.7 mV (ff) | at most 100 mV * | addr_race |
-| Read energy, code 5 | 2.25 pJ | at most 1.5 pJ | energy, tt_1v20_27 |
-| Read rise of the bitcell, equation against simulation | 136.5 and 145.0 mV | | ratio, tt_1v20_27 |
-| Write level of the bitcell, equation against simulation | 64.7 and 65.4 mV | | ratio, tt_1v20_27 |
+| Read energy, code 5 | 2.43 pJ, not met | at most 1.5 pJ | energy, tt_1v20_27 |
+| Read rise of the bitcell, equation and simulation | 136.5 and 145.0 mV | | ratio, tt_1v20_27 |
+| Write level of the bitcell, equation and simulation | 64.7 and 65.4 mV | | ratio, tt_1v20_27 |
+
+The trim and model benches, the sequencer's own bench and flow, and the drawn
+column are not built yet; signoff/pending lists them with every figure that is
+not met.
 
 ## Pins
 
