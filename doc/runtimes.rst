@@ -46,11 +46,13 @@ Whole CI run
 ------------
 
 The first whole CI run, ``bash .ci/run`` in a clean clone with an empty HOME on
-this 8-core machine, started at 01:26 UTC. It built everything and passed the
-93 Python tests in about a minute, and signoff then ran its benches eight at a
-time. The patterns at tt, ff, sf and fs ended after 30 to 33 minutes each with
-no bit errors. The pattern at ss_1v08_m40 and the address race at ss_1v08_m40
-had not finished when their time-outs of 60 and 30 minutes ended them, so that
-run could not pass. The time-outs are now 100 minutes for the pattern and the
-leakage bench and 60 for the address race, and the second CI run is recorded
-below once it has ended.
+this 8-core machine, built everything and passed the 93 Python tests in about a
+minute, and signoff then ran its benches eight at a time. The patterns at tt,
+ff, sf and fs ended after 30 to 33 minutes each with no bit errors. The pattern
+at ss_1v08_m40 and the address race at ss_1v08_m40 had not finished when their
+time-outs of 60 and 30 minutes ended them, so that run could not pass; the
+leakage bench at ss_1v08_m40 was still running after 50 minutes. The time-outs
+are now 100 minutes for the pattern and the leakage bench and 60 for the
+address race. A whole CI run with these time-outs has not been completed yet,
+so the length of a passing CI run is not known; it is at least the length of
+the pattern at ss, over an hour when the machine is full.

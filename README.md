@@ -40,7 +40,7 @@ star are the project's own; the others are the specification's.
 
 | Figure | Result | Limit | Bench, corner |
 |---|---|---|---|
-| Bit errors of the pattern, code 5 | 0 at tt, ff, sf and fs | 0 | pattern, each corner |
+| Bit errors of the pattern, code 5 | 0 at tt, ff, sf and fs; the ss run ended at its time-out | 0 | pattern, each corner |
 | CLK to data valid, code 5 | 1.54 ns (tt), 1.93 ns (fs) | | pattern |
 | Bitline split at SAE, code 5 | 805 mV (tt), 616 mV (sf) | | pattern |
 | CLK to selected wordline | 0.78 ns (tt), 0.97 ns (fs) | at most 1.6 ns at ss * | pattern |
@@ -49,7 +49,9 @@ star are the project's own; the others are the specification's.
 | Sense-amplifier offset sigma, 30 samples | 6.2 to 6.6 mV | at most 15 mV | sa_offset, each corner |
 | DWL to SAE at code 0 | 174 ps (ff), 241 ps (tt), 378 ps (ss) | at most 250 ps at ff * | dline |
 | Trim step, and its largest deviation from the mean | 11.5 to 25.8 ps, at most 8.4% (fs) | at most 10% * | dline, each corner |
-| Highest unselected wordline at an address change | 0.5 mV (tt), 0.7 mV (ff) | at most 100 mV * | addr_race |
+| Highest unselected wordline at an address change | 0.5 mV (tt), 0.7 mV (ff); the ss run ended at its time-out | at most 100 mV * | addr_race |
+| Retention leakage, VDD and IREF pins, in reset | 1.21 uA (array 0.25 uA) | at most 2 uA at ff | leakage, ff_1v32_85 |
+| Storage nodes off their rail, and bits lost, after reset and release | 0 and 0 | 0 and 0 * | leakage, ff_1v32_85 |
 | Read energy, code 5 | 2.43 pJ, not met | at most 1.5 pJ | energy, tt_1v20_27 |
 | Read rise of the bitcell, equation and simulation | 136.5 and 145.0 mV | | ratio, tt_1v20_27 |
 | Write level of the bitcell, equation and simulation | 64.7 and 65.4 mV | | ratio, tt_1v20_27 |
