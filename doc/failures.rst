@@ -58,3 +58,19 @@ The leakage bench averaged ``par('-i(vdd)')``. With ``.save`` naming the
 vectors to keep, ngspice did not keep the expression's vector, and the
 measurement failed after a full run. The averages now take the source currents
 themselves and negate them in the parameters.
+
+Operating point at ss
+---------------------
+
+In the first two CI runs every bench with the array at ss_1v08_m40 (pattern,
+address race, leakage) hit its time-out, though the same decks ran in about half
+an hour at the other corners. The transient was not the cause: with the
+bitlines precharged and every wordline low, each of the 256 bitcells has a
+metastable DC solution with Q equal to QB, and at ss and -40 C dynamic gmin
+stepping crept towards it. The address-race deck cut to 30 ns was still in its
+operating point after 10 minutes, where tt finished it in 321 iterations. The
+benches now give a nodeset on every storage pair (benches/gen_nodeset.py), which
+starts the search from a stable state; the operating point of the pattern at ss
+then takes 325 iterations and 17 s, and the whole address race at ss 9 minutes
+(run by ``signoff sim signoff/gomra.toml addr_race --corner ss_1v08_m40``, stray
+wordline 0.48 mV, schematic).
