@@ -62,15 +62,22 @@ themselves and negate them in the parameters.
 Operating point at ss
 ---------------------
 
-In the first two CI runs every bench with the array at ss_1v08_m40 (pattern,
-address race, leakage) hit its time-out, though the same decks ran in about half
-an hour at the other corners. The transient was not the cause: with the
-bitlines precharged and every wordline low, each of the 256 bitcells has a
+In the first CI run the pattern and the address race at ss_1v08_m40 hit their
+time-outs of 60 and 30 minutes, and the leakage bench there ran over 50
+minutes, though the same decks took about half an hour at the other corners; in
+the next run, with longer time-outs, the address race at ss was still running
+after 54 minutes when the run was stopped. The transient was not the cause: with
+the bitlines precharged and every wordline low, each of the 256 bitcells has a
 metastable DC solution with Q equal to QB, and at ss and -40 C dynamic gmin
 stepping crept towards it. The address-race deck cut to 30 ns was still in its
-operating point after 10 minutes, where tt finished it in 321 iterations. The
-benches now give a nodeset on every storage pair (benches/gen_nodeset.py), which
-starts the search from a stable state; the operating point of the pattern at ss
-then takes 325 iterations and 17 s, and the whole address race at ss 9 minutes
-(run by ``signoff sim signoff/gomra.toml addr_race --corner ss_1v08_m40``, stray
-wordline 0.48 mV, schematic).
+operating point after 10 minutes, where tt finished it in 321 iterations.
+
+A nodeset on every storage pair made the operating point quick (325
+iterations), but it still ended with every cell at Q = QB = 0.53 V, and the
+pattern at ss then stopped at 60.35 ns with a time step too small, as the cells
+left that point together. The benches now hold every storage pair at Q low, QB
+high with an .ic for the operating point (benches/gen_ic.py), which ngspice lets
+go when the transient starts. The pattern at ss then starts with every Q at 0 V
+and passes 62 ns, and the address race at ss runs in 9 minutes (with the
+nodesets, by ``signoff sim signoff/gomra.toml addr_race --corner ss_1v08_m40``:
+stray wordline 0.48 mV, schematic).

@@ -1,6 +1,6 @@
 * Whole-macro test fixture shared by the pattern, leakage and energy benches
-* The nodesets start the operating point of every bitcell from a stable state
-* (benches/gen_nodeset.py says why).
+* The .ic lines hold every bitcell in a stable state for the operating point
+* (benches/gen_ic.py says why).
 * Macro supplies VDD (periphery) and VDDAR (array, tied to VDD through an ammeter);
 * the sequencer's buffers, the output loads and IREF have bench supplies of their own.
 .include $ROOT/spice/gomra_column.sp
@@ -9,7 +9,7 @@
 .include $ROOT/spice/gomra_core.sp
 .include $ROOT/benches/include/gomra_seq_harness.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/benches/include/array_nodeset.sp
+.include $ROOT/benches/include/array_ic.sp
 
 * SUPPLIES
 vdd VDD 0 {vdd}
