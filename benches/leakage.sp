@@ -29,5 +29,8 @@ set wr_vecnames
 wrdata readback.dat v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 linearize
 wrdata nodes.dat all
+* Without quit, batch ngspice ran the transient a second time after this
+* block, which doubled the run, and the param measures failed in that pass.
+quit
 .endc
 .end
