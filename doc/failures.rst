@@ -77,7 +77,17 @@ iterations), but it still ended with every cell at Q = QB = 0.53 V, and the
 pattern at ss then stopped at 60.35 ns with a time step too small, as the cells
 left that point together. The benches now hold every storage pair at Q low, QB
 high with an .ic for the operating point (benches/gen_ic.py), which ngspice lets
-go when the transient starts. The pattern at ss then starts with every Q at 0 V
-and passes 62 ns, and the address race at ss runs in 9 minutes (with the
-nodesets, by ``signoff sim signoff/gomra.toml addr_race --corner ss_1v08_m40``:
-stray wordline 0.48 mV, schematic).
+go when the transient starts. In the CI run of 2026-12-25 at commit 4c99880
+(schematic) the pattern at ss ran in 1833 s with no bit errors, the leakage
+bench at ss in 833 s and the address race at ss in 511 s (stray wordline
+0.39 mV).
+
+Leakage bench run twice
+-----------------------
+
+The retention-leakage row had no value in a CI run although the log printed
+1.21 uA at ff_1v32_85. Batch ngspice had run the leakage transient a second
+time after the deck's .control block, whose last commands (linearize, wrdata)
+left the block without a quit; in that second pass every param measure failed,
+and it doubled the bench's run time (1466 s at ff in place of about 730). The
+block now ends with quit.

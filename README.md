@@ -32,33 +32,35 @@ block is drawn yet.
 ## Results
 
 All figures come from the schematic; no block is drawn or extracted yet. They
-were printed by the CI run of `signoff run signoff/gomra.toml` recorded in
-doc/runtimes.rst, except the two ratio rows, which come from
-`signoff sim signoff/gomra.toml ratio --corner tt_1v20_27`. Each names its bench
-and corner. Limits marked with a
-star are the project's own; the others are the specification's.
+were printed by `signoff run signoff/gomra.toml` in the CI run of 2026-12-25 at
+commit 4c99880, recorded in doc/runtimes.rst, except the two ratio rows, which
+come from `signoff sim signoff/gomra.toml ratio --corner tt_1v20_27`. Each names
+its bench and corner. Limits marked with a star are the project's own; the
+others are the specification's.
 
 | Figure | Result | Limit | Bench, corner |
 |---|---|---|---|
-| Bit errors of the pattern, code 5 | 0 at tt, ff, sf and fs; the ss run ended at its time-out | 0 | pattern, each corner |
-| CLK to data valid, code 5 | 1.54 ns (tt), 1.93 ns (fs) | | pattern |
+| Bit errors of the pattern, code 5 | 0 at tt, ss, ff, sf and fs | 0 | pattern, each corner |
+| CLK to data valid, code 5 | 1.54 ns (tt), 2.31 ns (ss) | | pattern |
 | Bitline split at SAE, code 5 | 805 mV (tt), 616 mV (sf) | | pattern |
-| CLK to selected wordline | 0.78 ns (tt), 0.97 ns (fs) | at most 1.6 ns at ss * | pattern |
+| CLK to selected wordline | 0.78 ns (tt), 1.13 ns (ss) | at most 1.6 ns at ss * | pattern |
 | Precharge to wordline, wordline to precharge, SAE to precharge | at least 334, 243 and 433 ps (ff) | at least 0 * | pattern |
-| Read SNM, mean less 3 sigma of 30 samples | 115 mV (fs) to 197 mV (ss) | at least 70 mV | snm, each corner |
-| Sense-amplifier offset sigma, 30 samples | 6.2 to 6.6 mV | at most 15 mV | sa_offset, each corner |
+| Read SNM, mean less 3 sigma of 30 samples | 115 mV at fs, the lowest corner | at least 70 mV | snm, each corner |
+| Sense-amplifier offset sigma, 30 samples | 6.3 to 6.7 mV (ss the highest) | at most 15 mV | sa_offset, each corner |
 | DWL to SAE at code 0 | 174 ps (ff), 241 ps (tt), 378 ps (ss) | at most 250 ps at ff * | dline |
 | Trim step, and its largest deviation from the mean | 11.5 to 25.8 ps, at most 8.4% (fs) | at most 10% * | dline, each corner |
-| Highest unselected wordline at an address change | 0.5 mV (tt), 0.7 mV (ff); the ss run ended at its time-out | at most 100 mV * | addr_race |
-| Retention leakage, VDD and IREF pins, in reset | 1.21 uA (array 0.25 uA) | at most 2 uA at ff | leakage, ff_1v32_85 |
-| Storage nodes off their rail, and bits lost, after reset and release | 0 and 0 | 0 and 0 * | leakage, ff_1v32_85 |
+| Highest unselected wordline at an address change | 0.52 mV (tt), 0.39 mV (ss), 0.69 mV (ff) | at most 100 mV * | addr_race |
+| Retention leakage, VDD and IREF pins, in reset | 1.21 uA (array 0.25 uA) at ff; 0.08 uA at ss | at most 2 uA at ff | leakage |
+| Storage nodes off their rail, and bits lost, after reset and release | 0 and 0 at ff and ss | 0 and 0 * | leakage |
 | Read energy, code 5 | 2.43 pJ, not met | at most 1.5 pJ | energy, tt_1v20_27 |
 | Read rise of the bitcell, equation and simulation | 136.5 and 145.0 mV | | ratio, tt_1v20_27 |
 | Write level of the bitcell, equation and simulation | 64.7 and 65.4 mV | | ratio, tt_1v20_27 |
 
-The trim and model benches, the sequencer's own bench and flow, and the drawn
-column are not built yet; signoff/pending lists them with every figure that is
-not met.
+The run ended SIGNOFF OPEN: the read energy misses its limit, and the trim and
+model benches, the sequencer's own bench and flow, and the drawn column are not
+built yet; signoff/pending lists them with every figure that is not met. The
+planted fault (bitcell pull-down and access sizes swapped) was caught by the
+read-SNM row in the same run.
 
 ## Pins
 
