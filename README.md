@@ -33,8 +33,10 @@ block is drawn yet.
 
 All figures come from the schematic; no block is drawn or extracted yet. They
 were printed by `signoff run signoff/gomra.toml` in the CI run of 2026-12-25 at
-commit 4c99880, recorded in doc/runtimes.rst, except the two ratio rows, which
-come from `signoff sim signoff/gomra.toml ratio --corner tt_1v20_27`. Each names
+commit 4c99880, recorded in doc/runtimes.rst, except the two ratio rows and the
+leakage figures at tt, which come from `signoff sim signoff/gomra.toml ratio
+--corner tt_1v20_27` and `signoff sim signoff/gomra.toml leakage --corner
+tt_1v20_27` on the same commit. Each names
 its bench and corner. Limits marked with a star are the project's own; the
 others are the specification's.
 
@@ -50,8 +52,8 @@ others are the specification's.
 | DWL to SAE at code 0 | 174 ps (ff), 241 ps (tt), 378 ps (ss) | at most 250 ps at ff * | dline |
 | Trim step, and its largest deviation from the mean | 11.5 to 25.8 ps, at most 8.4% (fs) | at most 10% * | dline, each corner |
 | Highest unselected wordline at an address change | 0.52 mV (tt), 0.39 mV (ss), 0.69 mV (ff) | at most 100 mV * | addr_race |
-| Retention leakage, VDD and IREF pins, in reset | 1.21 uA (array 0.25 uA) at ff; 0.08 uA at ss | at most 2 uA at ff | leakage |
-| Storage nodes off their rail, and bits lost, after reset and release | 0 and 0 at ff and ss | 0 and 0 * | leakage |
+| Retention leakage, VDD and IREF pins, in reset | 1.21 uA (array 0.25 uA) at ff; 0.12 uA at tt; 0.08 uA at ss | at most 2 uA at ff | leakage |
+| Storage nodes off their rail, and bits lost, after reset and release | 0 and 0 at ff, tt and ss | 0 and 0 * | leakage |
 | Read energy, code 5 | 2.43 pJ, not met | at most 1.5 pJ | energy, tt_1v20_27 |
 | Read rise of the bitcell, equation and simulation | 136.5 and 145.0 mV | | ratio, tt_1v20_27 |
 | Write level of the bitcell, equation and simulation | 64.7 and 65.4 mV | | ratio, tt_1v20_27 |
