@@ -1,17 +1,21 @@
 * GOMRA analog core: decoder, array, replica wordline, phase control and sense-enable delay line
+* Each block group has a supply pin of its own, all joined to VDD at the macro, so that
+* benches meter them apart: VDDAR array, VDDPCH bitline restore, VDD sense amplifiers and
+* write drivers, VDDOUT output latches, VDDDEC decoder and replica wordline, VDDCTL phase
+* control, VDDDL delay line.
 .subckt gomra_core A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + PCH_N WLEN WDEN SEN RST_N TRIM0 TRIM1 TRIM2 IREF
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
-+ VDDAR VDD VSS
++ VDDAR VDDPCH VDDOUT VDDDEC VDDCTL VDDDL VDD VSS
 xdec A0 A1 A2 A3 WLEN WLCUTB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ VDD VSS gomra_decoder
-xdwl WLEN DWL VDD VSS gomra_dummywl
-xctl PCH_N DWL SAE WDEN PCHB WDE WLCUTB VDD VSS gomra_ctrl
-xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE VDD VSS gomra_dline
++ VDDDEC VSS gomra_decoder
+xdwl WLEN DWL VDDDEC VSS gomra_dummywl
+xctl PCH_N DWL SAE WDEN PCHB WDE WLCUTB VDDCTL VSS gomra_ctrl
+xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE VDDDL VSS gomra_dline
 xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PCHB WDE SAE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + RST_N DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
-+ VDDAR VDD VSS gomra_array
++ VDDAR VDDPCH VDDOUT VDD VSS gomra_array
 
 * ESTIMATED WIRE LOADS
 * WLCUTB runs the decoder's height; data lines run from the top edge to each write driver

@@ -1,7 +1,7 @@
 * Whole-macro test fixture shared by the pattern, leakage and energy benches
 * The .ic lines hold every bitcell in a stable state for the operating point
 * (benches/gen_ic.py says why).
-* Macro supplies VDD (periphery) and VDDAR (array, tied to VDD through an ammeter);
+* The macro's supply VDD feeds every block group through an ammeter of its own;
 * the sequencer's buffers, the output loads and IREF have bench supplies of their own.
 .include $ROOT/spice/gomra_column.sp
 .include $ROOT/spice/gomra_array.sp
@@ -14,6 +14,12 @@
 * SUPPLIES
 vdd VDD 0 {vdd}
 varray VDD VDDAR 0
+vpch VDD VDDPCH 0
+vout VDD VDDOUT 0
+vdec VDD VDDDEC 0
+vctl VDD VDDCTL 0
+vdl VDD VDDDL 0
+vsense VDD VDDSA 0
 vseq VDDSEQ 0 {vdd}
 vload VDDLOAD 0 {vdd}
 viref VDDIREF 0 {vdd}
@@ -36,7 +42,7 @@ xseq CLK RST_N EN WE ADDR3 ADDR2 ADDR1 ADDR0
 xcore A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15
 + PCH_N WLEN WDEN SEN RST_N TRIM0 TRIM1 TRIM2 IREF
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
-+ VDDAR VDD 0 gomra_core
++ VDDAR VDDPCH VDDOUT VDDDEC VDDCTL VDDDL VDDSA 0 gomra_core
 
 * OUTPUT LOADS
 * 20 fF of routing and one kit inverter on every DOUT
