@@ -17,8 +17,8 @@ MIN_L_UM = 0.13
 VDS_LINEAR = 0.05  # drain bias of the threshold and k' sweeps, V
 
 # Sizing rules, checked with the equations at the corners below
-ACCESS = (0.15, 0.13)   # narrowest and shortest: long nmos leak more
-PULLUP = (0.15, 0.25)   # long pmos leak less and make the write easier
+ACCESS = (0.15, 0.5)    # long, so the read current suits the trimmed sense window
+PULLUP = (0.15, 0.5)    # as long as the access device, so the write level holds
 PULLDOWN_WIDTHS = [round(0.15 + 0.05 * step, 2) for step in range(18)]
 READ_CORNERS = ["fs_1v08_85", "ff_1v32_85"]
 WRITE_CORNERS = ["sf_1v08_m40"]
