@@ -15,7 +15,7 @@ TT := tt_1v20_27
 all: build
 	signoff sim $(CONFIG) pattern --corner $(TT)
 
-build: netlists rtl
+build: netlists rtl layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -41,6 +41,9 @@ build/rtl/gomra_seq_cosim.so: $(SEQ_SOURCES)
 	cd $(@D) && ngspice vlnggen -- --top-module gomra_seq_cosim $(SEQ_SOURCES:%=$(CURDIR)/%) >vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $(@D)/.so || { cat $(@D)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 	mv $(@D)/.so $@
+
+include layout/layout.mk
+include benches/sweeps.mk
 
 # TESTS AND SIGN-OFF
 test: build pytest signoff

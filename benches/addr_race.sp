@@ -38,7 +38,7 @@ xgate GCLK CLK VDDSEQ VDDSEQ 0 sg13g2_lgcp_1
 xbufen WLEN GCLK VDDSEQ 0 sg13g2_buf_2
 
 * DECODER
-xdec A0 A1 A2 A3 WLEN VDD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
+xdec A0 A1 A2 A3 WLEN 0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 VDD 0 gomra_decoder
 
 * WORDLINE LOAD

@@ -36,12 +36,13 @@ xdwl WLEN DWL VDD 0 gomra_dummywl
 xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE VDDLINE 0 gomra_dline
 
 * SAE LOAD
-* Sixteen sense amplifiers and the phase control, with their outputs loaded, and the SAE wire
-xctl PCH_N DWL SAE WDEN PCHB WDE WLCUTB VDD 0 gomra_ctrl
+* The macro's: sixteen sense amplifiers and output latches with their outputs loaded, the
+* phase control, and the array's SAE wire
+xctl PCH_N DWL SAE WDEN RST_N PCHB WDE WLCUT VDD 0 gomra_ctrl
 cpchb PCHB 0 40f
 cwde WDE 0 30f
-cwlcut WLCUTB 0 10f
-csae SAE 0 10f
+cwlcut WLCUT 0 10f
+csae SAE 0 15f
 xsa0 VDD VDD SAE PCHB SO0 SOB0 VDD 0 gomra_senseamp
 xsa1 VDD VDD SAE PCHB SO1 SOB1 VDD 0 gomra_senseamp
 xsa2 VDD VDD SAE PCHB SO2 SOB2 VDD 0 gomra_senseamp
@@ -58,6 +59,38 @@ xsa12 VDD VDD SAE PCHB SO12 SOB12 VDD 0 gomra_senseamp
 xsa13 VDD VDD SAE PCHB SO13 SOB13 VDD 0 gomra_senseamp
 xsa14 VDD VDD SAE PCHB SO14 SOB14 VDD 0 gomra_senseamp
 xsa15 VDD VDD SAE PCHB SO15 SOB15 VDD 0 gomra_senseamp
+xol0 SO0 SOB0 SAE RST_N DOUT0 VDD 0 gomra_outlatch
+xol1 SO1 SOB1 SAE RST_N DOUT1 VDD 0 gomra_outlatch
+xol2 SO2 SOB2 SAE RST_N DOUT2 VDD 0 gomra_outlatch
+xol3 SO3 SOB3 SAE RST_N DOUT3 VDD 0 gomra_outlatch
+xol4 SO4 SOB4 SAE RST_N DOUT4 VDD 0 gomra_outlatch
+xol5 SO5 SOB5 SAE RST_N DOUT5 VDD 0 gomra_outlatch
+xol6 SO6 SOB6 SAE RST_N DOUT6 VDD 0 gomra_outlatch
+xol7 SO7 SOB7 SAE RST_N DOUT7 VDD 0 gomra_outlatch
+xol8 SO8 SOB8 SAE RST_N DOUT8 VDD 0 gomra_outlatch
+xol9 SO9 SOB9 SAE RST_N DOUT9 VDD 0 gomra_outlatch
+xol10 SO10 SOB10 SAE RST_N DOUT10 VDD 0 gomra_outlatch
+xol11 SO11 SOB11 SAE RST_N DOUT11 VDD 0 gomra_outlatch
+xol12 SO12 SOB12 SAE RST_N DOUT12 VDD 0 gomra_outlatch
+xol13 SO13 SOB13 SAE RST_N DOUT13 VDD 0 gomra_outlatch
+xol14 SO14 SOB14 SAE RST_N DOUT14 VDD 0 gomra_outlatch
+xol15 SO15 SOB15 SAE RST_N DOUT15 VDD 0 gomra_outlatch
+cout0 DOUT0 0 20f
+cout1 DOUT1 0 20f
+cout2 DOUT2 0 20f
+cout3 DOUT3 0 20f
+cout4 DOUT4 0 20f
+cout5 DOUT5 0 20f
+cout6 DOUT6 0 20f
+cout7 DOUT7 0 20f
+cout8 DOUT8 0 20f
+cout9 DOUT9 0 20f
+cout10 DOUT10 0 20f
+cout11 DOUT11 0 20f
+cout12 DOUT12 0 20f
+cout13 DOUT13 0 20f
+cout14 DOUT14 0 20f
+cout15 DOUT15 0 20f
 
 .control
 save v(dwl) v(sae) v(xdl.x) i(vline)

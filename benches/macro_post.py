@@ -2,6 +2,7 @@
 """Figures of the whole-macro benches, read from the waveforms the decks write.
 
     python3 benches/macro_post.py pattern    reads $SIGNOFF_DIR/pattern.dat
+    python3 benches/macro_post.py read       reads $SIGNOFF_DIR/read.dat
     python3 benches/macro_post.py leakage    reads $SIGNOFF_DIR/readback.dat and nodes.dat
 """
 import math
@@ -12,7 +13,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import pattern_gen as plan  # noqa: E402
 
-COLUMNS = (0, 1, 14, 15)   # columns whose bitlines the decks save
+COLUMNS = plan.SAVED_COLUMNS   # columns whose bitlines and sense nodes the pattern saves
 MID_RAIL = 0.1             # share of VDD a storage node may sit from its rail
 
 
@@ -93,8 +94,114 @@ def crossing(time, values, level, edge, start, stop):
     return None
 
 
+# READ FIGURES
+def edge(time, values, level, direction, start, stop, what):
+    t = crossing(time, values, level, direction, start, stop)
+    if t is None:
+        raise MeasureError(f"{what}: no {direction} through {level:.3g} V "
+                           f"from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return t
+
+
+def clock_edge(time, clk, half, rise, period):
+    return edge(time, clk, half, "rise", rise - period / 4, rise + period / 4, f"CLK near {rise * 1e9:.1f} ns")
+
+
+def data_figures(table, vdd, reads):
+    """Bit errors and access times of reads [(rise_s, word, data)]. DOUT starts at 0,
+    as after reset, and a bit is timed only in a read that changes it. Returns
+    (errors, access times, DOUT crossings that are missing)."""
+    time = vector(table, "time")
+    half = vdd / 2
+    period = plan.PERIOD_NS * 1e-9
+    clk = vector(table, "clk")
+    dout = [vector(table, f"dout{bit}") for bit in range(plan.BITS)]
+    errors = 0
+    access = []
+    missing = []
+    previous = 0
+    for rise, word, data in reads:
+        t_clk = clock_edge(time, clk, half, rise, period)
+        sample = rise + 0.95 * period
+        for bit in range(plan.BITS):
+            want = (data >> bit) & 1
+            got = 1 if value_at(time, dout[bit], sample) > half else 0
+            errors += got != want
+            if want != (previous >> bit) & 1:
+                direction = "rise" if want else "fall"
+                t = crossing(time, dout[bit], half, direction, t_clk, sample)
+                if t is None:
+                    missing.append(f"DOUT{bit} at {rise * 1e9:.1f} ns")
+                else:
+                    access.append(t - t_clk)
+        previous = data
+    return errors, access, missing
+
+
+def sense_figures(table, vdd, reads, columns):
+    """Bitline and sense-node figures of reads [(rise_s, word, data)] over the given
+    columns. Splits are signed by the stored bit, so a split the wrong way is negative."""
+    time = vector(table, "time")
+    half = vdd / 2
+    period = plan.PERIOD_NS * 1e-9
+    clk = vector(table, "clk")
+    sae = vector(table, "xcore.sae")
+    dwl = vector(table, "xcore.dwl")
+    lines = {}
+    for column in columns:
+        lines[column] = [vector(table, f"xcore.xarr.xcol{column}.{node}") for node in ("bl", "blb", "so", "sob")]
+
+    splits, so_splits, swings, overshoots = [], [], [], []
+    wl_dwl, wl_sae, clk_wl, clk_sae = [], [], [], []
+    for rise, word, data in reads:
+        t_clk = clock_edge(time, clk, half, rise, period)
+        wl = vector(table, f"xcore.wl{word}")
+        where = f"read of word {word} at {rise * 1e9:.1f} ns"
+        t_wl = edge(time, wl, half, "rise", rise - period / 4, rise + period / 2, f"WL{word} in the {where}")
+        t_dwl = edge(time, dwl, half, "rise", rise - period / 4, rise + period / 2, f"DWL in the {where}")
+        t_sae = edge(time, sae, half, "rise", t_clk, rise + period / 2, f"SAE in the {where}")
+        wl_dwl.append(t_dwl - t_wl)
+        wl_sae.append(t_sae - t_wl)
+        clk_wl.append(t_wl - t_clk)
+        clk_sae.append(t_sae - t_clk)
+        window = [k for k, t in enumerate(time) if t_clk <= t <= rise + period / 2]
+        for column in columns:
+            bl, blb, so, sob = lines[column]
+            sign = 1 if (data >> column) & 1 else -1
+            split = sign * (value_at(time, bl, t_sae) - value_at(time, blb, t_sae))
+            so_split = sign * (value_at(time, so, t_sae) - value_at(time, sob, t_sae))
+            swing = vdd - min(min(bl[k], blb[k]) for k in window)
+            splits.append(split)
+            so_splits.append(so_split)
+            swings.append(swing)
+            overshoots.append(swing - split)
+
+    return {
+        "split_mv": 1e3 * min(splits),
+        "so_split_mv": 1e3 * min(so_splits),
+        "bl_swing_mv": 1e3 * max(swings),
+        "bl_overshoot_mv": 1e3 * max(overshoots),
+        "wl_dwl_ps": 1e12 * max(wl_dwl, key=abs),
+        "wl_sae_ps": 1e12 * min(wl_sae),
+        "clk_wl_ns": 1e9 * max(clk_wl),
+        "clk_sae_ns": 1e9 * max(clk_sae),
+    }
+
+
+def read_figures(table, vdd, reads, columns):
+    """Figures of the read bench, and a problem or None. Every figure is computed
+    before the access is judged, so that a missing DOUT edge still leaves the rest."""
+    errors, access, missing = data_figures(table, vdd, reads)
+    figures = {"bit_errors": errors}
+    figures.update(sense_figures(table, vdd, reads, columns))
+    if missing or not access:
+        return figures, f"access: missing DOUT crossings: {', '.join(missing[:8]) or 'no DOUT moved'}"
+    figures["access_ns"] = 1e9 * max(access)
+    return figures, None
+
+
 # PATTERN
-def pattern_figures(table, vdd, reads, accesses):
+def pattern_figures(table, vdd, reads, accesses, columns=COLUMNS):
     """reads: [(rise_s, word, data)]; accesses: [(rise_s, word, op)], both in seconds."""
     time = vector(table, "time")
     half = vdd / 2
@@ -102,42 +209,17 @@ def pattern_figures(table, vdd, reads, accesses):
     clk = vector(table, "clk")
     sae = vector(table, "xcore.sae")
     pchb = vector(table, "xcore.pchb")
-    dout = [vector(table, f"dout{bit}") for bit in range(plan.BITS)]
     wl = [vector(table, f"xcore.wl{w}") for w in range(plan.WORDS)]
 
-    errors = 0
-    access = []
-    missing = []
-    previous = 0
-    splits, swings, sae_gaps = [], [], []
+    errors, access, missing = data_figures(table, vdd, reads)
+    sense = sense_figures(table, vdd, reads, columns)
+
+    sae_gaps = []
     for rise, word, data in reads:
-        t_clk = crossing(time, clk, half, "rise", rise - period / 4, rise + period / 4)
-        if t_clk is None:
-            raise MeasureError(f"no CLK edge near {rise * 1e9:.1f} ns")
-        sample = rise + 0.95 * period
-        for bit in range(plan.BITS):
-            want = (data >> bit) & 1
-            got = 1 if value_at(time, dout[bit], sample) > half else 0
-            errors += got != want
-            if want != (previous >> bit) & 1:
-                edge = "rise" if want else "fall"
-                t = crossing(time, dout[bit], half, edge, t_clk, rise + 0.95 * period)
-                if t is None:
-                    missing.append(f"DOUT{bit} at {rise * 1e9:.1f} ns")
-                else:
-                    access.append(t - t_clk)
-        previous = data
+        t_clk = clock_edge(time, clk, half, rise, period)
         t_sae = crossing(time, sae, half, "rise", t_clk, rise + period / 2)
         if t_sae is None:
             raise MeasureError(f"SAE did not rise in the read at {rise * 1e9:.1f} ns")
-        for column in COLUMNS:
-            bl = vector(table, f"xcore.xarr.xcol{column}.bl")
-            blb = vector(table, f"xcore.xarr.xcol{column}.blb")
-            diff = value_at(time, bl, t_sae) - value_at(time, blb, t_sae)
-            splits.append(diff if (data >> column) & 1 else -diff)
-            lowest = min(min(v for t, v in zip(time, line) if t_clk <= t <= rise + period / 2)
-                         for line in (bl, blb))
-            swings.append(vdd - lowest)
         t_sae_fall = crossing(time, sae, half, "fall", t_sae, rise + period)
         t_pch_on = crossing(time, pchb, half, "fall", rise + period / 2, rise + period)
         if t_sae_fall is None or t_pch_on is None:
@@ -159,8 +241,12 @@ def pattern_figures(table, vdd, reads, accesses):
 
     figures = {
         "bit_errors": errors,
-        "split_mv": 1e3 * min(splits),
-        "bl_swing_mv": 1e3 * max(swings),
+        "split_mv": sense["split_mv"],
+        "so_split_mv": sense["so_split_mv"],
+        "bl_swing_mv": sense["bl_swing_mv"],
+        "bl_overshoot_mv": sense["bl_overshoot_mv"],
+        "wl_dwl_ps": sense["wl_dwl_ps"],
+        "wl_sae_ps": sense["wl_sae_ps"],
         "clk_wl_ns": 1e9 * max(clk_wl),
         "pch_wl_gap_ps": 1e12 * min(pch_wl),
         "wl_pch_gap_ps": 1e12 * min(wl_pch),
@@ -224,7 +310,7 @@ def seconds(plan_reads):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("pattern", "leakage"):
+    if len(argv) != 2 or argv[1] not in ("pattern", "read", "leakage"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     try:
@@ -236,18 +322,21 @@ def main(argv):
             reads = seconds(plan.read_cycles(march))
             accesses = [(plan.rise_ns(k) * 1e-9, word, op) for k, (op, word, _) in enumerate(march)]
             figures, problem = pattern_figures(table, vdd, reads, accesses)
-            for name, value in figures.items():
-                print(f"{name} = {value:.6g}")
-            if problem:
-                raise MeasureError(problem)
+        elif argv[1] == "read":
+            table = read_table(folder / "read.dat")
+            reads = seconds(plan.read_cycles(plan.READ_PLAN))
+            figures, problem = read_figures(table, vdd, reads, range(plan.BITS))
         else:
-            reads = seconds(plan.read_cycles(plan.readback(), offset=plan.LEAK_READ))
+            reads = seconds(plan.LEAKAGE.read_cycles(plan.readback(), offset=plan.LEAK_READ))
             errors = readback_errors(read_table(folder / "readback.dat"), vdd, reads)
             t_window = plan.LEAK_WINDOW_NS[1] * 1e-9
             count, total = mid_rail_nodes(read_table(folder / "nodes.dat"), vdd, t_window)
-            print(f"retention_errors = {errors}")
-            print(f"mid_rail_nodes = {count}")
-            print(f"storage_nodes = {total}")
+            figures = {"retention_errors": errors, "mid_rail_nodes": count, "storage_nodes": total}
+            problem = None
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        if problem:
+            raise MeasureError(problem)
     except MeasureError as problem:
         print(f"macro_post: {problem}", file=sys.stderr)
         return 1

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Cycle plan and input waveforms of the whole-macro pattern benches.
 
-`python3 benches/pattern_gen.py` rewrites benches/include/*_stim.sp from the
-plans below; the post scripts import the same plans for the expected data.
+`python3 benches/pattern_gen.py` rewrites the stimulus, initial-state and save
+includes in benches/include/ from the plans below; the post scripts import the
+same plans for the expected data.
 """
 import pathlib
 import sys
@@ -10,15 +11,13 @@ import sys
 PERIOD_NS = 20.0
 FIRST_RISE_NS = 10.0
 EDGE_NS = 0.1
-SETUP_NS = 5.0           # inputs change this long before the rising edge
-RESET_RELEASE_NS = 50.0
-IDLE_CYCLES = 13         # first access 220 ns after RST_N rises, past the 200 ns bias settling
 WORDS = 16
 BITS = 16
 SOURCE_OHMS = 1000       # source impedance of every bench input
 IREF_AMPS = 10e-6
 IREF_SHUNT_OHMS = 10e6
 
+SAVED_COLUMNS = (0, 1, 14, 15)
 CHECKER = [0x5555 if w % 2 == 0 else 0xAAAA for w in range(WORDS)]
 MASK = (1 << BITS) - 1
 
@@ -44,15 +43,46 @@ def readback():
     return [("read", w, CHECKER[w]) for w in range(WORDS)]
 
 
+class Timeline:
+    """Clock and reset timing of one bench. Access cycle 0 rises idle_cycles
+    periods after the first clock edge. Inputs change setup_ns before each
+    rising edge. With iref_at_start, IREF is on from t=0 rather than following
+    RST_N, so that the delay-line mirror settles in the operating point."""
+
+    def __init__(self, idle_cycles, reset_release_ns, setup_ns, iref_at_start):
+        self.idle_cycles = idle_cycles
+        self.reset_release_ns = reset_release_ns
+        self.setup_ns = setup_ns
+        self.iref_at_start = iref_at_start
+
+    def rise_ns(self, cycle):
+        """Rising edge of access cycle `cycle`."""
+        return FIRST_RISE_NS + PERIOD_NS * (self.idle_cycles + cycle)
+
+    def read_cycles(self, plan, offset=0):
+        """(rise time, word, expected data) of each read in the plan."""
+        return [(self.rise_ns(offset + k), word, data)
+                for k, (op, word, data) in enumerate(plan) if op == "read"]
+
+
+# BENCH TIMING
+# Pattern, energy and read run IREF from t=0 and release RST_N in the low phase
+# of the first cycle. The sequencer arms at the next rising edge, and the first
+# access follows one cycle later. Inputs change with the falling clock edge, so
+# that they add no breakpoints of their own.
+# The leakage bench keeps IREF with RST_N and 13 idle cycles, because its
+# read-back after the reset has to wait for the bias in any case.
+FAST = Timeline(idle_cycles=2, reset_release_ns=25.0, setup_ns=PERIOD_NS / 2, iref_at_start=True)
+LEAKAGE = Timeline(idle_cycles=13, reset_release_ns=50.0, setup_ns=5.0, iref_at_start=False)
+
+
 def rise_ns(cycle):
-    """Rising edge of access cycle `cycle` (0 is the first access)."""
-    return FIRST_RISE_NS + PERIOD_NS * (IDLE_CYCLES + cycle)
+    """Rising edge of access cycle `cycle` of the pattern."""
+    return FAST.rise_ns(cycle)
 
 
 def read_cycles(plan, offset=0):
-    """(rise time, word, expected data) of each read in the plan."""
-    return [(rise_ns(offset + k), word, data)
-            for k, (op, word, data) in enumerate(plan) if op == "read"]
+    return FAST.read_cycles(plan, offset)
 
 
 class Wave:
@@ -75,37 +105,42 @@ class Wave:
                 f"r{name} {node}_src {node} {SOURCE_OHMS}")
 
     def current(self, name, node, amps):
+        if len(self.points) == 1:
+            return f"i{name} VDDIREF {node} {self.points[0][1] * amps:g}"
         body = " ".join(f"{t:.3f}n {level * amps:g}" for t, level in self.points)
         return f"i{name} VDDIREF {node} pwl({body})"
 
 
-def stimulus(segments, stop_ns, title, clock_high=None):
+def stimulus(timeline, segments, stop_ns, title, clock_high=None):
     """segments: [(start cycle, plan)], or (cycle, "reset_low" or "reset_high", offset_ns)
     for an RST_N edge at that cycle's rising edge plus offset_ns. clock_high=(first, last)
     holds CLK high from the rise of cycle `first` to the fall of cycle `last`."""
+    rise = timeline.rise_ns
     clk = Wave(0)
     t = FIRST_RISE_NS
     while t < stop_ns:
-        if clock_high and rise_ns(clock_high[0]) < t <= rise_ns(clock_high[1]):
+        if clock_high and rise(clock_high[0]) < t <= rise(clock_high[1]):
             t += PERIOD_NS
             continue
         clk.set(t, 1)
-        if not (clock_high and rise_ns(clock_high[0]) <= t < rise_ns(clock_high[1])):
+        if not (clock_high and rise(clock_high[0]) <= t < rise(clock_high[1])):
             clk.set(t + PERIOD_NS / 2, 0)
         t += PERIOD_NS
     rst = Wave(0)
-    rst.set(RESET_RELEASE_NS, 1)
+    rst.set(timeline.reset_release_ns, 1)
     en, we = Wave(0), Wave(0)
     addr = [Wave(0) for _ in range(4)]
     din = [Wave(0) for _ in range(BITS)]
     for segment in segments:
         if len(segment) == 3:
             cycle, edge, offset = segment
-            rst.set(rise_ns(cycle) + offset, 1 if edge == "reset_high" else 0)
+            rst.set(rise(cycle) + offset, 1 if edge == "reset_high" else 0)
             continue
         start, plan = segment
         for k, (op, word, data) in enumerate(plan):
-            t_in = rise_ns(start + k) - SETUP_NS
+            t_in = rise(start + k) - timeline.setup_ns
+            if t_in < timeline.reset_release_ns:
+                raise ValueError(f"access {start + k} sets its inputs before RST_N rises")
             en.set(t_in, 1)
             we.set(t_in, 1 if op == "write" else 0)
             for bit in range(4):
@@ -113,13 +148,18 @@ def stimulus(segments, stop_ns, title, clock_high=None):
             if op == "write":
                 for bit in range(BITS):
                     din[bit].set(t_in, (data >> bit) & 1)
-        en.set(rise_ns(start + len(plan)) - SETUP_NS, 0)
+        en.set(rise(start + len(plan)) - timeline.setup_ns, 0)
+
     # IREF follows RST_N: the chip turns it off in reset, on again with RST_N
-    iref = Wave(0)
-    for t_end, level in rst.points[2::2]:
-        t_start = t_end - EDGE_NS
-        iref.set(t_start - EDGE_NS if level == 0 else t_start, level)
-    lines = [f"* {title}", "* generated by benches/pattern_gen.py; edit the script, not this file",
+    if timeline.iref_at_start:
+        iref = Wave(1)
+    else:
+        iref = Wave(0)
+        for t_end, level in rst.points[2::2]:
+            t_start = t_end - EDGE_NS
+            iref.set(t_start - EDGE_NS if level == 0 else t_start, level)
+
+    lines = [f"* {title}", GENERATED,
              clk.spice("clk", "CLK"), rst.spice("rst", "RST_N"), en.spice("en", "EN"), we.spice("we", "WE"),
              iref.current("iref", "IREF", IREF_AMPS), f"riref VDDIREF IREF {IREF_SHUNT_OHMS}"]
     lines += [addr[bit].spice(f"addr{bit}", f"ADDR{bit}") for bit in range(4)]
@@ -127,48 +167,95 @@ def stimulus(segments, stop_ns, title, clock_high=None):
     return "\n".join(lines) + "\n"
 
 
-PATTERN_STOP_NS = rise_ns(len(march())) + PERIOD_NS
+GENERATED = "* generated by benches/pattern_gen.py; edit the script, not this file"
+PATTERN_STOP_NS = FAST.rise_ns(len(march())) + PERIOD_NS
+
 # Leakage: checkerboard written, then RST_N falls 3 ns into a write of word 9 (same data)
 # and CLK stops high. RST_N rises 28 cycles later with CLK still high; CLK runs again one
 # cycle after, and the words are read back 12 idle cycles later (past the 200 ns settling).
 LEAK_WRITE = 0
 LEAK_ABORT = WORDS
-LEAK_RESET_NS = rise_ns(LEAK_ABORT) + 3.0
+LEAK_RESET_NS = LEAKAGE.rise_ns(LEAK_ABORT) + 3.0
 LEAK_RELEASE_CYCLE = LEAK_ABORT + 28
-LEAK_RELEASE_NS = rise_ns(LEAK_RELEASE_CYCLE) + 2.0
+LEAK_RELEASE_NS = LEAKAGE.rise_ns(LEAK_RELEASE_CYCLE) + 2.0
 LEAK_CLOCK_HIGH = (LEAK_ABORT, LEAK_RELEASE_CYCLE + 1)
 LEAK_READ = LEAK_RELEASE_CYCLE + 13
 LEAK_WINDOW_NS = (LEAK_RESET_NS + 300.0, LEAK_RELEASE_NS - 10.0)
-LEAKAGE_STOP_NS = rise_ns(LEAK_READ + WORDS) + PERIOD_NS
-# Energy: write two words, then read them; the second read is the one counted
+LEAKAGE_STOP_NS = LEAKAGE.rise_ns(LEAK_READ + WORDS) + PERIOD_NS
+
+# Energy: write two words, then read them; the second read is the one counted, and
+# the idle figure is taken over the cycle in which the sequencer arms
 ENERGY_PLAN = [("write", 0, CHECKER[0]), ("write", 1, CHECKER[1]),
                ("read", 0, CHECKER[0]), ("read", 1, CHECKER[1]), ("read", 0, CHECKER[0])]
-ENERGY_STOP_NS = rise_ns(len(ENERGY_PLAN)) + PERIOD_NS
+ENERGY_COUNTED = 3
+ENERGY_IDLE = -1
+ENERGY_STOP_NS = FAST.rise_ns(len(ENERGY_PLAN)) + PERIOD_NS
+
+# Read: the cells start in the checkerboard, so there are no writes. Word 15 first,
+# so that every DOUT moves in every read and both polarities reach each column.
+READ_PLAN = [("read", 15, CHECKER[15]), ("read", 0, CHECKER[0]), ("read", 1, CHECKER[1])]
+READ_STOP_NS = FAST.rise_ns(len(READ_PLAN))
 
 
-def storage_saves():
-    nodes = [f"v(xcore.xarr.xcol{c}.xc{r}.{n})" for c in range(BITS) for r in range(WORDS) for n in ("q", "qb")]
-    lines = ["* Every storage node of the array, for the retention check",
-             "* generated by benches/pattern_gen.py; edit the script, not this file"]
+def read_cycles_of_read():
+    return FAST.read_cycles(READ_PLAN)
+
+
+def checkerboard_ic(prefix="xcore.xarr."):
+    """.ic lines that put every cell in the checkerboard. They must follow the
+    fixture, whose own .ic lines put every Q low, because the last .ic on a node wins."""
+    lines = ["* Checkerboard state of the bitcells of the whole-macro fixture", GENERATED]
+    for col in range(BITS):
+        for row in range(WORDS):
+            cell = f"{prefix}xcol{col}.xc{row}"
+            q = (CHECKER[row] >> col) & 1
+            lines.append(f".ic v({cell}.q)={'{vdd}' if q else 0} v({cell}.qb)={0 if q else '{vdd}'}")
+    return "\n".join(lines) + "\n"
+
+
+def column_saves(columns, title):
+    nodes = [f"v(xcore.xarr.xcol{c}.{n})" for c in columns for n in ("bl", "blb", "so", "sob")]
+    lines = [f"* {title}", GENERATED]
     for k in range(0, len(nodes), 4):
         lines.append(".save " + " ".join(nodes[k:k + 4]))
     return "\n".join(lines) + "\n"
 
 
+def storage_saves():
+    nodes = [f"v(xcore.xarr.xcol{c}.xc{r}.{n})" for c in range(BITS) for r in range(WORDS) for n in ("q", "qb")]
+    lines = ["* Every storage node of the array, for the retention check", GENERATED]
+    for k in range(0, len(nodes), 4):
+        lines.append(".save " + " ".join(nodes[k:k + 4]))
+    return "\n".join(lines) + "\n"
+
+
+def includes():
+    """Every generated include, by file name."""
+    return {
+        "storage_save.sp": storage_saves(),
+        "pattern_stim.sp": stimulus(FAST, [(0, march())], PATTERN_STOP_NS,
+                                    "Pattern inputs: checkerboard, then read-invert up and down"),
+        "leakage_stim.sp": stimulus(
+            LEAKAGE, [(LEAK_WRITE, retention() + [("write", 9, CHECKER[9])]),
+                      (LEAK_ABORT, "reset_low", 3.0), (LEAK_RELEASE_CYCLE, "reset_high", 2.0),
+                      (LEAK_READ, readback())], LEAKAGE_STOP_NS,
+            "Leakage inputs: checkerboard, reset during a write with CLK stopped high, "
+            "release with CLK high, read back", clock_high=LEAK_CLOCK_HIGH),
+        "energy_stim.sp": stimulus(FAST, [(0, ENERGY_PLAN)], ENERGY_STOP_NS,
+                                   "Energy inputs: two writes, three reads"),
+        "read_stim.sp": stimulus(FAST, [(0, READ_PLAN)], READ_STOP_NS,
+                                 "Read inputs: words 15, 0 and 1 from the checkerboard held by .ic"),
+        "read_ic.sp": checkerboard_ic(),
+        "column_save.sp": column_saves(SAVED_COLUMNS, "Bitlines and sense nodes of the columns the pattern post reads"),
+        "read_save.sp": column_saves(range(BITS), "Bitlines and sense nodes of every column, for the read bench"),
+    }
+
+
 def main():
     out = pathlib.Path(__file__).resolve().parent / "include"
     out.mkdir(exist_ok=True)
-    (out / "storage_save.sp").write_text(storage_saves())
-    (out / "pattern_stim.sp").write_text(
-        stimulus([(0, march())], PATTERN_STOP_NS, "Pattern inputs: checkerboard, then read-invert up and down"))
-    (out / "leakage_stim.sp").write_text(
-        stimulus([(LEAK_WRITE, retention() + [("write", 9, CHECKER[9])]),
-                  (LEAK_ABORT, "reset_low", 3.0), (LEAK_RELEASE_CYCLE, "reset_high", 2.0),
-                  (LEAK_READ, readback())], LEAKAGE_STOP_NS,
-                 "Leakage inputs: checkerboard, reset during a write with CLK stopped high, "
-                 "release with CLK high, read back", clock_high=LEAK_CLOCK_HIGH))
-    (out / "energy_stim.sp").write_text(
-        stimulus([(0, ENERGY_PLAN)], ENERGY_STOP_NS, "Energy inputs: two writes, three reads"))
+    for name, text in includes().items():
+        (out / name).write_text(text)
     return 0
 
 

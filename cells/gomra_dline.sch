@@ -20,44 +20,44 @@ C {lab_pin.sym} -820 400 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} -780 430 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} -780 400 0 1 {name=l4 lab=VSS}
 T {reference diode for 10 uA. L 1 for matching and output resistance} -760 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 400 0 0 {name=MNLEG1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 400 0 0 {name=MNLEG1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 370 0 1 {name=l5 lab=NLEG}
 C {lab_pin.sym} -620 400 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} -580 430 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -580 400 0 1 {name=l8 lab=VSS}
-T {six unit legs, 1:6 mirror, 60 uA. Sets the ramp on X against the base and trim caps} -560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 400 0 0 {name=MNLEG2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {six legs of twice the diode, 1:12, 120 uA. Sets the ramp on X against the base and trim caps, and is fast enough that X crosses the trip in about 30 ps at code 0} -560 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 400 0 0 {name=MNLEG2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 370 0 1 {name=l9 lab=NLEG}
 C {lab_pin.sym} -420 400 0 0 {name=l10 lab=IREF}
 C {lab_pin.sym} -380 430 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} -380 400 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=MNLEG3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=MNLEG3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 370 0 1 {name=l13 lab=NLEG}
 C {lab_pin.sym} -220 400 0 0 {name=l14 lab=IREF}
 C {lab_pin.sym} -180 430 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} -180 400 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNLEG4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNLEG4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l17 lab=NLEG}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=IREF}
 C {lab_pin.sym} 20 430 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNLEG5 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNLEG5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l115 lab=NLEG}
 C {lab_pin.sym} 180 400 0 0 {name=l116 lab=IREF}
 C {lab_pin.sym} 220 430 0 1 {name=l117 lab=VSS}
 C {lab_pin.sym} 220 400 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MNLEG6 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MNLEG6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l119 lab=NLEG}
 C {lab_pin.sym} 380 400 0 0 {name=l120 lab=IREF}
 C {lab_pin.sym} 420 430 0 1 {name=l121 lab=VSS}
 C {lab_pin.sym} 420 400 0 1 {name=l122 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MNRST l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MNRST l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 170 0 1 {name=l21 lab=NSTART}
 C {lab_pin.sym} -420 200 0 0 {name=l22 lab=RST_N}
 C {lab_pin.sym} -380 230 0 1 {name=l23 lab=NLEG}
 C {lab_pin.sym} -380 200 0 1 {name=l24 lab=VSS}
 T {cuts the legs in reset. Above the legs, so their sources sit at VSS like the diode's} -360 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 0 0 0 {name=MNSTART l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 0 0 0 {name=MNSTART l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 1 {name=l25 lab=X}
 C {lab_pin.sym} -420 0 0 0 {name=l26 lab=DWL}
 C {lab_pin.sym} -380 30 0 1 {name=l27 lab=NSTART}
@@ -69,42 +69,42 @@ C {lab_pin.sym} -420 -200 0 0 {name=l30 lab=DWL}
 C {lab_pin.sym} -380 -170 0 1 {name=l31 lab=X}
 C {lab_pin.sym} -380 -200 0 1 {name=l32 lab=VDD}
 T {unstarved, so X and the trim caps are back at VDD early in precharge} -360 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPT0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPT0 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l34 lab=TRIMB0}
 C {lab_pin.sym} 220 -170 0 1 {name=l35 lab=BOT0}
 C {lab_pin.sym} 220 -200 0 1 {name=l36 lab=VDD}
 T {bottom-plate switch to VDD with the full gate drive, so its RC (about 5 ps) is small against the ramp. Off, the plate floats between the rails and adds only its junction in series. W scales with the cap} 240 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPT1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPT1 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 380 -200 0 0 {name=l38 lab=TRIMB1}
 C {lab_pin.sym} 420 -170 0 1 {name=l39 lab=BOT1}
 C {lab_pin.sym} 420 -200 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPT2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPT2 l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=l42 lab=TRIMB2}
 C {lab_pin.sym} 620 -170 0 1 {name=l43 lab=BOT2}
 C {lab_pin.sym} 620 -200 0 1 {name=l44 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 220 0 0 0 {name=CT0 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 0 0 0 {name=CT0 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l45 lab=X}
 C {lab_pin.sym} 220 30 0 1 {name=l46 lab=BOT0}
-T {trim unit, about 2.2 fF between X and its switch. One step is C x (VDD - trip) / 60 uA, 16 ps at tt} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CT1A model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
+T {trim unit, about 9 fF between X and its switch. One step is C x (VDD - trip) / 120 uA, about 40 ps at tt. Below the model's 7 um range, as a MIM this small must be; its area term dominates} 240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CT1A model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l47 lab=X}
 C {lab_pin.sym} 420 30 0 1 {name=l48 lab=BOT1}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=CT1B model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=CT1B model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 1 {name=l49 lab=X}
 C {lab_pin.sym} 480 30 0 1 {name=l50 lab=BOT1}
-C {sg13g2_pr/cap_cmim.sym} 620 0 0 0 {name=CT2A model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 0 0 0 {name=CT2A model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l51 lab=X}
 C {lab_pin.sym} 620 30 0 1 {name=l52 lab=BOT2}
-C {sg13g2_pr/cap_cmim.sym} 680 0 0 0 {name=CT2B model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 0 0 0 {name=CT2B model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 680 -30 0 1 {name=l53 lab=X}
 C {lab_pin.sym} 680 30 0 1 {name=l54 lab=BOT2}
-C {sg13g2_pr/cap_cmim.sym} 740 0 0 0 {name=CT2C model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 740 0 0 0 {name=CT2C model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l55 lab=X}
 C {lab_pin.sym} 740 30 0 1 {name=l56 lab=BOT2}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CT2D model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CT2D model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l57 lab=X}
 C {lab_pin.sym} 800 30 0 1 {name=l58 lab=BOT2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MPTB0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -138,46 +138,46 @@ C {lab_pin.sym} 620 -380 0 1 {name=l79 lab=TRIMB2}
 C {lab_pin.sym} 580 -350 0 0 {name=l80 lab=TRIM2}
 C {lab_pin.sym} 620 -320 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 620 -350 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPTRIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPTRIP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 980 -200 0 0 {name=l84 lab=X}
 C {lab_pin.sym} 1020 -170 0 1 {name=l85 lab=LINE}
 C {lab_pin.sym} 1020 -200 0 1 {name=l86 lab=VDD}
-T {P 4x N puts the trip above VDD/2, so X reaches it early in the ramp} 1040 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNTRIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {P 5x N puts the trip above VDD/2, so X reaches it early in the ramp. Small, so its own load does not slow the ramp} 1040 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNTRIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l87 lab=LINE}
 C {lab_pin.sym} 980 0 0 0 {name=l88 lab=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l90 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MPSEN l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MPSEN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -230 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 1280 -200 0 0 {name=l92 lab=SEN}
 C {lab_pin.sym} 1320 -170 0 1 {name=l93 lab=SAEB}
 C {lab_pin.sym} 1320 -200 0 1 {name=l94 lab=VDD}
 T {SAE = SEN AND LINE. NAND sized for an effort of about 3 into the output stage} 1340 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=MPLINE l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=MPLINE l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 1480 -200 0 0 {name=l96 lab=LINE}
 C {lab_pin.sym} 1520 -170 0 1 {name=l97 lab=SAEB}
 C {lab_pin.sym} 1520 -200 0 1 {name=l98 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MNLINE l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MNLINE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l99 lab=SAEB}
 C {lab_pin.sym} 1280 0 0 0 {name=l100 lab=LINE}
 C {lab_pin.sym} 1320 30 0 1 {name=l101 lab=NSEN}
 C {lab_pin.sym} 1320 0 0 1 {name=l102 lab=VSS}
 T {LINE is the late input, so it sits next to the output} 1340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MNSEN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MNSEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 1 {name=l103 lab=NSEN}
 C {lab_pin.sym} 1280 200 0 0 {name=l104 lab=SEN}
 C {lab_pin.sym} 1320 230 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 1320 200 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MPSAE l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MPSAE l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 1780 -200 0 0 {name=l108 lab=SAEB}
 C {lab_pin.sym} 1820 -170 0 1 {name=l109 lab=SAE}
 C {lab_pin.sym} 1820 -200 0 1 {name=l110 lab=VDD}
-T {SAE load is 100 to 130 fF (16 sense amplifiers, control and wire)} 1840 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNSAE l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {SAE load is about 80 fF: 16 sense amplifiers and output latches, the phase control and 15 fF of wire} 1840 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNSAE l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l111 lab=SAE}
 C {lab_pin.sym} 1780 0 0 0 {name=l112 lab=SAEB}
 C {lab_pin.sym} 1820 30 0 1 {name=l113 lab=VSS}

@@ -7,21 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -50 80 -50 {}
-L 4 -80 50 80 50 {}
-L 4 -80 -50 -80 50 {}
-L 4 80 -50 80 50 {}
-L 4 -100 -20 -80 -20 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=WLEN dir=in}
-T {WLEN} -75 -25 0 0 0.15 0.15 {}
-L 4 100 -20 80 -20 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=DWL dir=out}
-T {DWL} 75 -25 0 1 0.15 0.15 {}
-L 4 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
-T {VDD} -75 -5 0 0 0.15 0.15 {}
-L 4 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-T {VSS} -75 15 0 0 0.15 0.15 {}
-T {@symname} 0 -65 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 55 0 0 0.2 0.2 {hcenter=true}
+L 4 -80 -60 80 -60 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -60 -80 60 {}
+L 4 80 -60 80 60 {}
+L 4 -100 -30 -80 -30 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=WLEN dir=in}
+T {WLEN} -75 -35 0 0 0.15 0.15 {}
+L 4 100 -30 80 -30 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=DWL dir=out}
+T {DWL} 75 -35 0 1 0.15 0.15 {}
+L 4 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VDD dir=inout}
+T {VDD} -75 5 0 0 0.15 0.15 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VSS dir=inout}
+T {VSS} -75 25 0 0 0.15 0.15 {}
+T {@symname} 0 -75 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}

@@ -7,27 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -70 80 -70 {}
-L 4 -80 70 80 70 {}
-L 4 -80 -70 -80 70 {}
-L 4 80 -70 80 70 {}
+L 4 -80 -80 80 -80 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -80 -80 80 {}
+L 4 80 -80 80 80 {}
+L 4 -100 -60 -80 -60 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=PA dir=in}
+T {PA} -75 -65 0 0 0.15 0.15 {}
 L 4 -100 -40 -80 -40 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=PA dir=in}
-T {PA} -75 -45 0 0 0.15 0.15 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=PB dir=in}
+T {PB} -75 -45 0 0 0.15 0.15 {}
 L 4 -100 -20 -80 -20 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=PB dir=in}
-T {PB} -75 -25 0 0 0.15 0.15 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=WLCUT dir=in}
+T {WLCUT} -75 -25 0 0 0.15 0.15 {}
 L 4 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=WLCUTB dir=in}
-T {WLCUTB} -75 -5 0 0 0.15 0.15 {}
-L 4 100 -40 80 -40 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=WL dir=out}
-T {WL} 75 -45 0 1 0.15 0.15 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VWL dir=inout}
+T {VWL} -75 -5 0 0 0.15 0.15 {}
+L 4 100 -60 80 -60 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=WL dir=out}
+T {WL} 75 -65 0 1 0.15 0.15 {}
 L 4 -100 20 -80 20 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=VDD dir=inout}
 T {VDD} -75 15 0 0 0.15 0.15 {}
 L 4 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
 T {VSS} -75 35 0 0 0.15 0.15 {}
-T {@symname} 0 -85 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 75 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 0 -95 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 85 0 0 0.2 0.2 {hcenter=true}

@@ -1,9 +1,10 @@
-* GOMRA column: precharge, 16 bitcells, write driver, sense amplifier and output latch
+* GOMRA column: precharge, bitline load, 16 bitcells, write driver, sense amplifier and output latch
 * Precharge and output latch have supply pins of their own, joined to VDD at the macro,
 * so that benches can meter the bitline restore and the outputs apart.
 .subckt gomra_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PCHB WDE SAE D RST_N DOUT VDDAR VDDPCH VDDOUT VDD VSS
 xpch BL BLB PCHB VDDPCH gomra_precharge
+xload BL BLB VSS gomra_blload
 xc0 BL BLB WL0 VDDAR VSS gomra_bitcell
 xc1 BL BLB WL1 VDDAR VSS gomra_bitcell
 xc2 BL BLB WL2 VDDAR VSS gomra_bitcell
@@ -24,8 +25,4 @@ xwd BL BLB D WDE VDD VSS gomra_wdriver
 xsa BL BLB SAE PCHB SO SOB VDD VSS gomra_senseamp
 xol SO SOB SAE RST_N DOUT VDDOUT VSS gomra_outlatch
 
-* ESTIMATED WIRE LOADS
-* Metal2 bitlines over 16 cells of about 2.6 um and the periphery, 0.2 fF/um with coupling
-cbl BL VSS 10f
-cblb BLB VSS 10f
 .ends gomra_column

@@ -5,78 +5,11 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 import macro_post as post  # noqa: E402
 import pattern_gen as plan  # noqa: E402
 
-VDD = 1.2
-NS = 1e-9
-PERIOD = plan.PERIOD_NS * NS
-
-
-def steps(time, start, changes):
-    """Logic waveform sampled on `time`: level `start`, then (t, level) edges of 50 ps."""
-    out = []
-    for t in time:
-        level = start
-        for t_edge, new in changes:
-            if t >= t_edge + 50e-12:
-                level = new
-            elif t > t_edge:
-                level = level + (new - level) * (t - t_edge) / 50e-12
-                break
-        out.append(level * VDD)
-    return out
-
-
-def macro(reads, access_ns=2.0, split_v=0.15, late=None, wrong_bit=None, wrong_edge=None):
-    """Synthetic waveforms of a macro that reads `reads` [(rise_s, word, data)]."""
-    stop = reads[-1][0] + 1.5 * PERIOD
-    time = [k * 10e-12 for k in range(int(stop / 10e-12))]
-    table = {"time": time}
-    rises = [r for r, _, _ in reads]
-    table["clk"] = steps(time, 0, [e for r in rises for e in ((r, 1), (r + PERIOD / 2, 0))])
-    table["xcore.sae"] = steps(time, 0, [e for r in rises for e in ((r + 1.5 * NS, 1), (r + PERIOD / 2 + 0.1 * NS, 0))])
-    table["xcore.pchb"] = steps(time, 0, [e for r in rises for e in ((r + 0.1 * NS, 1), (r + PERIOD / 2 + 0.5 * NS, 0))])
-    for w in range(plan.WORDS):
-        edges = []
-        for r, word, _ in reads:
-            if word == w:
-                edges += [(r + 0.5 * NS, 1), (r + 1.7 * NS, 0)]
-        table[f"xcore.wl{w}"] = steps(time, 0, edges)
-    level = [0] * plan.BITS
-    douts = {bit: [] for bit in range(plan.BITS)}
-    for k, (r, _, data) in enumerate(reads):
-        delay = (late or {}).get(k, access_ns) * NS
-        for bit in range(plan.BITS):
-            want = (data >> bit) & 1
-            if (k, bit) == wrong_bit:
-                want ^= 1
-            if want != level[bit] and (k, bit) != wrong_edge:
-                douts[bit].append((r + delay, want))
-                level[bit] = want
-    for bit in range(plan.BITS):
-        table[f"dout{bit}"] = steps(time, 0, douts[bit])
-    for column in post.COLUMNS:
-        bl, blb = [], []
-        for t in time:
-            v_bl = v_blb = VDD
-            for r, _, data in reads:
-                if r + 0.5 * NS <= t <= r + PERIOD / 2:
-                    drop = min(split_v * (t - r - 0.5 * NS) / NS, 0.3)
-                    if (data >> column) & 1:
-                        v_blb -= drop
-                    else:
-                        v_bl -= drop
-            bl.append(v_bl)
-            blb.append(v_blb)
-        table[f"xcore.xarr.xcol{column}.bl"] = bl
-        table[f"xcore.xarr.xcol{column}.blb"] = blb
-    return table
-
-
-def reads_of(words):
-    """Reads whose data alternate, so every bit toggles on every read."""
-    return [(plan.rise_ns(k) * NS, w, 0x5555 if k % 2 == 0 else 0xAAAA) for k, w in enumerate(words)]
+from macro_waves import NS, VDD, macro, reads_of  # noqa: E402
 
 
 def accesses_of(reads):

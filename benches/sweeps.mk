@@ -1,0 +1,9 @@
+# SWEEPS OF THE READ BENCH
+# One ngspice process a point, two at once. SWEEP_FLAGS="--first 1" runs a single point.
+PYTHON ?= python3
+SWEEP_FLAGS ?=
+
+.PHONY: split-sweep crossings split-mismatch
+
+split-sweep crossings split-mismatch: netlists rtl
+	$(PYTHON) benches/sweep.py $@ $(SWEEP_FLAGS)

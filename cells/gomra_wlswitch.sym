@@ -1,0 +1,27 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -40 80 -40 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -40 -80 60 {}
+L 4 80 -40 80 60 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=WLCUT dir=in}
+T {WLCUT} -75 -25 0 0 0.15 0.15 {}
+L 4 100 -20 80 -20 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=VWL dir=inout}
+T {VWL} 75 -25 0 1 0.15 0.15 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VDD dir=inout}
+T {VDD} -75 15 0 0 0.15 0.15 {}
+T {@symname} 0 -55 0 0 0.2 0.2 {hcenter=true}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
+T {VSS} -75 35 0 0 0.15 0.15 {}
+T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}

@@ -1,0 +1,498 @@
+# GOMRA column: precharge, bitline load, 16 bitcells, write driver, sense amplifier and output latch,
+# drawn on IHP SG13G2 with the kit's Magic device generators and our own wiring.
+# Run by layout/layout.mk in build/layout:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gomra_column.tcl
+# Units are microns. x runs across the column (pitch PITCH), y along the bitlines.
+
+# ---- Device sizes, as in cells/*.sch (w and l in um; nf fingers of w each) ----------
+# Bitcell (cells/gomra_bitcell.sch)
+set BC_PU_W 0.15 ; set BC_PU_L 0.5    ;# MPUQ, MPUQB
+set BC_PD_W 0.3  ; set BC_PD_L 0.13   ;# MPDQ, MPDQB
+set BC_AC_W 0.15 ; set BC_AC_L 0.5    ;# MACQ, MACQB
+# Precharge (cells/gomra_precharge.sch): MPBL, MPEQ, MPBLB
+set PC_W 0.15 ; set PC_L 0.13
+# Write driver (cells/gomra_wdriver.sch)
+set WD_STACK_W 0.8 ; set WD_L 0.13    ;# MNBLW, MNBLD, MNBLBW, MNBLBD
+set WD_INVP_W 0.3 ; set WD_INVN_W 0.15 ;# MPINV, MNINV
+# Sense amplifier (cells/gomra_senseamp.sch as read when drawn); each pair is drawn as
+# four fingers of W/4, common centroid over two rows, with shorted dummies at the ends
+set SA_N_W 1.6 ; set SA_N_L 0.3       ;# MNSO, MNSOB
+set SA_P_W 0.72 ; set SA_P_L 0.25      ;# MPSO, MPSOB
+set SA_TAIL_W 1.5 ; set SA_TAIL_L 0.13 ; set SA_TAIL_NF 2 ;# MNSE, in fingers of W/NF
+set SA_ISO_W 1.0                      ;# MPISO, MPISOB
+set SA_PRE_W 0.15                     ;# MPPSO, MPPSOB, MPEQ
+set SA_L 0.13
+# Bitline load (cells/gomra_blload.sch): MNCBL, MNCBLB gate capacitors to VSS
+set BLL_W 1.0 ; set BLL_L 2.0
+# Output latch (cells/gomra_outlatch.sch as read when drawn)
+set OL_SON_P_W 0.3 ; set OL_SON_N_W 0.22 ;# MPSON/MPSOBN with MPSONE/MPSOBNE in series; MNSON/MNSOBN
+set OL_SONE_N_W 0.15                     ;# MNSONE, MNSOBNE
+set OL_QP_W 0.3 ; set OL_QN_W 0.15       ;# MPQA, MPQB; MNQA, MNQB
+set OL_NP_W 0.4 ; set OL_NC_P_W 0.15     ;# MPNA, MPNB; MPNC
+set OL_NN_W 0.4 ; set OL_NNB_W 0.15      ;# MNNA, MNNC; MNNB
+set OL_OUTP_W 1.0 ; set OL_OUTN_W 0.5    ;# MPOUT, MNOUT
+set OL_SAEBP_W 0.22 ; set OL_SAEBN_W 0.15 ;# MPSAEB, MNSAEB
+set OL_L 0.13
+
+# ---- Floorplan ---------------------------------------------------------------------
+set PITCH 5.4        ;# column pitch; 16 columns abut at this pitch
+set BC_H 4.05        ;# bitcell height; 16 cells stacked, all in the same orientation
+set XC [expr {$PITCH / 2.0}]
+set X_BL 0.76
+set X_BLB [expr {$PITCH - 0.76}]
+set X_VSS $XC
+set X_VDDAR 5.15
+# m4 trunk slots of the periphery; BL, BLB and VSS keep theirs through it
+# SO and SOB take mirrored slots with mirrored neighbours (SON and SOBN, QN and Q,
+# D and DB), so that the latch nodes see equal wiring and SAE runs beside neither
+set TRUNK_FIXED [dict create BL 0.6 BLB 4.8 VSS $X_VSS SO 1.44 SOB 3.96 \
+    SON 1.86 SOBN 3.54 QN 1.02 Q 4.38 D 1.86 DB 3.54]
+set TRUNK_SLOTS {0.18 0.6 1.02 1.44 1.86 2.28 3.12 3.54 3.96 4.38 4.8}
+set GLOBAL_NETS {PCHB WDE SAE RST_N VDDPCH VDDOUT VDD VSS}
+
+cellname rename (UNNAMED) gomra_column
+drc off
+snap internal
+
+proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc rect {layer x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+# via1/via2/via3 centred at x y; each pad gets 0.05 um over the cut along its wire
+# (horizontal when 1) and 0.01 um across it
+proc via {n x y {lo 1} {up ""}} {
+    if {$up eq ""} { set up $lo }
+    set cut [lindex {x via1 via2 via3} $n]
+    foreach layer [list [lindex {x metal1 metal2 metal3} $n] [lindex {x metal2 metal3 metal4} $n]] h [list $lo $up] {
+        if {$h} { set a 0.15; set b 0.105 } else { set a 0.105; set b 0.15 }
+        rect $layer [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    }
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc label_at {text layer x y} {
+    box [q $x]um [q $y]um [q $x]um [q $y]um
+    label $text c $layer
+    port make
+}
+
+# ---- Devices from the kit's generators ----------------------------------------------
+# One generated cell for each size; its terminals are read from the labels that the
+# generator puts on its contacts. Every device has its gate contacts on one side only.
+set DEFS [dict create]
+proc devdef {type w l nf side} {
+    global DEFS
+    set key "$type/$w/$l/$nf/$side"
+    if {[dict exists $DEFS $key]} { return [dict get $DEFS $key] }
+    set before [cellname list children gomra_column]
+    box 0 0 0 0
+    if {$side eq "top"} { set tb {topc 1 botc 0} } else { set tb {topc 0 botc 1} }
+    magic::gencell sg13g2::sg13_lv_$type gen_tmp w $w l $l nf $nf {*}$tb viasrc 0 viadrn 0 viagate 0
+    set def ""
+    foreach c [cellname list children gomra_column] { if {[lsearch $before $c] < 0} { set def $c } }
+    select cell gen_tmp
+    delete
+    writeall force $def
+    set f [open $def.mag]
+    set sd {} ; set g {}
+    foreach line [split [read $f] "\n"] {
+        if {[lindex $line 0] ne "rlabel"} continue
+        set x [expr {[lindex $line 2] * 0.005}] ; set y [expr {[lindex $line 3] * 0.005}]
+        if {[string match G* [lindex $line end]]} { lappend g [list $x $y] } else { lappend sd [list $x $y] }
+    }
+    close $f
+    # The generator labels nf of the nf+1 source/drain contacts; they are evenly spaced
+    set sd [lsort -real -index 0 -unique $sd]
+    set x0 [lindex $sd 0 0] ; set pitch [expr {[lindex $sd 1 0] - $x0}] ; set ysd [lindex $sd 0 1]
+    set sd {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend sd [list [expr {$x0 + $k * $pitch}] $ysd] }
+    set info [dict create def $def sd $sd g [lsort -real -index 0 $g] w $w]
+    dict set DEFS $key $info
+    return $info
+}
+# Place a device with its source/drain contact row centred on (x, y); returns the
+# terminal points {sd {x y}...} {g {x y}...} in the column.
+proc place {info x y} {
+    set sd [dict get $info sd]
+    set ox [expr {([lindex $sd 0 0] + [lindex $sd end 0]) / 2.0}]
+    set oy [lindex $sd 0 1]
+    set px [expr {$x - $ox}] ; set py [expr {$y - $oy}]
+    box 0 0 0 0
+    getcell [dict get $info def] child 0 0 parent [q $px]um [q $py]um
+    set s {} ; set g {}
+    foreach p $sd { lappend s [list [expr {[lindex $p 0] + $px}] [expr {[lindex $p 1] + $py}]] }
+    foreach p [dict get $info g] { lappend g [list [expr {[lindex $p 0] + $px}] [expr {[lindex $p 1] + $py}]] }
+    return [list $s $g]
+}
+set PTAP 0.46 ; set NTAP 0.36   ;# tap diffusion squares, for Act.d and pSD.k
+proc ptap {x y} {
+    global PTAP ; set h [expr {$PTAP / 2.0}]
+    rect psd [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect psc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+}
+proc ntap {x y} {
+    global NTAP ; set h [expr {$NTAP / 2.0}]
+    rect nsd [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect nsc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+}
+
+# ---- Bitcell ---------------------------------------------------------------------
+# NMOS row: access MACQ, the two pull-downs as one two-finger device (VSS in the middle),
+# access MACQB. PMOS row above in its own n-well: the two pull-ups as one two-finger
+# device (VDDAR in the middle). WL on metal1 along the bottom edge, VDDAR on metal1 along
+# the top edge; BL and BLB on metal2 over the access contacts; Q and QB on metal2 columns
+# with two metal2 jumpers to the opposite gates; VSS and VDDAR on vertical metal3.
+proc bitcell {y0 i} {
+    global BC_PU_W BC_PU_L BC_PD_W BC_PD_L BC_AC_W BC_AC_L PITCH XC X_BL X_BLB X_VSS X_VDDAR
+    set acc [devdef nmos $BC_AC_W $BC_AC_L 1 bot]
+    set pd [devdef nmos $BC_PD_W $BC_PD_L 2 top]
+    set pu [devdef pmos $BC_PU_W $BC_PU_L 2 bot]
+    set yn [expr {$y0 + 0.75}] ; set yn2 [expr {$y0 + 1.45}] ; set yp [expr {$y0 + 3.05}]
+    lassign [place $acc [expr {$XC - 1.5}] $yn] aL gL
+    lassign [place $acc [expr {$XC + 1.5}] $yn] aR gR
+    lassign [place $pd $XC $yn2] dP gP
+    lassign [place $pu $XC $yp] dU gU
+    # wordline, with a stub to each access gate
+    rect metal1 0 [expr {$y0 + 0.05}] $PITCH [expr {$y0 + 0.25}]
+    foreach p [list [lindex $gL 0] [lindex $gR 0]] {
+        lassign $p x y
+        rect metal1 [expr {$x - 0.23}] [expr {$y0 + 0.15}] [expr {$x + 0.23}] $y
+    }
+    label_at WL$i metal1 0.3 [expr {$y0 + 0.15}]
+    # bitlines and the access contacts to Q, QB
+    foreach p [list [lindex $aL 0] [lindex $aL 1] [lindex $aR 0] [lindex $aR 1]] {
+        lassign $p x y
+        rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.3}]
+        via 1 $x [expr {$y + 0.3}]
+    }
+    # pull-down source to a substrate tap and up to VSS
+    lassign [lindex $dP 1] x y
+    ptap $x [expr {$y0 + 0.72}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y0 + 0.64}] [expr {$x + 0.13}] $y
+    via 1 $x [expr {$y0 + 1.15}] 0
+    via 2 $x [expr {$y0 + 1.15}] 0
+    rect metal2 [expr {$x - 0.12}] [expr {$y0 + 0.85}] [expr {$x + 0.12}] [expr {$y0 + 1.5}]
+    # pull-down drains onto metal2 stubs to the Q and QB columns
+    set xq [lindex $aL 1 0] ; set xqb [lindex $aR 0 0]
+    foreach k {0 2} col [list $xq $xqb] {
+        lassign [lindex $dP $k] x y
+        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.26}] [expr {$x + 0.15}] [expr {$y + 0.08}]
+        via 1 $x [expr {$y - 0.05}]
+        rect metal2 [expr {min($x, $col) - 0.15}] [expr {$y - 0.155}] [expr {max($x, $col) + 0.15}] [expr {$y + 0.055}]
+    }
+    # pull-up drains: metal1 up to vias on the columns
+    foreach k {0 2} {
+        lassign [lindex $dU $k] x y
+        rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.3}]
+        via 1 $x [expr {$y + 0.3}]
+    }
+    # Q column (left) and QB column (right)
+    set xu [lindex $dU 0 0] ; set xub [lindex $dU 2 0]
+    set q1 [expr {min($xq, $xu) - 0.15}] ; set q2 [expr {max($xq, $xu) + 0.15}]
+    set b1 [expr {min($xqb, $xub) - 0.15}] ; set b2 [expr {max($xqb, $xub) + 0.15}]
+    rect metal2 $q1 [expr {$yn + 0.195}] $q2 [expr {$yp + 0.405}]
+    rect metal2 $b1 [expr {$yn + 0.195}] $b2 [expr {$yp + 0.405}]
+    # gate straps: QB gates (left fingers) and Q gates (right fingers)
+    set ytop [lindex $gU 0 1]
+    rect metal1 [expr {$XC - 0.43}] [expr {$yn2 + 0.29}] [expr {$XC - 0.125}] $ytop
+    rect metal1 [expr {$XC + 0.125}] [expr {$yn2 + 0.29}] [expr {$XC + 0.43}] $ytop
+    # jumpers: Q column to the Q gates, QB column to the QB gates
+    set yj1 [expr {$y0 + 2.05}] ; set yj2 [expr {[lindex $gU 0 1] - 0.1}]
+    via 1 [expr {$XC + 0.28}] $yj1
+    rect metal2 $q1 [expr {$yj1 - 0.105}] [expr {$XC + 0.43}] [expr {$yj1 + 0.105}]
+    via 1 [expr {$XC - 0.28}] $yj2
+    rect metal2 [expr {$XC - 0.43}] [expr {$yj2 - 0.105}] $b2 [expr {$yj2 + 0.105}]
+    # n-well with its tap, pull-up source and tap to the VDDAR rail, rail to metal3
+    rect nwell 0 [expr {$y0 + 2.25}] $PITCH [expr {$y0 + 3.55}]
+    ntap 0.6 $yp
+    rect metal1 0.47 $yp 0.73 [expr {$y0 + 3.7}]
+    lassign [lindex $dU 1] x y
+    rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y0 + 3.7}]
+    rect metal1 0 [expr {$y0 + 3.65}] $PITCH [expr {$y0 + 3.9}]
+    via 1 $X_VDDAR [expr {$y0 + 3.775}] 1
+    via 2 $X_VDDAR [expr {$y0 + 3.775}] 1 0
+    rect metal2 [expr {$X_VDDAR - 0.15}] [expr {$y0 + 3.67}] [expr {$X_VDDAR + 0.15}] [expr {$y0 + 4.2}]
+}
+
+# ---- Periphery rows ----------------------------------------------------------------
+# Each row is a list of items: {type w l nf {source/drain nets} {gate nets}}, or
+# {ptap NET} / {ntap NET}. Gate contacts face up. From every source/drain contact a
+# metal1 strip runs down to a via, and metal2 down to its net's metal3 track in the
+# channel below the row; from every gate contact metal2 runs up to its net's track in
+# the channel above. Each channel holds the gate nets of the row below under the
+# source/drain nets of the row above, one track each. A net with more than one track
+# is joined by a vertical metal4 trunk. Bottom row first.
+set ROWS [list \
+  [list O1 n {} [list {ptap VSS} \
+      [list nmos $OL_OUTN_W $OL_L 1 {DOUT VSS} {QN}] \
+      [list nmos $OL_QN_W $OL_L 2 {Q VSS Q} {SON QN}] \
+      [list nmos $OL_NN_W $OL_L 2 {QN QNS VSS} {SOBN RST_N}]]] \
+  [list O2 n {} [list \
+      [list nmos $OL_NNB_W $OL_L 1 {QN QNS} {Q}] \
+      [list nmos $OL_SON_N_W $OL_L 1 {SON VSS} {SO}] \
+      [list nmos $OL_SONE_N_W $OL_L 1 {VSS SON} {SAEB}] \
+      [list nmos $OL_SON_N_W $OL_L 1 {SOBN VSS} {SOB}] {ptap VSS}]] \
+  [list O3 n {} [list \
+      [list nmos $OL_SONE_N_W $OL_L 1 {SOBN VSS} {SAEB}] \
+      [list nmos $OL_SAEBN_W $OL_L 1 {SAEB VSS} {SAE}] {ptap VSS}]] \
+  [list P1 p VDDOUT [list \
+      [list pmos $OL_SON_P_W $OL_L 2 {VDDOUT SONP SON} {SAEB SO}] {ntap VDDOUT} \
+      [list pmos $OL_SON_P_W $OL_L 2 {VDDOUT SOBNP SOBN} {SAEB SOB}] \
+      [list pmos $OL_QP_W $OL_L 2 {VDDOUT QP Q} {SON QN}]]] \
+  [list P2 p VDDOUT [list \
+      [list pmos $OL_NP_W $OL_L 2 {VDDOUT QNP QN} {SOBN Q}] \
+      [list pmos $OL_NC_P_W $OL_L 1 {QN VDDOUT} {RST_N}] \
+      [list pmos $OL_OUTP_W $OL_L 1 {DOUT VDDOUT} {QN}] \
+      [list pmos $OL_SAEBP_W $OL_L 1 {SAEB VDDOUT} {SAE}]]] \
+  [list S1 n {} [list {ptap VSS} \
+      [list nmos [expr {$SA_TAIL_W / $SA_TAIL_NF}] $SA_TAIL_L $SA_TAIL_NF [lrange {TAIL VSS TAIL VSS TAIL VSS TAIL} 0 $SA_TAIL_NF] [lrepeat $SA_TAIL_NF SAE]] \
+      [list nmos $WD_INVN_W $WD_L 1 {DB VSS} {D}]]] \
+  [list S2 n {} [list \
+      [list nmos [expr {$SA_N_W / 4.0}] $SA_N_L 6 {TAIL TAIL SO TAIL SOB TAIL TAIL} {TAIL SOB SOB SO SO TAIL}]]] \
+  [list S3 n {} [list \
+      [list nmos [expr {$SA_N_W / 4.0}] $SA_N_L 6 {TAIL TAIL SOB TAIL SO TAIL TAIL} {TAIL SO SO SOB SOB TAIL}]]] \
+  [list S4 p VDD [list \
+      [list pmos [expr {$SA_P_W / 4.0}] $SA_P_L 6 {VDD VDD SO VDD SOB VDD VDD} {VDD SOB SOB SO SO VDD}]]] \
+  [list S5 p VDD [list \
+      [list pmos [expr {$SA_P_W / 4.0}] $SA_P_L 6 {VDD VDD SOB VDD SO VDD VDD} {VDD SO SO SOB SOB VDD}]]] \
+  [list S6 p VDD [list \
+      [list pmos $SA_ISO_W $SA_L 1 {BL SO} {SAE}] \
+      [list pmos $SA_PRE_W $SA_L 3 {VDD SO SOB VDD} {PCHB PCHB PCHB}] \
+      [list pmos $SA_ISO_W $SA_L 1 {SOB BLB} {SAE}] {ntap VDD}]] \
+  [list S7 p VDD [list [list pmos $WD_INVP_W $WD_L 1 {DB VDD} {D}]]] \
+  [list W1 n {} [list \
+      [list nmos $WD_STACK_W $WD_L 4 {BL NBL VSS NBLB BLB} {WDE DB D WDE}] {ptap VSS}]] \
+  [list L1 n {} [list [list nmos $BLL_W $BLL_L 1 {VSS VSS} {BL}] {ptap VSS}]] \
+  [list L2 n {} [list [list nmos $BLL_W $BLL_L 1 {VSS VSS} {BLB}] {ptap VSS}]] \
+  [list PC p VDDPCH [list {ntap VDDPCH} \
+      [list pmos $PC_W $PC_L 3 {VDDPCH BL BLB VDDPCH} {PCHB PCHB PCHB}]]] \
+]
+set PORT_NETS {PCHB WDE SAE D RST_N DOUT VDDPCH VDDOUT VDD VSS}
+
+# Generate the devices and measure each row: width, lowest and highest contact offsets
+set GAP 0.25
+set rowinfo {}
+foreach row $ROWS {
+    lassign $row name kind well items
+    set width 0 ; set hsd 0.15 ; set hg 0.0 ; set parts {}
+    foreach it $items {
+        if {[lindex $it 0] in {ptap ntap}} {
+            set tw [expr {[lindex $it 0] eq "ptap" ? $PTAP : $NTAP}]
+            lappend parts [list $it {} $tw] ; set width [expr {$width + $tw + $GAP}] ; continue
+        }
+        lassign $it type w l nf sdn gn
+        set info [devdef $type $w $l $nf top]
+        set sd [dict get $info sd]
+        set dw [expr {[lindex $sd end 0] - [lindex $sd 0 0] + 0.3}]
+        set width [expr {$width + $dw + $GAP}]
+        set hsd [expr {max($hsd, max($w, 0.3) / 2.0)}]
+        set hg [expr {max($hg, [lindex [dict get $info g] 0 1] - [lindex $sd 0 1])}]
+        lappend parts [list $it $info $dw]
+    }
+    set width [expr {$width - $GAP}]
+    if {$width > $PITCH - 0.22} { error "row $name is $width um wide" }
+    lappend rowinfo [list $name $kind $well $parts $width $hsd $hg]
+}
+
+# Count the terminals of each net, so that nets inside one diffusion get no wire
+set USES [dict create]
+foreach r $rowinfo {
+    foreach part [lindex $r 3] {
+        set it [lindex $part 0]
+        if {[lindex $it 0] in {ptap ntap}} { dict incr USES [lindex $it 1] ; continue }
+        foreach n [concat [lindex $it 4] [lindex $it 5]] { dict incr USES $n }
+    }
+}
+proc wired {net} { global USES PORT_NETS ; return [expr {[dict get $USES $net] > 1 || $net in $PORT_NETS || $net in {BL BLB}}] }
+proc uniq {l} { set o {} ; foreach n $l { if {$n ni $o && [wired $n]} { lappend o $n } } ; return $o }
+
+# Nets of each row's gates and of each row's source/drain contacts, in order
+set TRACK 0.45
+set gnets {} ; set snets {}
+foreach r $rowinfo {
+    set g {} ; set s {}
+    foreach part [lindex $r 3] {
+        set it [lindex $part 0]
+        if {[lindex $it 0] in {ptap ntap}} { lappend s [lindex $it 1] ; continue }
+        set s [concat $s [lindex $it 4]] ; set g [concat $g [lindex $it 5]]
+    }
+    lappend gnets [uniq $g] ; lappend snets [uniq $s]
+}
+
+# Vertical plan: channel 0 under row 0, channel k between rows k-1 and k, the last
+# channel over the top row and under the array.
+set TRACKS [dict create]   ;# net -> list of {y xmin xmax}
+set y 0.3
+set rowy {}
+set nrows [llength $rowinfo]
+for {set k 0} {$k <= $nrows} {incr k} {
+    # lower group: gate nets of row k-1
+    if {$k > 0} {
+        foreach n [lindex $gnets [expr {$k - 1}]] { dict lappend TRACKS $n [list $y $k g] ; set y [expr {$y + $TRACK}] }
+        # drops from below and from above may meet at one x between the two groups
+        set y [expr {$y + 0.15}]
+    }
+    if {$k < $nrows} {
+        foreach n [lindex $snets $k] { dict lappend TRACKS $n [list $y $k s] ; set y [expr {$y + $TRACK}] }
+        set r [lindex $rowinfo $k]
+        set hsd [lindex $r 5]
+        # last track + pad, then the via row of the source/drain strips
+        set yr [expr {$y - $TRACK + 0.1 + 0.25 + 0.15 + 0.3 + $hsd}]
+        lappend rowy $yr
+        set y [expr {$yr + [lindex $r 6] + 0.3 + 0.15 + 0.25 + 0.1}]
+    }
+}
+set Y_PERI_TOP [expr {$y - $TRACK + 0.1}]
+
+# Draw the rows, collect the drops of every net in every channel
+set DROPS [dict create]   ;# "net/channel/group" -> list of x
+set wellspans [dict create]
+for {set k 0} {$k < $nrows} {incr k} {
+    lassign [lindex $rowinfo $k] name kind well parts width hsd hg
+    set yr [lindex $rowy $k]
+    set x [expr {($PITCH - $width) / 2.0}]
+    set ysv [expr {$yr - $hsd - 0.3}]
+    set ygv [expr {$yr + $hg + 0.3}]
+    foreach part $parts {
+        lassign $part it info dw
+        if {[lindex $it 0] in {ptap ntap}} {
+            set xc [expr {$x + $dw / 2.0}]
+            [lindex $it 0] $xc $yr
+            set terms [list [list [lindex $it 1] $xc $yr s]]
+        } else {
+            lassign [place $info [expr {$x + $dw / 2.0}] $yr] sd g
+            set terms {}
+            foreach p $sd n [lindex $it 4] { lappend terms [list $n {*}$p s] }
+            foreach p $g n [lindex $it 5] { lappend terms [list $n {*}$p g] }
+        }
+        foreach t $terms {
+            lassign $t n tx ty grp
+            if {![wired $n]} {
+                if {$grp eq "s"} { rect metal1 [expr {$tx - 0.13}] [expr {$ty - 0.35}] [expr {$tx + 0.13}] [expr {$ty + 0.08}] }
+                continue
+            }
+            if {$grp eq "s"} {
+                rect metal1 [expr {$tx - 0.13}] [expr {$ysv - 0.145}] [expr {$tx + 0.13}] $ty
+                via 1 $tx $ysv 0
+                dict lappend DROPS "$n/$k/s" [list $tx $ysv]
+            } else {
+                rect metal1 [expr {$tx - 0.105}] $ty [expr {$tx + 0.105}] [expr {$ygv + 0.145}]
+                via 1 $tx $ygv 0
+                dict lappend DROPS "$n/[expr {$k + 1}]/g" [list $tx $ygv]
+            }
+        }
+        set x [expr {$x + $dw + $GAP}]
+    }
+    if {$kind eq "p"} {
+        set lo [expr {$yr - $hsd - 0.45}] ; set hi [expr {$yr + $hg + 0.2}]
+        if {[dict exists $wellspans $well]} {
+            lassign [dict get $wellspans $well] l0 h0
+            set lo [expr {min($lo, $l0)}] ; set hi [expr {max($hi, $h0)}]
+        }
+        dict set wellspans $well [list $lo $hi]
+    }
+}
+dict for {well span} $wellspans { rect nwell 0 [lindex $span 0] $PITCH [lindex $span 1] }
+
+# Drops and tracks
+set NETY [dict create]    ;# net -> list of track y, for the trunks
+dict for {net tl} $TRACKS {
+    foreach t $tl {
+        lassign $t ty k grp
+        set key "$net/$k/$grp"
+        if {![dict exists $DROPS $key]} continue
+        set xs {}
+        foreach d [dict get $DROPS $key] {
+            lassign $d dx dy
+            rect metal2 [expr {$dx - 0.105}] [expr {min($dy, $ty) - 0.15}] [expr {$dx + 0.105}] [expr {max($dy, $ty) + 0.15}]
+            via 2 $dx $ty 0 1
+            lappend xs $dx
+        }
+        dict lappend NETY $net [list $ty [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, 100)}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]]
+    }
+}
+
+# Array, bitcells 0 (bottom) to 15
+set Y_ARR [expr {$Y_PERI_TOP + 1.3}]
+for {set i 0} {$i < 16} {incr i} { bitcell [expr {$Y_ARR + $i * $BC_H}] $i }
+set Y_TOP [expr {$Y_ARR + 16 * $BC_H}]
+rect metal2 [expr {$X_BL - 0.15}] [expr {$Y_ARR - 0.6}] [expr {$X_BL + 0.15}] $Y_TOP
+rect metal2 [expr {$X_BLB - 0.15}] [expr {$Y_ARR - 0.6}] [expr {$X_BLB + 0.15}] $Y_TOP
+rect metal3 [expr {$X_VSS - 0.15}] [expr {$Y_ARR - 0.6}] [expr {$X_VSS + 0.15}] $Y_TOP
+rect metal3 [expr {$X_VDDAR - 0.15}] $Y_ARR [expr {$X_VDDAR + 0.15}] $Y_TOP
+set YT [expr {$Y_ARR - 0.45}]
+# bitlines: metal2 to metal3 under the array, a metal3 jog to the trunk slot, metal4 down
+foreach x [list $X_BL $X_BLB] n {BL BLB} {
+    set tx [dict get $TRUNK_FIXED $n]
+    via 2 $x $YT 0 1
+    rect metal3 [expr {min($x, $tx) - 0.3}] [expr {$YT - 0.105}] [expr {max($x, $tx) + 0.3}] [expr {$YT + 0.105}]
+    via 3 $tx $YT 1 0
+}
+via 3 $X_VSS $YT 0
+foreach n {BL BLB VSS} { dict lappend NETY $n [list $YT [expr {[dict get $TRUNK_FIXED $n] - 0.15}] [expr {[dict get $TRUNK_FIXED $n] + 0.15}]] }
+label_at BL metal2 $X_BL [expr {$Y_TOP - 0.3}]
+label_at BLB metal2 $X_BLB [expr {$Y_TOP - 0.3}]
+label_at VSS metal3 $X_VSS [expr {$Y_TOP - 0.3}]
+label_at VDDAR metal3 $X_VDDAR [expr {$Y_TOP - 0.3}]
+
+# Trunks: a fixed slot for BL, BLB and VSS, the first free slot for the others
+set busy {}   ;# {x ylo yhi}
+set order {}
+dict for {net tl} $NETY { if {[llength $tl] > 1} { lappend order [list $net [tcl::mathfunc::min {*}[lmap t $tl {lindex $t 0}]]] } }
+set fixed [lmap i $order {expr {[dict exists $TRUNK_FIXED [lindex $i 0]] ? $i : [continue]}}]
+set order [concat $fixed [lmap i $order {expr {[dict exists $TRUNK_FIXED [lindex $i 0]] ? [continue] : $i}}]]
+foreach item $order {
+    set net [lindex $item 0] ; set tl [dict get $NETY $net]
+    set ys [lmap t $tl {lindex $t 0}]
+    set lo [tcl::mathfunc::min {*}$ys] ; set hi [tcl::mathfunc::max {*}$ys]
+    if {[dict exists $TRUNK_FIXED $net]} {
+        set tx [dict get $TRUNK_FIXED $net]
+    } else {
+        set tx ""
+        foreach s $TRUNK_SLOTS {
+            set free 1
+            foreach b $busy {
+                lassign $b bx bl bh
+                if {abs($bx - $s) < 0.4 && $lo < $bh + 0.5 && $hi > $bl - 0.5} { set free 0 }
+            }
+            if {$free} { set tx $s ; break }
+        }
+        if {$tx eq ""} { foreach b $busy { puts "BUSY $b" } ; error "no trunk slot for $net ($lo to $hi)" }
+    }
+    lappend busy [list $tx $lo $hi]
+    puts "TRUNK $net x $tx y [q $lo] to [q $hi]"
+    rect metal4 [expr {$tx - 0.105}] [expr {$lo - 0.15}] [expr {$tx + 0.105}] [expr {$hi + 0.15}]
+    set new {}
+    foreach t $tl {
+        lassign $t ty x1 x2
+        if {$ty != $YT} { via 3 $tx $ty 1 0 }
+        lappend new [list $ty [expr {min($x1, $tx - 0.15)}] [expr {max($x2, $tx + 0.15)}]]
+    }
+    dict set NETY $net $new
+}
+
+# Tracks on metal3; nets shared by all columns run the full pitch
+dict for {net tl} $NETY {
+    foreach t $tl {
+        lassign $t ty x1 x2
+        if {$ty == $YT} continue
+        if {$net in $GLOBAL_NETS} { set x1 0 ; set x2 $PITCH }
+        # the latch nodes' tracks all run nearly the full pitch, so SO and SOB carry equal metal
+        if {$net in {SO SOB}} { set x1 0.11 ; set x2 [expr {$PITCH - 0.11}] }
+        if {$x2 - $x1 < 0.8} { set m [expr {($x1 + $x2) / 2.0}] ; set x1 [expr {$m - 0.4}] ; set x2 [expr {$m + 0.4}] }
+        rect metal3 $x1 [expr {$ty - 0.105}] $x2 [expr {$ty + 0.105}]
+    }
+    if {$net in $PORT_NETS && $net ne "VSS"} {
+        set t [lindex $tl 0]
+        label_at $net metal3 [expr {([lindex $t 1] + [lindex $t 2]) / 2.0}] [lindex $t 0]
+    }
+}
+
+puts "COLUMN pitch $PITCH height [q $Y_TOP] array from [q $Y_ARR]"
+select top cell
+gds write gomra_column.gds
+save gomra_column.mag
+puts "COLUMN DRAWN"
+quit -noprompt
