@@ -33,12 +33,12 @@ rtrim2 TRIM2_src TRIM2 1k
 
 * DEVICE UNDER TEST
 xdwl WLEN DWL VDD 0 gomra_dummywl
-xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE VDDLINE 0 gomra_dline
+xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE CUT VDDLINE 0 gomra_dline
 
 * SAE LOAD
 * The macro's: sixteen sense amplifiers and output latches with their outputs loaded, the
 * phase control, and the array's SAE wire
-xctl PCH_N DWL SAE WDEN RST_N PCHB WDE WLCUT VDD 0 gomra_ctrl
+xctl PCH_N DWL SAE CUT WDEN RST_N PCHB WDE WLCUT VDD 0 gomra_ctrl
 cpchb PCHB 0 40f
 cwde WDE 0 30f
 cwlcut WLCUT 0 10f

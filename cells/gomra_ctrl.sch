@@ -7,6 +7,7 @@ E {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=PCH_N}
 C {ipin.sym} -600 -570 0 0 {name=p2 lab=DWL}
 C {ipin.sym} -600 -540 0 0 {name=p3 lab=SAE}
+C {ipin.sym} -600 -300 0 0 {name=p11 lab=CUT}
 C {ipin.sym} -600 -510 0 0 {name=p4 lab=WDEN}
 C {ipin.sym} -600 -480 0 0 {name=p5 lab=RST_N}
 C {opin.sym} -600 -450 0 0 {name=p6 lab=PCHB}
@@ -135,15 +136,15 @@ C {lab_pin.sym} 320 400 0 1 {name=l84 lab=VDD}
 T {DONE clears last, so it sits at the output} 340 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 310 0 0 {name=MPCUT2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 280 0 1 {name=l85 lab=VDD}
-C {lab_pin.sym} 280 310 0 0 {name=l86 lab=SAE}
+C {lab_pin.sym} 280 310 0 0 {name=l86 lab=CUT}
 C {lab_pin.sym} 320 340 0 1 {name=l87 lab=CUTP}
 C {lab_pin.sym} 320 310 0 1 {name=l88 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 550 0 0 {name=MNCUT1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 520 0 1 {name=l89 lab=CUTB}
-C {lab_pin.sym} 280 550 0 0 {name=l90 lab=SAE}
+C {lab_pin.sym} 280 550 0 0 {name=l90 lab=CUT}
 C {lab_pin.sym} 320 580 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 320 550 0 1 {name=l92 lab=VSS}
-T {SAE sets the read-done latch, and this edge times the wordline cut} 340 590 0 0 0.2 0.2 {}
+T {CUT, the delay line's early copy of SAE, sets the read-done latch, and this edge times the wordline cut} 340 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 550 0 0 {name=MNCUT2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 520 0 1 {name=l93 lab=CUTB}
 C {lab_pin.sym} 430 550 0 0 {name=l94 lab=DONE}

@@ -20,6 +20,9 @@ T {DWL} -75 -45 0 0 0.15 0.15 {}
 L 4 -100 -20 -80 -20 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=SAE dir=in}
 T {SAE} -75 -25 0 0 0.15 0.15 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=CUT dir=in}
+T {CUT} -75 35 0 0 0.15 0.15 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=WDEN dir=in}
 T {WDEN} -75 -5 0 0 0.15 0.15 {}

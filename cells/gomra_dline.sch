@@ -14,6 +14,7 @@ C {ipin.sym} -1000 -420 0 0 {name=p7 lab=RST_N}
 C {opin.sym} -1000 -390 0 0 {name=p8 lab=SAE}
 C {iopin.sym} -1000 -360 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -1000 -330 0 0 {name=p10 lab=VSS}
+C {opin.sym} -1000 -300 0 0 {name=p11 lab=CUT}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 400 0 0 {name=MNDIO l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 370 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} -820 400 0 0 {name=l2 lab=IREF}
@@ -183,3 +184,14 @@ C {lab_pin.sym} 1780 0 0 0 {name=l112 lab=SAEB}
 C {lab_pin.sym} 1820 30 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l114 lab=VSS}
 T {half the pmos. SAE falls while precharge waits on it, so its edge is not critical} 1840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=MPCUT l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -230 0 1 {name=l115 lab=VDD}
+C {lab_pin.sym} 2180 -200 0 0 {name=l116 lab=SAEB}
+C {lab_pin.sym} 2220 -170 0 1 {name=l117 lab=CUT}
+C {lab_pin.sym} 2220 -200 0 1 {name=l118 lab=VDD}
+T {CUT starts the wordline cut from SAEB, so it does not wait for the SAE driver and its 100 fF. Its only load is the phase control's cut latch} 2240 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MNCUT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 1 {name=l119 lab=CUT}
+C {lab_pin.sym} 2180 0 0 0 {name=l120 lab=SAEB}
+C {lab_pin.sym} 2220 30 0 1 {name=l121 lab=VSS}
+C {lab_pin.sym} 2220 0 0 1 {name=l122 lab=VSS}

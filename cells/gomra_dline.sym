@@ -35,6 +35,9 @@ T {RST_N} -75 35 0 0 0.15 0.15 {}
 L 4 100 -80 80 -80 {}
 B 5 97.5 -82.5 102.5 -77.5 {name=SAE dir=out}
 T {SAE} 75 -85 0 1 0.15 0.15 {}
+L 4 100 -60 80 -60 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=CUT dir=out}
+T {CUT} 75 -65 0 1 0.15 0.15 {}
 L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=VDD dir=inout}
 T {VDD} -75 55 0 0 0.15 0.15 {}

@@ -239,12 +239,18 @@ C {lab_pin.sym} 220 800 0 1 {name=l170 lab=VSS}
 T {drain of the wordline cut device, held off} 220 840 0 0 0.2 0.2 {}
 T {WORDLINE LOAD} 400 600 0 0 0.3 0.3 {}
 T {32 access gates of 0.15/0.5, as on every wordline} 400 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MNLOAD l=0.5u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MNLOAD l=0.5u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 720 0 1 {name=l171 lab=VSS}
 C {lab_pin.sym} 380 750 0 0 {name=l172 lab=DWL}
 C {lab_pin.sym} 420 780 0 1 {name=l173 lab=VSS}
 C {lab_pin.sym} 420 750 0 1 {name=l174 lab=VSS}
-T {32 fingers of 0.15 um, one for each access gate} 440 790 0 0 0.2 0.2 {}
+T {16 fingers of 0.15 um for the access gates on a stored 0, whose channel forms as the wordline rises} 440 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MNLOADH l=0.5u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=l180 lab=VDD}
+C {lab_pin.sym} 380 900 0 0 {name=l181 lab=DWL}
+C {lab_pin.sym} 420 930 0 1 {name=l182 lab=VDD}
+C {lab_pin.sym} 420 900 0 1 {name=l183 lab=VSS}
+T {16 fingers for the access gates between a precharged bitline and a stored 1, which stay off and load the wordline with their overlap only} 440 940 0 0 0.2 0.2 {}
 C {capa.sym} 700 750 0 0 {name=CWL m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 700 720 0 0 {name=l175 lab=DWL}
 C {lab_pin.sym} 700 780 0 0 {name=l176 lab=VSS}
