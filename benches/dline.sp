@@ -12,11 +12,13 @@ iref VDD IREF 10u
 rref VDD IREF 10meg
 
 * CONTROLS
-* RST_N is low to 2.1 ns, and a wordline pulse at 0.5 ns comes inside it, so the
-* cut mirror legs can be seen to hold X high. The counted read starts at 3.0 ns.
+* RST_N is low to 2.1 ns, and a wordline pulse at 0.2 ns comes inside it, so the
+* cut mirror legs can be seen to hold X high. DWL follows WLEN by up to 0.9 ns at
+* ss_1v08_m40, so the pulse ends early enough for DWL to fall in reset. The counted
+* read starts at 3.0 ns.
 vrst RST_src 0 PWL(0 0 2.0n 0 2.1n {vdd})
 rrst RST_src RST_N 1k
-vwlen WLEN_src 0 PWL(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 3.0n 0 3.1n {vdd} 5.0n {vdd} 5.1n 0)
+vwlen WLEN_src 0 PWL(0 0 0.2n 0 0.3n {vdd} 0.8n {vdd} 0.9n 0 3.0n 0 3.1n {vdd} 5.0n {vdd} 5.1n 0)
 rwlen WLEN_src WLEN 1k
 vpch PCH_src 0 PWL(0 0 2.5n 0 2.6n {vdd} 5.2n {vdd} 5.3n 0)
 rpch PCH_src PCH_N 1k
@@ -113,7 +115,7 @@ while code < 8
   tran 2p 6n
 
   * CUT LEGS IN RESET
-  meas tran x_reset_min min v(xdl.x) from=0.6n to=1.5n
+  meas tran x_reset_min min v(xdl.x) from=0.3n to=2.0n
   meas tran sae_reset_max max v(sae) from=0 to=2.1n
 
   * WINDOW

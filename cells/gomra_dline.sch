@@ -26,7 +26,7 @@ C {lab_pin.sym} -580 370 0 1 {name=l5 lab=NLEG}
 C {lab_pin.sym} -620 400 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} -580 430 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -580 400 0 1 {name=l8 lab=VSS}
-T {six legs of twice the diode, 1:12, 120 uA. Sets the ramp on X against the base and trim caps, and is fast enough that X crosses the trip in about 30 ps at code 0} -560 440 0 0 0.2 0.2 {}
+T {nine legs of twice the diode, 1:18, 180 uA. The current sets the step against the trim unit and the base ramp at code 0 against the fixed load on X} -560 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 400 0 0 {name=MNLEG2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 370 0 1 {name=l9 lab=NLEG}
 C {lab_pin.sym} -420 400 0 0 {name=l10 lab=IREF}
@@ -52,6 +52,21 @@ C {lab_pin.sym} 420 370 0 1 {name=l119 lab=NLEG}
 C {lab_pin.sym} 380 400 0 0 {name=l120 lab=IREF}
 C {lab_pin.sym} 420 430 0 1 {name=l121 lab=VSS}
 C {lab_pin.sym} 420 400 0 1 {name=l122 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MNLEG7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 370 0 1 {name=l131 lab=NLEG}
+C {lab_pin.sym} 580 400 0 0 {name=l132 lab=IREF}
+C {lab_pin.sym} 620 430 0 1 {name=l133 lab=VSS}
+C {lab_pin.sym} 620 400 0 1 {name=l134 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MNLEG8 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 370 0 1 {name=l135 lab=NLEG}
+C {lab_pin.sym} 780 400 0 0 {name=l136 lab=IREF}
+C {lab_pin.sym} 820 430 0 1 {name=l137 lab=VSS}
+C {lab_pin.sym} 820 400 0 1 {name=l138 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MNLEG9 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 1 {name=l139 lab=NLEG}
+C {lab_pin.sym} 980 400 0 0 {name=l140 lab=IREF}
+C {lab_pin.sym} 1020 430 0 1 {name=l141 lab=VSS}
+C {lab_pin.sym} 1020 400 0 1 {name=l142 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MNRST l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 170 0 1 {name=l21 lab=NSTART}
 C {lab_pin.sym} -420 200 0 0 {name=l22 lab=RST_N}
@@ -63,7 +78,7 @@ C {lab_pin.sym} -380 -30 0 1 {name=l25 lab=X}
 C {lab_pin.sym} -420 0 0 0 {name=l26 lab=DWL}
 C {lab_pin.sym} -380 30 0 1 {name=l27 lab=NSTART}
 C {lab_pin.sym} -380 0 0 1 {name=l28 lab=VSS}
-T {DWL starts the ramp. Wide enough that the legs, not this switch, set the current} -360 40 0 0 0.2 0.2 {}
+T {DWL starts the ramp. A wider switch starts X faster but makes the first trim step short, because NSTART takes a share of X's charge that depends on the code} -360 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=MPRESTORE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -230 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} -420 -200 0 0 {name=l30 lab=DWL}
@@ -75,7 +90,7 @@ C {lab_pin.sym} 220 -230 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l34 lab=TRIMB0}
 C {lab_pin.sym} 220 -170 0 1 {name=l35 lab=BOT0}
 C {lab_pin.sym} 220 -200 0 1 {name=l36 lab=VDD}
-T {bottom-plate switch to VDD with the full gate drive, so its RC (about 5 ps) is small against the ramp. Off, the plate floats between the rails and adds only its junction in series. W scales with the cap} 240 -160 0 0 0.2 0.2 {}
+T {bottom-plate switch to VDD with the full gate drive, so its RC (under 10 ps) is small against the ramp. Off, the plate floats between the rails and adds only its junction in series. W scales with the cap} 240 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPT1 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 380 -200 0 0 {name=l38 lab=TRIMB1}
@@ -86,26 +101,26 @@ C {lab_pin.sym} 620 -230 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=l42 lab=TRIMB2}
 C {lab_pin.sym} 620 -170 0 1 {name=l43 lab=BOT2}
 C {lab_pin.sym} 620 -200 0 1 {name=l44 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 220 0 0 0 {name=CT0 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 0 0 0 {name=CT0 model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l45 lab=X}
 C {lab_pin.sym} 220 30 0 1 {name=l46 lab=BOT0}
-T {trim unit, about 9 fF between X and its switch. One step is C x (VDD - trip) / 120 uA, about 40 ps at tt. Below the model's 7 um range, as a MIM this small must be; its area term dominates} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CT1A model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+T {trim unit, about 12.5 fF between X and its switch. One step is C x (VDD - trip) / 180 uA, about 32 ps at tt and 54 ps at ss. Below the model's 7 um range, as a MIM this small must be; its area term dominates} 240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CT1A model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l47 lab=X}
 C {lab_pin.sym} 420 30 0 1 {name=l48 lab=BOT1}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=CT1B model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=CT1B model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 1 {name=l49 lab=X}
 C {lab_pin.sym} 480 30 0 1 {name=l50 lab=BOT1}
-C {sg13g2_pr/cap_cmim.sym} 620 0 0 0 {name=CT2A model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 0 0 0 {name=CT2A model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l51 lab=X}
 C {lab_pin.sym} 620 30 0 1 {name=l52 lab=BOT2}
-C {sg13g2_pr/cap_cmim.sym} 680 0 0 0 {name=CT2B model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 0 0 0 {name=CT2B model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 680 -30 0 1 {name=l53 lab=X}
 C {lab_pin.sym} 680 30 0 1 {name=l54 lab=BOT2}
-C {sg13g2_pr/cap_cmim.sym} 740 0 0 0 {name=CT2C model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 740 0 0 0 {name=CT2C model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l55 lab=X}
 C {lab_pin.sym} 740 30 0 1 {name=l56 lab=BOT2}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CT2D model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CT2D model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l57 lab=X}
 C {lab_pin.sym} 800 30 0 1 {name=l58 lab=BOT2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MPTB0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -139,12 +154,12 @@ C {lab_pin.sym} 620 -380 0 1 {name=l79 lab=TRIMB2}
 C {lab_pin.sym} 580 -350 0 0 {name=l80 lab=TRIM2}
 C {lab_pin.sym} 620 -320 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 620 -350 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPTRIP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPTRIP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 980 -200 0 0 {name=l84 lab=X}
 C {lab_pin.sym} 1020 -170 0 1 {name=l85 lab=LINE}
 C {lab_pin.sym} 1020 -200 0 1 {name=l86 lab=VDD}
-T {P 5x N puts the trip above VDD/2, so X reaches it early in the ramp. Small, so its own load does not slow the ramp} 1040 -160 0 0 0.2 0.2 {}
+T {the PMOS barely conducts until X is near 0.4 V, so it is wide and LINE rises quickly once it does. Its gate is a fixed part of the load on X} 1040 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNTRIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l87 lab=LINE}
 C {lab_pin.sym} 980 0 0 0 {name=l88 lab=X}
@@ -155,29 +170,29 @@ C {lab_pin.sym} 1320 -230 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 1280 -200 0 0 {name=l92 lab=SEN}
 C {lab_pin.sym} 1320 -170 0 1 {name=l93 lab=SAEB}
 C {lab_pin.sym} 1320 -200 0 1 {name=l94 lab=VDD}
-T {SAE = SEN AND LINE. NAND sized for an effort of about 3 into the output stage} 1340 -160 0 0 0.2 0.2 {}
+T {SAE = SEN AND LINE. The 5 um NMOS stack pulls SAEB down quickly into the output stage} 1340 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=MPLINE l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 1480 -200 0 0 {name=l96 lab=LINE}
 C {lab_pin.sym} 1520 -170 0 1 {name=l97 lab=SAEB}
 C {lab_pin.sym} 1520 -200 0 1 {name=l98 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MNLINE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MNLINE l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l99 lab=SAEB}
 C {lab_pin.sym} 1280 0 0 0 {name=l100 lab=LINE}
 C {lab_pin.sym} 1320 30 0 1 {name=l101 lab=NSEN}
 C {lab_pin.sym} 1320 0 0 1 {name=l102 lab=VSS}
 T {LINE is the late input, so it sits next to the output} 1340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MNSEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MNSEN l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 1 {name=l103 lab=NSEN}
 C {lab_pin.sym} 1280 200 0 0 {name=l104 lab=SEN}
 C {lab_pin.sym} 1320 230 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 1320 200 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MPSAE l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MPSAE l=0.13u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 1780 -200 0 0 {name=l108 lab=SAEB}
 C {lab_pin.sym} 1820 -170 0 1 {name=l109 lab=SAE}
 C {lab_pin.sym} 1820 -200 0 1 {name=l110 lab=VDD}
-T {SAE load is about 80 fF: 16 sense amplifiers and output latches, the phase control and 15 fF of wire} 1840 -160 0 0 0.2 0.2 {}
+T {SAE carries 16 sense amplifiers and output latches, the phase control and the wire. The SAE edge is most of the window at code 0, so the PMOS is 14 um} 1840 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNSAE l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l111 lab=SAE}
 C {lab_pin.sym} 1780 0 0 0 {name=l112 lab=SAEB}
@@ -185,13 +200,13 @@ C {lab_pin.sym} 1820 30 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l114 lab=VSS}
 T {half the pmos. SAE falls while precharge waits on it, so its edge is not critical} 1840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=MPCUT l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -230 0 1 {name=l115 lab=VDD}
-C {lab_pin.sym} 2180 -200 0 0 {name=l116 lab=SAEB}
-C {lab_pin.sym} 2220 -170 0 1 {name=l117 lab=CUT}
-C {lab_pin.sym} 2220 -200 0 1 {name=l118 lab=VDD}
+C {lab_pin.sym} 2220 -230 0 1 {name=l123 lab=VDD}
+C {lab_pin.sym} 2180 -200 0 0 {name=l124 lab=SAEB}
+C {lab_pin.sym} 2220 -170 0 1 {name=l125 lab=CUT}
+C {lab_pin.sym} 2220 -200 0 1 {name=l126 lab=VDD}
 T {CUT starts the wordline cut from SAEB, so it does not wait for the SAE driver and its 100 fF. Its only load is the phase control's cut latch} 2240 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MNCUT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 1 {name=l119 lab=CUT}
-C {lab_pin.sym} 2180 0 0 0 {name=l120 lab=SAEB}
-C {lab_pin.sym} 2220 30 0 1 {name=l121 lab=VSS}
-C {lab_pin.sym} 2220 0 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 2220 -30 0 1 {name=l127 lab=CUT}
+C {lab_pin.sym} 2180 0 0 0 {name=l128 lab=SAEB}
+C {lab_pin.sym} 2220 30 0 1 {name=l129 lab=VSS}
+C {lab_pin.sym} 2220 0 0 1 {name=l130 lab=VSS}
