@@ -12,13 +12,13 @@ C {opin.sym} -600 -380 0 0 {name=p5 lab=SO}
 C {opin.sym} -600 -350 0 0 {name=p6 lab=SOB}
 C {iopin.sym} -600 -320 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -600 -290 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=MNSO l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=MNSO l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 70 0 1 {name=l1 lab=SO}
 C {lab_pin.sym} -220 100 0 0 {name=l2 lab=SOB}
 C {lab_pin.sym} -180 130 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} -180 100 0 1 {name=l4 lab=VSS}
-T {W1.6 L0.3: the gate area (0.48 um2) sets the pair's Vt mismatch, about 8 mV across the pair from 3.9 mV um over sqrt(W L), and it is most of the SO load, so it is the least area that keeps the offset sigma near 10 mV. L0.3 rather than 0.4 at the same area gives more gm, so a split of 0.5 mV still resolves within 0.8 ns of SAE at ss} -160 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MNSOB l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W1.2 L0.25: the gate area (0.30 um2) sets the pair's Vt mismatch, about 10 mV across the pair from 3.9 mV um over sqrt(W L), against 15 mV allowed. Each SO carries the other side's gate and swings full rail every read, so a larger pair costs read energy} -160 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MNSOB l=0.25u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l5 lab=SOB}
 C {lab_pin.sym} 180 100 0 0 {name=l6 lab=SO}
 C {lab_pin.sym} 220 130 0 1 {name=l7 lab=TAIL}
@@ -36,19 +36,19 @@ C {lab_pin.sym} 180 -100 0 0 {name=l14 lab=SO}
 C {lab_pin.sym} 220 -70 0 1 {name=l15 lab=SOB}
 C {lab_pin.sym} 220 -100 0 1 {name=l16 lab=VDD}
 T {as MPSO} 240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNSE l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNSE l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=SAE}
 C {lab_pin.sym} 20 330 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l20 lab=VSS}
-T {W1.5: about the pair's width, so it does not limit gm at the start of regeneration. It is the largest SAE gate of the column, so it is no wider} 40 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 -100 0 0 {name=MPISO l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W1.0: near the pair's width, so it does not limit gm at the start of regeneration. Sixteen of these load SAE, so it is no wider} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -100 0 0 {name=MPISO l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 -130 0 1 {name=l21 lab=BL}
 C {lab_pin.sym} -520 -100 0 0 {name=l22 lab=SAE}
 C {lab_pin.sym} -480 -70 0 1 {name=l23 lab=SO}
 C {lab_pin.sym} -480 -100 0 1 {name=l24 lab=VDD}
-T {W1.0: isolation, passes the bitline split to SO while SAE is low and cuts the bitline load when SAE rises. SO trails BL by about 20 ps at tt (SO capacitance times the on-resistance). A wider device adds its own junction to SO and BL and gains no SO split} -560 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MPISOB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W0.6: isolation, passes the bitline split to SO while SAE is low and cuts the bitline load when SAE rises. SO trails BL by about 35 ps at tt (SO capacitance times the on-resistance). Two of these on every column load SAE, which the delay line must drive, so they are narrow} -560 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MPISOB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=l25 lab=BLB}
 C {lab_pin.sym} 480 -100 0 0 {name=l26 lab=SAE}
 C {lab_pin.sym} 520 -70 0 1 {name=l27 lab=SOB}
