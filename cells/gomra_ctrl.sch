@@ -59,37 +59,37 @@ C {lab_pin.sym} -80 -30 0 1 {name=l29 lab=PRE1}
 C {lab_pin.sym} -120 0 0 0 {name=l30 lab=PRE}
 C {lab_pin.sym} -80 30 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} -80 0 0 1 {name=l32 lab=VSS}
-T {PCHB buffer, about 3x a stage} -80 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPPRE5 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PCHB buffer, 1.2/0.6 for the 5 um of gate of the PCHB stage} -80 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPPRE5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 80 -200 0 0 {name=l34 lab=PRE1}
 C {lab_pin.sym} 120 -170 0 1 {name=l35 lab=PRE2}
 C {lab_pin.sym} 120 -200 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MNPRE5 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MNPRE5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l37 lab=PRE2}
 C {lab_pin.sym} 80 0 0 0 {name=l38 lab=PRE1}
 C {lab_pin.sym} 120 30 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 120 0 0 1 {name=l40 lab=VSS}
 T {PCHB buffer} 120 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MPPCHB1 l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MPPCHB1 l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 280 -200 0 0 {name=l42 lab=PRE2}
 C {lab_pin.sym} 320 -170 0 1 {name=l43 lab=PCHB}
 C {lab_pin.sym} 320 -200 0 1 {name=l44 lab=VDD}
-T {releases 16 precharges and 16 sense-node precharges, about 60 fF with the wire, before the wordline rises} 340 -260 0 0 0.2 0.2 {}
+T {releases 16 precharges and 16 sense-node precharges, about 50 fF with the wire, well before the wordline rises. W3.0 is enough, because the wordline waits for the predecoder's enable delay; a wider stage only adds gate charge on PRE2} 340 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MPPCHB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 480 -200 0 0 {name=l46 lab=RST_N}
 C {lab_pin.sym} 520 -170 0 1 {name=l47 lab=PCHB}
 C {lab_pin.sym} 520 -200 0 1 {name=l48 lab=VDD}
 T {holds precharge off in reset, so the bitlines float and the access devices leak almost nothing. Slow is fine} 540 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNPCHB1 l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNPCHB1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l49 lab=PCHB}
 C {lab_pin.sym} 280 0 0 0 {name=l50 lab=PRE2}
 C {lab_pin.sym} 320 30 0 1 {name=l51 lab=PCHBN}
 C {lab_pin.sym} 320 0 0 1 {name=l52 lab=VSS}
-T {precharge starts in the low phase and has 10 ns; two in series} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 90 0 0 {name=MNPCHB2 l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {precharge starts in the low phase and has 10 ns; two of W2.0 in series} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 90 0 0 {name=MNPCHB2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 60 0 1 {name=l53 lab=PCHBN}
 C {lab_pin.sym} 280 90 0 0 {name=l54 lab=RST_N}
 C {lab_pin.sym} 320 120 0 1 {name=l55 lab=VSS}

@@ -4,116 +4,11 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 -700 0 0 {name=p1 lab=WLEN}
+C {ipin.sym} -600 -700 0 0 {name=p1 lab=ENA}
 C {opin.sym} -600 -670 0 0 {name=p2 lab=DWL}
 C {iopin.sym} -600 -640 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -600 -610 0 0 {name=p4 lab=VSS}
-T {Every stage copies the path from WLEN to a selected wordline: the predecoder's enable delay and gates, one predecoder line, one wordline driver behind the supply switch, and a wordline's load} -600 -560 0 0 0.25 0.25 {}
-T {ENABLE DELAY} -400 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=MPEND1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -330 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -420 -300 0 0 {name=l2 lab=WLEN}
-C {lab_pin.sym} -380 -270 0 1 {name=l3 lab=END1}
-C {lab_pin.sym} -380 -300 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MNEND1 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -230 0 1 {name=l5 lab=END1}
-C {lab_pin.sym} -420 -200 0 0 {name=l6 lab=WLEN}
-C {lab_pin.sym} -380 -170 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} -380 -200 0 1 {name=l8 lab=VSS}
-T {as the predecoder's enable delay} -400 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=MPEND2 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 -330 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} -220 -300 0 0 {name=l10 lab=END1}
-C {lab_pin.sym} -180 -270 0 1 {name=l11 lab=END2}
-C {lab_pin.sym} -180 -300 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=MNEND2 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 -230 0 1 {name=l13 lab=END2}
-C {lab_pin.sym} -220 -200 0 0 {name=l14 lab=END1}
-C {lab_pin.sym} -180 -170 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} -180 -200 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPEND3 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} -20 -300 0 0 {name=l18 lab=END2}
-C {lab_pin.sym} 20 -270 0 1 {name=l19 lab=END3}
-C {lab_pin.sym} 20 -300 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNEND3 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l21 lab=END3}
-C {lab_pin.sym} -20 -200 0 0 {name=l22 lab=END2}
-C {lab_pin.sym} 20 -170 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 20 -200 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MPEND4 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -330 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 180 -300 0 0 {name=l26 lab=END3}
-C {lab_pin.sym} 220 -270 0 1 {name=l27 lab=END4}
-C {lab_pin.sym} 220 -300 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MNEND4 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -230 0 1 {name=l29 lab=END4}
-C {lab_pin.sym} 180 -200 0 0 {name=l30 lab=END3}
-C {lab_pin.sym} 220 -170 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 220 -200 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MPENB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -330 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 380 -300 0 0 {name=l34 lab=WLEN}
-C {lab_pin.sym} 420 -270 0 1 {name=l35 lab=ENB}
-C {lab_pin.sym} 420 -300 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 -300 0 0 {name=MPENB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 570 -330 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 530 -300 0 0 {name=l38 lab=END4}
-C {lab_pin.sym} 570 -270 0 1 {name=l39 lab=ENB}
-C {lab_pin.sym} 570 -300 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MNENB1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 1 {name=l41 lab=ENB}
-C {lab_pin.sym} 380 -200 0 0 {name=l42 lab=WLEN}
-C {lab_pin.sym} 420 -170 0 1 {name=l43 lab=ENBN}
-C {lab_pin.sym} 420 -200 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -110 0 0 {name=MNENB2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -140 0 1 {name=l45 lab=ENBN}
-C {lab_pin.sym} 380 -110 0 0 {name=l46 lab=END4}
-C {lab_pin.sym} 420 -80 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 420 -110 0 1 {name=l48 lab=VSS}
-T {as the predecoder's enable gate} 400 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MPENA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -330 0 1 {name=l49 lab=VDD}
-C {lab_pin.sym} 680 -300 0 0 {name=l50 lab=ENB}
-C {lab_pin.sym} 720 -270 0 1 {name=l51 lab=ENA}
-C {lab_pin.sym} 720 -300 0 1 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=MNENA l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -230 0 1 {name=l53 lab=ENA}
-C {lab_pin.sym} 680 -200 0 0 {name=l54 lab=ENB}
-C {lab_pin.sym} 720 -170 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 720 -200 0 1 {name=l56 lab=VSS}
-T {as the predecoder's enable buffer} 700 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MPENL1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -330 0 1 {name=l57 lab=VDD}
-C {lab_pin.sym} 880 -300 0 0 {name=l58 lab=ENA}
-C {lab_pin.sym} 920 -270 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} 920 -300 0 1 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=MNENL1 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -230 0 1 {name=l61 lab=VSS}
-C {lab_pin.sym} 880 -200 0 0 {name=l62 lab=ENA}
-C {lab_pin.sym} 920 -170 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 920 -200 0 1 {name=l64 lab=VSS}
-T {gates of the other three predecoder NAND3 enable inputs} 900 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -300 0 0 {name=MPENL2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1070 -330 0 1 {name=l65 lab=VDD}
-C {lab_pin.sym} 1030 -300 0 0 {name=l66 lab=ENA}
-C {lab_pin.sym} 1070 -270 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 1070 -300 0 1 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -200 0 0 {name=MNENL2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1070 -230 0 1 {name=l69 lab=VSS}
-C {lab_pin.sym} 1030 -200 0 0 {name=l70 lab=ENA}
-C {lab_pin.sym} 1070 -170 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 1070 -200 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MPENL3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -330 0 1 {name=l73 lab=VDD}
-C {lab_pin.sym} 1180 -300 0 0 {name=l74 lab=ENA}
-C {lab_pin.sym} 1220 -270 0 1 {name=l75 lab=VDD}
-C {lab_pin.sym} 1220 -300 0 1 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MNENL3 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -230 0 1 {name=l77 lab=VSS}
-C {lab_pin.sym} 1180 -200 0 0 {name=l78 lab=ENA}
-C {lab_pin.sym} 1220 -170 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 1220 -200 0 1 {name=l80 lab=VSS}
+T {Every stage copies the path from the low predecoder's enable ENA to a selected wordline: one predecoder gate and line, one wordline driver behind the supply switch, and a wordline's load. ENA is taken from the low predecoder itself, so the enable delay is shared rather than copied and DWL sees the same enable edge as the wordlines} -600 -560 0 0 0.25 0.25 {}
 T {PREDECODER LINE} -400 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 200 0 0 {name=MPPBE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 170 0 1 {name=l81 lab=VDD}

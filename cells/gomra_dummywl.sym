@@ -12,8 +12,8 @@ L 4 -80 60 80 60 {}
 L 4 -80 -60 -80 60 {}
 L 4 80 -60 80 60 {}
 L 4 -100 -30 -80 -30 {}
-B 5 -102.5 -32.5 -97.5 -27.5 {name=WLEN dir=in}
-T {WLEN} -75 -35 0 0 0.15 0.15 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=ENA dir=in}
+T {ENA} -75 -35 0 0 0.15 0.15 {}
 L 4 100 -30 80 -30 {}
 B 5 97.5 -32.5 102.5 -27.5 {name=DWL dir=out}
 T {DWL} 75 -35 0 1 0.15 0.15 {}

@@ -11,6 +11,7 @@ C {opin.sym} -600 -610 0 0 {name=p4 lab=Y0}
 C {opin.sym} -600 -580 0 0 {name=p5 lab=Y1}
 C {opin.sym} -600 -550 0 0 {name=p6 lab=Y2}
 C {opin.sym} -600 -520 0 0 {name=p7 lab=Y3}
+C {opin.sym} -600 -430 0 0 {name=p10 lab=ENA}
 C {iopin.sym} -600 -490 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -600 -460 0 0 {name=p9 lab=VSS}
 T {ADDRESS RAILS} -400 -420 0 0 0.3 0.3 {}
@@ -128,7 +129,7 @@ C {lab_pin.sym} 1620 -230 0 1 {name=l85 lab=ENA}
 C {lab_pin.sym} 1580 -200 0 0 {name=l86 lab=ENB}
 C {lab_pin.sym} 1620 -170 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1620 -200 0 1 {name=l88 lab=VSS}
-T {drives the four NAND3 enable inputs} 1600 -150 0 0 0.2 0.2 {}
+T {drives the four NAND3 enable inputs, and in the low predecoder the dummy wordline's one as well} 1600 -150 0 0 0.2 0.2 {}
 T {OUTPUTS} -400 20 0 0 0.3 0.3 {}
 T {Yk is selected by A1 and A0 as k = 2 A1 + A0. Each NAND3 has ENA nearest its output, because the enable arrives last. Each output drives four wordline NAND2 inputs and 5 fF of wire} -400 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 200 0 0 {name=MPY0E l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -32,6 +32,9 @@ T {Y2} 75 -5 0 1 0.15 0.15 {}
 L 4 100 20 80 20 {}
 B 5 97.5 17.5 102.5 22.5 {name=Y3 dir=out}
 T {Y3} 75 15 0 1 0.15 0.15 {}
+L 4 100 40 80 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=ENA dir=out}
+T {ENA} 75 35 0 1 0.15 0.15 {}
 L 4 -100 20 -80 20 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=VDD dir=inout}
 T {VDD} -75 15 0 0 0.15 0.15 {}

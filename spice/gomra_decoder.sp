@@ -1,10 +1,11 @@
 * GOMRA row decoder: two 2-to-4 predecoders and 16 wordline drivers
 * The low predecoder is gated by WLEN and times the wordline; the high one is static during an access.
+* ENA, the low predecoder's delayed enable, also starts the dummy wordline.
 * WLCUT ends a read wordline: it turns on the drivers' cut devices and opens the shared wordline supply.
-.subckt gomra_decoder A0 A1 A2 A3 WLEN WLCUT WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
+.subckt gomra_decoder A0 A1 A2 A3 WLEN WLCUT ENA WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 VDD VSS
-xlow A0 A1 WLEN PA0 PA1 PA2 PA3 VDD VSS gomra_predec
-xhigh A2 A3 VDD PB0 PB1 PB2 PB3 VDD VSS gomra_predec
+xlow A0 A1 WLEN PA0 PA1 PA2 PA3 ENA VDD VSS gomra_predec
+xhigh A2 A3 VDD PB0 PB1 PB2 PB3 ENA_HIGH VDD VSS gomra_predec
 xsw WLCUT VWL VDD VSS gomra_wlswitch
 xwl0 PA0 PB0 WLCUT VWL WL0 VDD VSS gomra_wldriver
 xwl1 PA1 PB0 WLCUT VWL WL1 VDD VSS gomra_wldriver
