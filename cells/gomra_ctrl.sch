@@ -128,13 +128,13 @@ C {lab_pin.sym} -70 550 0 0 {name=l78 lab=WDEB}
 C {lab_pin.sym} -30 580 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} -30 550 0 1 {name=l80 lab=VSS}
 T {WORDLINE CUT} 300 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MPCUT1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MPCUT1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l81 lab=CUTP}
 C {lab_pin.sym} 280 400 0 0 {name=l82 lab=DONE}
 C {lab_pin.sym} 320 430 0 1 {name=l83 lab=CUTB}
 C {lab_pin.sym} 320 400 0 1 {name=l84 lab=VDD}
-T {DONE clears last, so it sits at the output} 340 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 310 0 0 {name=MPCUT2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {DONE clears last, so it sits at the output. Two of W1.0 in series raise CUTB in about 0.2 ns, so the WLCUT inverter does not conduct through a slow input edge} 340 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 310 0 0 {name=MPCUT2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 280 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 280 310 0 0 {name=l86 lab=CUT}
 C {lab_pin.sym} 320 340 0 1 {name=l87 lab=CUTP}
@@ -177,8 +177,9 @@ C {lab_pin.sym} 980 400 0 0 {name=l114 lab=CUTB}
 C {lab_pin.sym} 1020 430 0 1 {name=l115 lab=WLCUT}
 C {lab_pin.sym} 1020 400 0 1 {name=l116 lab=VDD}
 T {the wordline supply switch and its pull-down, 16 cut devices and the decoder's height of wire, about 40 fF} 1040 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 550 0 0 {name=MNWLCUT l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 550 0 0 {name=MNWLCUT l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 520 0 1 {name=l117 lab=WLCUT}
 C {lab_pin.sym} 980 550 0 0 {name=l118 lab=CUTB}
 C {lab_pin.sym} 1020 580 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 1020 550 0 1 {name=l120 lab=VSS}
+T {WLCUT falls in the precharge phase, which has time: W1.0 halves the CUTB load and the crossover current of the 2.0 it replaces} 1040 600 0 0 0.2 0.2 {}
