@@ -109,7 +109,7 @@ C {lab_pin.sym} -380 860 0 1 {name=l151 lab=DWLN}
 C {lab_pin.sym} -420 890 0 0 {name=l152 lab=VDD}
 C {lab_pin.sym} -380 920 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} -380 890 0 1 {name=l154 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 700 0 0 {name=MPDSW l=0.13u w=8.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 700 0 0 {name=MPDSW l=0.13u w=6.0u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 670 0 1 {name=l155 lab=VDD}
 C {lab_pin.sym} -220 700 0 0 {name=l156 lab=VSS}
 C {lab_pin.sym} -180 730 0 1 {name=l157 lab=DVWL}
@@ -126,7 +126,7 @@ C {lab_pin.sym} -20 800 0 0 {name=l164 lab=DWLB}
 C {lab_pin.sym} 20 830 0 1 {name=l165 lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l166 lab=VSS}
 T {as the wordline driver} 20 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MNDCUT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MNDCUT l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 1 {name=l167 lab=DWL}
 C {lab_pin.sym} 180 800 0 0 {name=l168 lab=VSS}
 C {lab_pin.sym} 220 830 0 1 {name=l169 lab=VSS}

@@ -47,9 +47,9 @@ C {lab_pin.sym} 180 100 0 0 {name=l22 lab=WLB}
 C {lab_pin.sym} 220 130 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 220 100 0 1 {name=l24 lab=VSS}
 T {ends a write with CLK and holds idle wordlines low against bitline coupling} 240 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MNCUT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MNCUT l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l25 lab=WL}
 C {lab_pin.sym} 480 100 0 0 {name=l26 lab=WLCUT}
 C {lab_pin.sym} 520 130 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 520 100 0 1 {name=l28 lab=VSS}
-T {holds a cut wordline at ground once the driver PMOS, its supply pulled low, lets go near 0.4 V} 540 150 0 0 0.2 0.2 {}
+T {holds a cut wordline at ground once the driver PMOS, its supply pulled low, lets go near 0.4 V. The supply switch does the fast part, so W0.35 is enough and keeps the WLCUT line light} 540 150 0 0 0.2 0.2 {}
