@@ -1,8 +1,15 @@
 * GOMRA row decoder: two 2-to-4 predecoders and 16 wordline drivers
 * The low predecoder is gated by WLEN and times the wordline; the high one is static during an access.
-* ENA, the low predecoder's delayed enable, also starts the dummy wordline.
 * WLCUT ends a read wordline: it turns on the drivers' cut devices and opens the shared wordline supply.
-.subckt gomra_decoder A0 A1 A2 A3 WLEN WLCUT ENA WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
+* The macro also takes out ENA, the low predecoder's delayed enable, to start the dummy wordline,
+* so it uses gomra_decoder_ena; gomra_decoder is the same decoder without that pin, for block benches.
+.subckt gomra_decoder A0 A1 A2 A3 WLEN WLCUT WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
++ WL12 WL13 WL14 WL15 VDD VSS
+xdec A0 A1 A2 A3 WLEN WLCUT ENA WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
++ WL12 WL13 WL14 WL15 VDD VSS gomra_decoder_ena
+.ends gomra_decoder
+
+.subckt gomra_decoder_ena A0 A1 A2 A3 WLEN WLCUT ENA WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 VDD VSS
 xlow A0 A1 WLEN PA0 PA1 PA2 PA3 ENA VDD VSS gomra_predec
 xhigh A2 A3 VDD PB0 PB1 PB2 PB3 ENA_HIGH VDD VSS gomra_predec
@@ -36,4 +43,4 @@ cpb2 PB2 VSS 5f
 cpb3 PB3 VSS 5f
 * The switched supply runs the same height to the 16 driver sources
 cvwl VWL VSS 5f
-.ends gomra_decoder
+.ends gomra_decoder_ena
