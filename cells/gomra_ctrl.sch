@@ -76,7 +76,7 @@ C {lab_pin.sym} 320 -230 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 280 -200 0 0 {name=l42 lab=PRE2}
 C {lab_pin.sym} 320 -170 0 1 {name=l43 lab=PCHB}
 C {lab_pin.sym} 320 -200 0 1 {name=l44 lab=VDD}
-T {releases 16 precharges and 16 sense-node precharges, about 50 fF with the wire, well before the wordline rises. W3.0 is enough, because the wordline waits for the predecoder's enable delay; a wider stage only adds gate charge on PRE2} 340 -260 0 0 0.2 0.2 {}
+T {releases 16 precharges and 16 sense-node precharges, about 45 fF with the wire, well before the wordline rises. W3.0 is enough, because the wordline waits for the predecoder's enable delay; a wider stage only adds gate charge on PRE2} 340 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MPPCHB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 480 -200 0 0 {name=l46 lab=RST_N}
