@@ -15,7 +15,9 @@ vddout VDDOUT 0 {vdd}
 * CONTROLS
 * Precharge is released at 0.3 ns, the wordline pulse lasts from 0.5 to 0.86 ns,
 * SAE starts to rise at 1.1 ns. RST_N clears the output latch first. DOUT is read at
-* 3.5 ns: the drawn latch, with its wiring, takes about 1 ns to follow SO and SOB.
+* 5 ns: at ss and -40 C the drawn latch takes 2.7 ns from SAE to DOUT even at full
+* split, and longer near the threshold, where a decision still under way would read
+* as a 0 and shift the offset at the slow corners.
 vpchb PCHB 0 PWL(0 0 0.3n 0 0.35n {vdd})
 vrst RST_N 0 PWL(0 0 0.2n 0 0.25n {vdd})
 vsae SAE 0 PWL(0 0 1.1n 0 1.15n {vdd})
@@ -87,10 +89,10 @@ while step < 12
   alterparam a1 = $amp1
   set u = "$&u"
   reset
-  tran 2p 3.5n
+  tran 2p 5n
   meas tran bl_at find v(xcol.bl) at=1.1n
   meas tran blb_at find v(xcol.blb) at=1.1n
-  meas tran dout_end find v(dout) at=3.5n
+  meas tran dout_end find v(dout) at=5n
   let split_mv = (bl_at - blb_at) * 1e3
   set split_mv = "$&split_mv"
   let up = dout_end gt 0.5 * supply

@@ -41,14 +41,17 @@ set XC [expr {$PITCH / 2.0}]
 set X_BL 0.76
 set X_BLB [expr {$PITCH - 0.76}]
 set X_VSS $XC
-set X_VDDAR 5.15
-# m4 trunk slots of the periphery; BL, BLB and VSS keep theirs through it
-# SO and SOB take mirrored slots with mirrored neighbours (SON and SOBN, QN and Q,
-# D and DB), so that the latch nodes see equal wiring and SAE runs beside neither
-set TRUNK_FIXED [dict create BL 0.6 BLB 4.8 VSS $X_VSS SO 1.44 SOB 3.96 \
-    SON 1.86 SOBN 3.54 QN 1.02 Q 4.38 D 1.86 DB 3.54]
-set TRUNK_SLOTS {0.18 0.6 1.02 1.44 1.86 2.28 3.12 3.54 3.96 4.38 4.8}
-set GLOBAL_NETS {PCHB WDE SAE RST_N VDDPCH VDDOUT VDD VSS}
+set X_VDDAR [list 0 $PITCH]   ;# on the column's edges, shared with the neighbours
+# The column is drawn as a mirror image about XC wherever a pair of nets runs, so
+# that BL and BLB, SO and SOB see the same metal. MIRROR names the pairs.
+set MIRROR [dict create BL BLB BLB BL SO SOB SOB SO SON SOBN SOBN SON D DB DB D]
+# m4 trunk slots of the periphery: VSS on the centre line, BL and BLB fixed, and
+# mirrored pairs of slots for the others (0.18 has no mirror within the pitch)
+set TRUNK_FIXED [dict create BL 0.6 BLB 4.8 VSS $X_VSS]
+set LEFT_SLOTS {2.28 1.86 1.44 1.02 0.6}
+set SPARE_SLOT 0.18
+set SUPPLY_NETS {VDDPCH VDDOUT VDD VSS}
+set GLOBAL_NETS [concat {PCHB WDE SAE RST_N} $SUPPLY_NETS]
 
 cellname rename (UNNAMED) gomra_column
 drc off
@@ -211,9 +214,11 @@ proc bitcell {y0 i} {
     lassign [lindex $dU 1] x y
     rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y0 + 3.7}]
     rect metal1 0 [expr {$y0 + 3.65}] $PITCH [expr {$y0 + 3.9}]
-    via 1 $X_VDDAR [expr {$y0 + 3.775}] 1
-    via 2 $X_VDDAR [expr {$y0 + 3.775}] 1 0
-    rect metal2 [expr {$X_VDDAR - 0.15}] [expr {$y0 + 3.67}] [expr {$X_VDDAR + 0.15}] [expr {$y0 + 4.2}]
+    foreach x $X_VDDAR {
+        via 1 $x [expr {$y0 + 3.775}] 1
+        via 2 $x [expr {$y0 + 3.775}] 1 0
+        rect metal2 [expr {$x - 0.15}] [expr {$y0 + 3.67}] [expr {$x + 0.15}] [expr {$y0 + 4.2}]
+    }
 }
 
 # ---- Periphery rows ----------------------------------------------------------------
@@ -223,32 +228,36 @@ proc bitcell {y0 i} {
 # channel below the row; from every gate contact metal2 runs up to its net's track in
 # the channel above. Each channel holds the gate nets of the row below under the
 # source/drain nets of the row above, one track each. A net with more than one track
-# is joined by a vertical metal4 trunk. Bottom row first.
+# is joined by vertical metal4 trunks. Bottom row first.
+# A row that holds both nets of a pair lists its items as a mirror image (the right
+# half is the left half reversed, with each net replaced by its mirror), so that the
+# pair's contacts and drops fall at mirrored x.
 set ROWS [list \
   [list O1 n {} [list {ptap VSS} \
       [list nmos $OL_OUTN_W $OL_L 1 {DOUT VSS} {QN}] \
       [list nmos $OL_QN_W $OL_L 2 {Q VSS Q} {SON QN}] \
       [list nmos $OL_NN_W $OL_L 2 {QN QNS VSS} {SOBN RST_N}]]] \
-  [list O2 n {} [list \
-      [list nmos $OL_NNB_W $OL_L 1 {QN QNS} {Q}] \
-      [list nmos $OL_SON_N_W $OL_L 1 {SON VSS} {SO}] \
-      [list nmos $OL_SONE_N_W $OL_L 1 {VSS SON} {SAEB}] \
-      [list nmos $OL_SON_N_W $OL_L 1 {SOBN VSS} {SOB}] {ptap VSS}]] \
   [list O3 n {} [list \
-      [list nmos $OL_SONE_N_W $OL_L 1 {SOBN VSS} {SAEB}] \
+      [list nmos $OL_NNB_W $OL_L 1 {QN QNS} {Q}] \
       [list nmos $OL_SAEBN_W $OL_L 1 {SAEB VSS} {SAE}] {ptap VSS}]] \
-  [list P1 p VDDOUT [list \
-      [list pmos $OL_SON_P_W $OL_L 2 {VDDOUT SONP SON} {SAEB SO}] {ntap VDDOUT} \
-      [list pmos $OL_SON_P_W $OL_L 2 {VDDOUT SOBNP SOBN} {SAEB SOB}] \
-      [list pmos $OL_QP_W $OL_L 2 {VDDOUT QP Q} {SON QN}]]] \
+  [list O4 n {} [list \
+      [list nmos $OL_SONE_N_W $OL_L 1 {SON VSS} {SAEB}] {ptap VSS} \
+      [list nmos $OL_SONE_N_W $OL_L 1 {VSS SOBN} {SAEB}]]] \
   [list P2 p VDDOUT [list \
       [list pmos $OL_NP_W $OL_L 2 {VDDOUT QNP QN} {SOBN Q}] \
       [list pmos $OL_NC_P_W $OL_L 1 {QN VDDOUT} {RST_N}] \
       [list pmos $OL_OUTP_W $OL_L 1 {DOUT VDDOUT} {QN}] \
       [list pmos $OL_SAEBP_W $OL_L 1 {SAEB VDDOUT} {SAE}]]] \
+  [list P3 p VDDOUT [list \
+      [list pmos $OL_QP_W $OL_L 2 {VDDOUT QP Q} {SON QN}] {ntap VDDOUT}]] \
+  [list P1 p VDDOUT [list \
+      [list pmos $OL_SON_P_W $OL_L 2 {VDDOUT SONP SON} {SAEB SO}] {ntap VDDOUT} \
+      [list pmos $OL_SON_P_W $OL_L 2 {SOBN SOBNP VDDOUT} {SOB SAEB}]]] \
+  [list O2 n {} [list \
+      [list nmos $OL_SON_N_W $OL_L 1 {SON VSS} {SO}] {ptap VSS} \
+      [list nmos $OL_SON_N_W $OL_L 1 {VSS SOBN} {SOB}]]] \
   [list S1 n {} [list {ptap VSS} \
-      [list nmos [expr {$SA_TAIL_W / $SA_TAIL_NF}] $SA_TAIL_L $SA_TAIL_NF [lrange {TAIL VSS TAIL VSS TAIL VSS TAIL} 0 $SA_TAIL_NF] [lrepeat $SA_TAIL_NF SAE]] \
-      [list nmos $WD_INVN_W $WD_L 1 {DB VSS} {D}]]] \
+      [list nmos [expr {$SA_TAIL_W / $SA_TAIL_NF}] $SA_TAIL_L $SA_TAIL_NF [lrange {TAIL VSS TAIL VSS TAIL VSS TAIL} 0 $SA_TAIL_NF] [lrepeat $SA_TAIL_NF SAE]] {ptap VSS}]] \
   [list S2 n {} [list \
       [list nmos [expr {$SA_N_W / 4.0}] $SA_N_L 6 {TAIL TAIL SO TAIL SOB TAIL TAIL} {TAIL SOB SOB SO SO TAIL}]]] \
   [list S3 n {} [list \
@@ -260,14 +269,15 @@ set ROWS [list \
   [list S6 p VDD [list \
       [list pmos $SA_ISO_W $SA_L 1 {BL SO} {SAE}] \
       [list pmos $SA_PRE_W $SA_L 3 {VDD SO SOB VDD} {PCHB PCHB PCHB}] \
-      [list pmos $SA_ISO_W $SA_L 1 {SOB BLB} {SAE}] {ntap VDD}]] \
-  [list S7 p VDD [list [list pmos $WD_INVP_W $WD_L 1 {DB VDD} {D}]]] \
-  [list W1 n {} [list \
+      [list pmos $SA_ISO_W $SA_L 1 {SOB BLB} {SAE}]]] \
+  [list S7 p VDD [list {ntap VDD} [list pmos $WD_INVP_W $WD_L 1 {DB VDD} {D}] {ntap VDD}]] \
+  [list N1 n {} [list [list nmos $WD_INVN_W $WD_L 1 {DB VSS} {D}] {ptap VSS}]] \
+  [list W1 n {} [list {ptap VSS} \
       [list nmos $WD_STACK_W $WD_L 4 {BL NBL VSS NBLB BLB} {WDE DB D WDE}] {ptap VSS}]] \
   [list L1 n {} [list [list nmos $BLL_W $BLL_L 1 {VSS VSS} {BL}] {ptap VSS}]] \
-  [list L2 n {} [list [list nmos $BLL_W $BLL_L 1 {VSS VSS} {BLB}] {ptap VSS}]] \
+  [list L2 n {} [list {ptap VSS} [list nmos $BLL_W $BLL_L 1 {VSS VSS} {BLB}]]] \
   [list PC p VDDPCH [list {ntap VDDPCH} \
-      [list pmos $PC_W $PC_L 3 {VDDPCH BL BLB VDDPCH} {PCHB PCHB PCHB}]]] \
+      [list pmos $PC_W $PC_L 3 {VDDPCH BL BLB VDDPCH} {PCHB PCHB PCHB}] {ntap VDDPCH}]] \
 ]
 set PORT_NETS {PCHB WDE SAE D RST_N DOUT VDDPCH VDDOUT VDD VSS}
 
@@ -321,21 +331,48 @@ foreach r $rowinfo {
     lappend gnets [uniq $g] ; lappend snets [uniq $s]
 }
 
+# A pair's two tracks lie side by side between VSS shields, last among the gate nets
+# (whose drops rise) and first among the source/drain nets (whose drops fall), so
+# that they have the same neighbours and no other net's drop crosses them.
+proc mirror_of {net} { global MIRROR ; return [expr {[dict exists $MIRROR $net] ? [dict get $MIRROR $net] : $net}] }
+proc group_order {nets rising} {
+    set pairs {} ; set rest {}
+    foreach n $nets {
+        set m [mirror_of $n]
+        if {$m ne $n && $m in $nets} {
+            if {$m ni $pairs} { lappend pairs $n $m }
+        } else {
+            lappend rest $n
+        }
+    }
+    if {![llength $pairs]} { return $rest }
+    set block {SHIELD}
+    foreach {a b} $pairs { lappend block $a $b SHIELD }
+    return [expr {$rising ? [concat $rest $block] : [concat $block $rest]}]
+}
+
 # Vertical plan: channel 0 under row 0, channel k between rows k-1 and k, the last
 # channel over the top row and under the array.
-set TRACKS [dict create]   ;# net -> list of {y xmin xmax}
+set TRACKS [dict create]   ;# net -> list of {y channel group}
+set SHIELDS {}             ;# y of the VSS shield tracks
 set y 0.3
 set rowy {}
 set nrows [llength $rowinfo]
 for {set k 0} {$k <= $nrows} {incr k} {
     # lower group: gate nets of row k-1
     if {$k > 0} {
-        foreach n [lindex $gnets [expr {$k - 1}]] { dict lappend TRACKS $n [list $y $k g] ; set y [expr {$y + $TRACK}] }
+        foreach n [group_order [lindex $gnets [expr {$k - 1}]] 1] {
+            if {$n eq "SHIELD"} { lappend SHIELDS $y } else { dict lappend TRACKS $n [list $y $k g] }
+            set y [expr {$y + $TRACK}]
+        }
         # drops from below and from above may meet at one x between the two groups
         set y [expr {$y + 0.15}]
     }
     if {$k < $nrows} {
-        foreach n [lindex $snets $k] { dict lappend TRACKS $n [list $y $k s] ; set y [expr {$y + $TRACK}] }
+        foreach n [group_order [lindex $snets $k] 0] {
+            if {$n eq "SHIELD"} { lappend SHIELDS $y } else { dict lappend TRACKS $n [list $y $k s] }
+            set y [expr {$y + $TRACK}]
+        }
         set r [lindex $rowinfo $k]
         set hsd [lindex $r 5]
         # last track + pad, then the via row of the source/drain strips
@@ -421,7 +458,7 @@ set Y_TOP [expr {$Y_ARR + 16 * $BC_H}]
 rect metal2 [expr {$X_BL - 0.15}] [expr {$Y_ARR - 0.6}] [expr {$X_BL + 0.15}] $Y_TOP
 rect metal2 [expr {$X_BLB - 0.15}] [expr {$Y_ARR - 0.6}] [expr {$X_BLB + 0.15}] $Y_TOP
 rect metal3 [expr {$X_VSS - 0.15}] [expr {$Y_ARR - 0.6}] [expr {$X_VSS + 0.15}] $Y_TOP
-rect metal3 [expr {$X_VDDAR - 0.15}] $Y_ARR [expr {$X_VDDAR + 0.15}] $Y_TOP
+foreach x $X_VDDAR { rect metal3 [expr {$x - 0.15}] $Y_ARR [expr {$x + 0.15}] $Y_TOP }
 set YT [expr {$Y_ARR - 0.45}]
 # bitlines: metal2 to metal3 under the array, a metal3 jog to the trunk slot, metal4 down
 foreach x [list $X_BL $X_BLB] n {BL BLB} {
@@ -435,54 +472,106 @@ foreach n {BL BLB VSS} { dict lappend NETY $n [list $YT [expr {[dict get $TRUNK_
 label_at BL metal2 $X_BL [expr {$Y_TOP - 0.3}]
 label_at BLB metal2 $X_BLB [expr {$Y_TOP - 0.3}]
 label_at VSS metal3 $X_VSS [expr {$Y_TOP - 0.3}]
-label_at VDDAR metal3 $X_VDDAR [expr {$Y_TOP - 0.3}]
+label_at VDDAR metal3 [lindex $X_VDDAR end] [expr {$Y_TOP - 0.3}]
 
-# Trunks: a fixed slot for BL, BLB and VSS, the first free slot for the others
-set busy {}   ;# {x ylo yhi}
-set order {}
-dict for {net tl} $NETY { if {[llength $tl] > 1} { lappend order [list $net [tcl::mathfunc::min {*}[lmap t $tl {lindex $t 0}]]] } }
-set fixed [lmap i $order {expr {[dict exists $TRUNK_FIXED [lindex $i 0]] ? $i : [continue]}}]
-set order [concat $fixed [lmap i $order {expr {[dict exists $TRUNK_FIXED [lindex $i 0]] ? [continue] : $i}}]]
-foreach item $order {
-    set net [lindex $item 0] ; set tl [dict get $NETY $net]
+foreach ys $SHIELDS { dict lappend NETY VSS [list $ys 0 $PITCH] }
+
+# Trunks. A pair takes mirrored slots, and a net of its own whose trunk reaches the
+# span of SO and SOB takes a slot on each side, so that the metal4 beside BL, BLB,
+# SO and SOB is the same on both sides. Lower down a single slot will do.
+set RANGE [dict create]
+dict for {net tl} $NETY {
     set ys [lmap t $tl {lindex $t 0}]
-    set lo [tcl::mathfunc::min {*}$ys] ; set hi [tcl::mathfunc::max {*}$ys]
-    if {[dict exists $TRUNK_FIXED $net]} {
-        set tx [dict get $TRUNK_FIXED $net]
-    } else {
-        set tx ""
-        foreach s $TRUNK_SLOTS {
-            set free 1
-            foreach b $busy {
-                lassign $b bx bl bh
-                if {abs($bx - $s) < 0.4 && $lo < $bh + 0.5 && $hi > $bl - 0.5} { set free 0 }
-            }
-            if {$free} { set tx $s ; break }
-        }
-        if {$tx eq ""} { foreach b $busy { puts "BUSY $b" } ; error "no trunk slot for $net ($lo to $hi)" }
+    dict set RANGE $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+dict for {a b} $MIRROR {
+    if {[dict exists $RANGE $a] && [dict exists $RANGE $b]} {
+        lassign [dict get $RANGE $a] l1 h1 ; lassign [dict get $RANGE $b] l2 h2
+        dict set RANGE $a [list [expr {min($l1, $l2)}] [expr {max($h1, $h2)}]]
     }
-    lappend busy [list $tx $lo $hi]
-    puts "TRUNK $net x $tx y [q $lo] to [q $hi]"
-    rect metal4 [expr {$tx - 0.105}] [expr {$lo - 0.15}] [expr {$tx + 0.105}] [expr {$hi + 0.15}]
+}
+set Y_SYM [expr {[lindex [dict get $RANGE SO] 0] - 0.5}]
+set busy {}   ;# {x ylo yhi}
+proc slot_free {x lo hi} {
+    global busy
+    foreach b $busy {
+        lassign $b bx bl bh
+        if {abs($bx - $x) < 0.4 && $lo < $bh + 0.5 && $hi > $bl - 0.5} { return 0 }
+    }
+    return 1
+}
+proc mirrored_slot {net lo hi} {
+    global LEFT_SLOTS PITCH busy
+    foreach s $LEFT_SLOTS {
+        if {[slot_free $s $lo $hi] && [slot_free [expr {$PITCH - $s}] $lo $hi]} { return $s }
+    }
+    foreach b $busy { puts "BUSY $b" }
+    error "no mirrored trunk slots for $net ($lo to $hi)"
+}
+
+set trunked {}
+dict for {net tl} $NETY {
+    set m [mirror_of $net]
+    if {[llength $tl] > 1 || ($m ne $net && [dict exists $NETY $m] && [llength [dict get $NETY $m]] > 1)} { lappend trunked $net }
+}
+set order {}
+foreach net [concat [dict keys $TRUNK_FIXED] {SO SOB SON SOBN D DB}] {
+    if {$net in $trunked && $net ni $order} { lappend order $net }
+}
+set rest [lmap net $trunked {expr {$net in $order ? [continue] : [list $net [lindex [dict get $RANGE $net] 0]]}}]
+foreach item [lsort -real -index 1 $rest] { lappend order [lindex $item 0] }
+
+set TRUNKX [dict create]
+foreach net $order {
+    lassign [dict get $RANGE $net] lo hi
+    set m [mirror_of $net]
+    if {[dict exists $TRUNK_FIXED $net]} {
+        set xs [list [dict get $TRUNK_FIXED $net]]
+    } elseif {$m ne $net && [dict exists $TRUNKX $m]} {
+        set xs [list [expr {$PITCH - [lindex [dict get $TRUNKX $m] 0]}]]
+    } elseif {$m ne $net} {
+        set xs [list [mirrored_slot $net $lo $hi]]
+    } elseif {$hi > $Y_SYM} {
+        set s [mirrored_slot $net $lo $hi]
+        set xs [list $s [expr {$PITCH - $s}]]
+    } else {
+        set xs {}
+        foreach s [concat $SPARE_SLOT $LEFT_SLOTS [lmap s $LEFT_SLOTS {expr {$PITCH - $s}}]] {
+            if {[slot_free $s $lo $hi]} { set xs [list $s] ; break }
+        }
+        if {![llength $xs]} { foreach b $busy { puts "BUSY $b" } ; error "no trunk slot for $net ($lo to $hi)" }
+    }
+    dict set TRUNKX $net $xs
+    foreach tx $xs {
+        lappend busy [list $tx $lo $hi]
+        puts "TRUNK $net x $tx y [q $lo] to [q $hi]"
+        rect metal4 [expr {$tx - 0.105}] [expr {$lo - 0.15}] [expr {$tx + 0.105}] [expr {$hi + 0.15}]
+    }
     set new {}
-    foreach t $tl {
+    foreach t [dict get $NETY $net] {
         lassign $t ty x1 x2
-        if {$ty != $YT} { via 3 $tx $ty 1 0 }
-        lappend new [list $ty [expr {min($x1, $tx - 0.15)}] [expr {max($x2, $tx + 0.15)}]]
+        foreach tx $xs {
+            if {$ty != $YT} { via 3 $tx $ty 1 0 }
+            set x1 [expr {min($x1, $tx - 0.15)}] ; set x2 [expr {max($x2, $tx + 0.15)}]
+        }
+        lappend new [list $ty $x1 $x2]
     }
     dict set NETY $net $new
 }
 
-# Tracks on metal3; nets shared by all columns run the full pitch
+# Tracks on metal3. Supplies run the full pitch, and a shared signal does on its
+# lowest track, where the columns join. Every track is widened to its mirror image
+# about XC, so that each trunk and its mirror cross the same tracks.
 dict for {net tl} $NETY {
+    set first 1
     foreach t $tl {
         lassign $t ty x1 x2
         if {$ty == $YT} continue
-        if {$net in $GLOBAL_NETS} { set x1 0 ; set x2 $PITCH }
-        # the latch nodes' tracks all run nearly the full pitch, so SO and SOB carry equal metal
-        if {$net in {SO SOB}} { set x1 0.11 ; set x2 [expr {$PITCH - 0.11}] }
-        if {$x2 - $x1 < 0.8} { set m [expr {($x1 + $x2) / 2.0}] ; set x1 [expr {$m - 0.4}] ; set x2 [expr {$m + 0.4}] }
-        rect metal3 $x1 [expr {$ty - 0.105}] $x2 [expr {$ty + 0.105}]
+        if {$net in $SUPPLY_NETS || ($net in $GLOBAL_NETS && $first)} { set x1 0 ; set x2 $PITCH }
+        set first 0
+        set a [expr {min($x1, $PITCH - $x2)}] ; set b [expr {max($x2, $PITCH - $x1)}]
+        if {$b - $a < 0.8} { set a [expr {$XC - 0.4}] ; set b [expr {$XC + 0.4}] }
+        rect metal3 $a [expr {$ty - 0.105}] $b [expr {$ty + 0.105}]
     }
     if {$net in $PORT_NETS && $net ne "VSS"} {
         set t [lindex $tl 0]
