@@ -271,9 +271,10 @@ def readback_errors(table, vdd, reads):
 
 
 def mid_rail_nodes(table, vdd, t):
-    """Storage nodes (names ending in .q or .qb) more than MID_RAIL x VDD from both rails at t."""
+    """Storage nodes (names ending in .q or .qb, or _q or _qb in the extracted column) more
+    than MID_RAIL x VDD from both rails at t."""
     time = vector(table, "time")
-    nodes = [name for name in table if name.rstrip(")").endswith((".q", ".qb"))]
+    nodes = [name for name in table if name.rstrip(")").endswith((".q", ".qb", "_q", "_qb"))]
     if not nodes:
         raise MeasureError("no storage nodes in the node file")
     count = 0

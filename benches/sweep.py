@@ -96,7 +96,15 @@ def spice_settings(path=CONFIG):
     missing = [str(n) for n in netlists if not n.is_file()]
     if missing:
         raise SweepError(f"cell netlists missing (make netlists): {', '.join(missing)}")
-    return config.get("spice", {}).get("options", ""), netlists
+    # Drawn cells come as signoff's benches get them: Magic's extraction of the layout
+    # named in the same configuration, written by signoff extract CONFIG CELL.
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    extracted = [ROOT / "build" / "extracted" / f"{name}.spice" for name in drawn]
+    missing = [str(n) for n in extracted if not n.is_file()]
+    if missing:
+        raise SweepError(f"extracted netlists missing (signoff extract {path} {' '.join(drawn)}): "
+                         f"{', '.join(missing)}")
+    return config.get("spice", {}).get("options", ""), netlists + extracted
 
 
 def deck_text(spec, options, netlists, pdk_root, deck=DECK):

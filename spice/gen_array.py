@@ -17,10 +17,9 @@ def array():
     for k in range(BITS):
         lines.append(f"xcol{k} {wl} PCHB WDE SAE D{k} RST_N DOUT{k} VDDAR VDDPCH VDDOUT VDD VSS gomra_column")
     lines += ["", "* ESTIMATED WIRE LOADS",
-              "* Wordlines cross 16 columns of about 3 um, 0.2 fF/um"]
-    lines += [f"cwl{k} WL{k} VSS 10f" for k in range(WORDS)]
-    lines += ["* Phase lines cross the column periphery",
-              "cpchb PCHB VSS 15f", "cwde WDE VSS 15f", "csae SAE VSS 15f",
+              "* None left: the wordlines and the PCHB, WDE and SAE lines cross the 16 drawn",
+              "* columns, and the extracted column carries that wire. Their runs from the decoder",
+              "* and the control to the edge of the array are not drawn and carry no estimate.",
               ".ends gomra_array"]
     return "\n".join(lines) + "\n"
 

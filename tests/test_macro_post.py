@@ -107,6 +107,11 @@ def test_mid_rail_count():
         post.mid_rail_nodes({"time": [0.0, 1.0], "v(clk)": [0, 1]}, VDD, 0.5)
 
 
+def test_mid_rail_count_on_extracted_names():
+    table = {"time": [0.0, 1.0], "x.xc0_q": [0.0, 0.6], "x.xc0_qb": [1.2, 1.19], "x.xc1_q": [1.2, 0.5]}
+    assert post.mid_rail_nodes(table, VDD, 1.0) == (2, 3)
+
+
 def test_command_fails_without_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert post.main(["macro_post.py", "pattern"]) == 1

@@ -166,6 +166,39 @@ def test_deck_sets_corner_seed_and_code():
     # the deck's own options follow the header's, so they win
     assert text.index(".option seed=7") < text.index(".option method=trap")
 
+    # the column comes from the netlist list, never from the fixture's own copy
+    assert "spice/gomra_column.sp" not in text and ".subckt gomra_column" not in text
+
+
+def write_config(root):
+    (root / "signoff").mkdir()
+    (root / "build" / "xschem").mkdir(parents=True)
+    (root / "build" / "xschem" / "gomra_bitcell.spice").write_text(".subckt gomra_bitcell\n.ends\n")
+    config = root / "signoff" / "gomra.toml"
+    config.write_text('[library]\ncells = ["gomra_bitcell"]\nschematic = "build/xschem/{cell}.spice"\n'
+                      '[spice]\noptions = "reltol=1e-4"\n'
+                      '[[cell]]\nname = "gomra_column"\nlayout = "build/layout/gomra_column.gds"\n'
+                      'schematic = "build/layout/gomra_column.spice"\nparasitics = "c"\n')
+    return config
+
+
+def test_netlists_take_the_extracted_column(monkeypatch, tmp_path):
+    config = write_config(tmp_path)
+    monkeypatch.setattr(sweep, "ROOT", tmp_path)
+    extracted = tmp_path / "build" / "extracted" / "gomra_column.spice"
+    extracted.parent.mkdir(parents=True)
+    extracted.write_text(".subckt gomra_column\n.ends\n")
+    options, netlists = sweep.spice_settings(config)
+    assert options == "reltol=1e-4"
+    assert netlists == [tmp_path / "build" / "xschem" / "gomra_bitcell.spice", extracted]
+
+
+def test_missing_extraction_fails(monkeypatch, tmp_path):
+    config = write_config(tmp_path)
+    monkeypatch.setattr(sweep, "ROOT", tmp_path)
+    with pytest.raises(sweep.SweepError, match="signoff extract .* gomra_column"):
+        sweep.spice_settings(config)
+
 
 def test_points_of_each_sweep():
     corners = sweep.signoff_corners()

@@ -1,9 +1,9 @@
 * Whole-macro test fixture shared by the pattern, leakage and energy benches
 * The .ic lines hold every bitcell in a stable state for the operating point
 * (benches/gen_ic.py says why).
+* The column is the extracted layout that signoff supplies as the cell gomra_column.
 * The macro's supply VDD feeds every block group through an ammeter of its own;
 * the sequencer's buffers, the output loads and IREF have bench supplies of their own.
-.include $ROOT/spice/gomra_column.sp
 .include $ROOT/spice/gomra_array.sp
 .include $ROOT/spice/gomra_decoder.sp
 .include $ROOT/spice/gomra_core.sp
