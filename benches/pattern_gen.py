@@ -8,8 +8,6 @@ same plans for the expected data.
 import pathlib
 import sys
 
-from gen_ic import HIGH_V
-
 PERIOD_NS = 20.0
 FIRST_RISE_NS = 10.0
 EDGE_NS = 0.1
@@ -206,15 +204,13 @@ def read_cycles_of_read():
 def checkerboard_ic(prefix="xcore.xarr."):
     """.ic lines that put every cell in the checkerboard. They must follow the
     fixture, whose own .ic lines put every Q low, because the last .ic on a node wins.
-    Each node is named as in the schematic and as in the extracted column (xc0_q),
-    and the high one is held at a plain number, as in benches/gen_ic.py."""
+    The nodes are named as in the extracted column (xc0_q), as in the fixture's."""
     lines = ["* Checkerboard state of the bitcells of the whole-macro fixture", GENERATED]
     for col in range(BITS):
         for row in range(WORDS):
-            cell = f"{prefix}xcol{col}.xc{row}"
+            cell = f"{prefix}xcol{col}.xc{row}_"
             q = (CHECKER[row] >> col) & 1
-            high, low = (HIGH_V, 0) if q else (0, HIGH_V)
-            lines.append(f".ic v({cell}.q)={high} v({cell}.qb)={low} v({cell}_q)={high} v({cell}_qb)={low}")
+            lines.append(f".ic v({cell}q)={'{vdd}' if q else 0} v({cell}qb)={0 if q else '{vdd}'}")
     return "\n".join(lines) + "\n"
 
 
@@ -227,9 +223,7 @@ def column_saves(columns, title):
 
 
 def storage_saves():
-    # schematic and extracted names; ngspice leaves out those that the netlist lacks
-    nodes = [f"v(xcore.xarr.xcol{c}.xc{r}{sep}{n})" for c in range(BITS) for r in range(WORDS)
-             for sep in "._" for n in ("q", "qb")]
+    nodes = [f"v(xcore.xarr.xcol{c}.xc{r}_{n})" for c in range(BITS) for r in range(WORDS) for n in ("q", "qb")]
     lines = ["* Every storage node of the array, for the retention check", GENERATED]
     for k in range(0, len(nodes), 4):
         lines.append(".save " + " ".join(nodes[k:k + 4]))

@@ -179,9 +179,9 @@ def test_generated_includes_match_their_generator():
 def test_checkerboard_ic_follows_the_plan():
     lines = [line for line in plan.checkerboard_ic().splitlines() if line.startswith(".ic")]
     assert len(lines) == plan.WORDS * plan.BITS
-    assert ".ic v(xcore.xarr.xcol0.xc0.q)=1.0 v(xcore.xarr.xcol0.xc0.qb)=0 v(xcore.xarr.xcol0.xc0_q)=1.0 v(xcore.xarr.xcol0.xc0_qb)=0" in lines
-    assert ".ic v(xcore.xarr.xcol0.xc15.q)=0 v(xcore.xarr.xcol0.xc15.qb)=1.0 v(xcore.xarr.xcol0.xc15_q)=0 v(xcore.xarr.xcol0.xc15_qb)=1.0" in lines
-    assert ".ic v(xcore.xarr.xcol15.xc15.q)=1.0 v(xcore.xarr.xcol15.xc15.qb)=0 v(xcore.xarr.xcol15.xc15_q)=1.0 v(xcore.xarr.xcol15.xc15_qb)=0" in lines
+    assert ".ic v(xcore.xarr.xcol0.xc0_q)={vdd} v(xcore.xarr.xcol0.xc0_qb)=0" in lines
+    assert ".ic v(xcore.xarr.xcol0.xc15_q)=0 v(xcore.xarr.xcol0.xc15_qb)={vdd}" in lines
+    assert ".ic v(xcore.xarr.xcol15.xc15_q)={vdd} v(xcore.xarr.xcol15.xc15_qb)=0" in lines
 
 
 def test_read_deck_follows_the_fixture_and_the_plan():
