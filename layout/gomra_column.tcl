@@ -561,7 +561,8 @@ foreach net $order {
 
 # Tracks on metal3. Supplies run the full pitch, and a shared signal does on its
 # lowest track, where the columns join. Every track is widened to its mirror image
-# about XC, so that each trunk and its mirror cross the same tracks.
+# about XC, so that each trunk and its mirror cross the same tracks, but stops 0.18 um
+# short of an edge, because the neighbour's slot 0.18 pad lies 0.03 um past it.
 dict for {net tl} $NETY {
     set first 1
     foreach t $tl {
@@ -569,7 +570,7 @@ dict for {net tl} $NETY {
         if {$ty == $YT} continue
         if {$net in $SUPPLY_NETS || ($net in $GLOBAL_NETS && $first)} { set x1 0 ; set x2 $PITCH }
         set first 0
-        set a [expr {min($x1, $PITCH - $x2)}] ; set b [expr {max($x2, $PITCH - $x1)}]
+        set a [expr {min($x1, max($PITCH - $x2, 0.18))}] ; set b [expr {max($x2, min($PITCH - $x1, $PITCH - 0.18))}]
         if {$b - $a < 0.8} { set a [expr {$XC - 0.4}] ; set b [expr {$XC + 0.4}] }
         rect metal3 $a [expr {$ty - 0.105}] $b [expr {$ty + 0.105}]
     }
