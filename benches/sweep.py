@@ -98,11 +98,13 @@ def spice_settings(path=CONFIG):
         raise SweepError(f"cell netlists missing (make netlists): {', '.join(missing)}")
     # Drawn cells come as signoff's benches get them: Magic's extraction of the layout
     # named in the same configuration, written by signoff extract CONFIG CELL.
-    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    drawn = {cell["name"]: ROOT / cell["layout"] for cell in config.get("cell", []) if cell.get("layout")}
     extracted = [ROOT / "build" / "extracted" / f"{name}.spice" for name in drawn]
-    missing = [str(n) for n in extracted if not n.is_file()]
+    missing = [str(n) for n, layout in zip(extracted, drawn.values())
+               if not n.is_file() or (layout.is_file() and layout.stat().st_mtime > n.stat().st_mtime)]
     if missing:
-        raise SweepError(f"extracted netlists missing (signoff extract {path} {' '.join(drawn)}): "
+        raise SweepError(f"extracted netlists missing or older than the layout "
+                         f"(signoff extract {path} {' '.join(drawn)}): "
                          f"{', '.join(missing)}")
     return config.get("spice", {}).get("options", ""), netlists + extracted
 

@@ -1,4 +1,5 @@
 import csv
+import os
 import pathlib
 import sys
 import threading
@@ -191,6 +192,20 @@ def test_netlists_take_the_extracted_column(monkeypatch, tmp_path):
     options, netlists = sweep.spice_settings(config)
     assert options == "reltol=1e-4"
     assert netlists == [tmp_path / "build" / "xschem" / "gomra_bitcell.spice", extracted]
+
+
+def test_stale_extraction_fails(monkeypatch, tmp_path):
+    config = write_config(tmp_path)
+    monkeypatch.setattr(sweep, "ROOT", tmp_path)
+    extracted = tmp_path / "build" / "extracted" / "gomra_column.spice"
+    extracted.parent.mkdir(parents=True)
+    extracted.write_text(".subckt gomra_column\n.ends\n")
+    layout = tmp_path / "build" / "layout" / "gomra_column.gds"
+    layout.parent.mkdir(parents=True)
+    layout.write_bytes(b"")
+    os.utime(extracted, (1000, 1000))
+    with pytest.raises(sweep.SweepError, match="older than the layout"):
+        sweep.spice_settings(config)
 
 
 def test_missing_extraction_fails(monkeypatch, tmp_path):
