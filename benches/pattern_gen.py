@@ -203,13 +203,14 @@ def read_cycles_of_read():
 
 def checkerboard_ic(prefix="xcore.xarr."):
     """.ic lines that put every cell in the checkerboard. They must follow the
-    fixture, whose own .ic lines put every Q low, because the last .ic on a node wins."""
+    fixture, whose own .ic lines put every Q low, because the last .ic on a node wins.
+    The nodes are named as in the extracted column (xc0_q), as in the fixture's."""
     lines = ["* Checkerboard state of the bitcells of the whole-macro fixture", GENERATED]
     for col in range(BITS):
         for row in range(WORDS):
-            cell = f"{prefix}xcol{col}.xc{row}"
+            cell = f"{prefix}xcol{col}.xc{row}_"
             q = (CHECKER[row] >> col) & 1
-            lines.append(f".ic v({cell}.q)={'{vdd}' if q else 0} v({cell}.qb)={0 if q else '{vdd}'}")
+            lines.append(f".ic v({cell}q)={'{vdd}' if q else 0} v({cell}qb)={0 if q else '{vdd}'}")
     return "\n".join(lines) + "\n"
 
 
@@ -222,7 +223,7 @@ def column_saves(columns, title):
 
 
 def storage_saves():
-    nodes = [f"v(xcore.xarr.xcol{c}.xc{r}.{n})" for c in range(BITS) for r in range(WORDS) for n in ("q", "qb")]
+    nodes = [f"v(xcore.xarr.xcol{c}.xc{r}_{n})" for c in range(BITS) for r in range(WORDS) for n in ("q", "qb")]
     lines = ["* Every storage node of the array, for the retention check", GENERATED]
     for k in range(0, len(nodes), 4):
         lines.append(".save " + " ".join(nodes[k:k + 4]))
