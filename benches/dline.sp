@@ -13,13 +13,14 @@ rref VDD IREF 10meg
 
 * CONTROLS
 * RST_N is low to 2.1 ns, and a wordline pulse at 0.2 ns comes inside it, so the
-* cut mirror legs can be seen to hold X high. DWL follows WLEN by up to 0.9 ns at
+* cut mirror legs can be seen to hold X high. ENA is the low predecoder's enable,
+* which starts the dummy wordline. DWL has followed its enable by up to 0.9 ns at
 * ss_1v08_m40, so the pulse ends early enough for DWL to fall in reset. The counted
 * read starts at 3.0 ns.
 vrst RST_src 0 PWL(0 0 2.0n 0 2.1n {vdd})
 rrst RST_src RST_N 1k
-vwlen WLEN_src 0 PWL(0 0 0.2n 0 0.3n {vdd} 0.8n {vdd} 0.9n 0 3.0n 0 3.1n {vdd} 5.0n {vdd} 5.1n 0)
-rwlen WLEN_src WLEN 1k
+vena ENA_src 0 PWL(0 0 0.2n 0 0.3n {vdd} 0.8n {vdd} 0.9n 0 3.0n 0 3.1n {vdd} 5.0n {vdd} 5.1n 0)
+rena ENA_src ENA 1k
 vpch PCH_src 0 PWL(0 0 2.5n 0 2.6n {vdd} 5.2n {vdd} 5.3n 0)
 rpch PCH_src PCH_N 1k
 vsen SEN_src 0 PWL(0 0 2.5n 0 2.6n {vdd} 5.2n {vdd} 5.3n 0)
@@ -34,7 +35,7 @@ vtrim2 TRIM2_src 0 {trim2*vdd}
 rtrim2 TRIM2_src TRIM2 1k
 
 * DEVICE UNDER TEST
-xdwl WLEN DWL VDD 0 gomra_dummywl
+xdwl ENA DWL VDD 0 gomra_dummywl
 xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE CUT VDDLINE 0 gomra_dline
 
 * SAE LOAD

@@ -139,12 +139,12 @@ C {lab_pin.sym} 320 280 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 280 310 0 0 {name=l86 lab=CUT}
 C {lab_pin.sym} 320 340 0 1 {name=l87 lab=CUTP}
 C {lab_pin.sym} 320 310 0 1 {name=l88 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 550 0 0 {name=MNCUT1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 550 0 0 {name=MNCUT1 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 520 0 1 {name=l89 lab=CUTB}
 C {lab_pin.sym} 280 550 0 0 {name=l90 lab=CUT}
 C {lab_pin.sym} 320 580 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 320 550 0 1 {name=l92 lab=VSS}
-T {CUT, the delay line's early copy of SAE, sets the read-done latch, and this edge times the wordline cut} 340 590 0 0 0.2 0.2 {}
+T {CUT, the delay line's early copy of SAE, sets the read-done latch, and this edge times the wordline cut. W2.5 pulls CUTB down through the WLCUT driver's 7 um of gate in about 40 ps at ss, because every picosecond here adds to the bitline swing} 340 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 550 0 0 {name=MNCUT2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 520 0 1 {name=l93 lab=CUTB}
 C {lab_pin.sym} 430 550 0 0 {name=l94 lab=DONE}

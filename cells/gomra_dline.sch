@@ -199,13 +199,13 @@ C {lab_pin.sym} 1780 0 0 0 {name=l112 lab=SAEB}
 C {lab_pin.sym} 1820 30 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l114 lab=VSS}
 T {half the pmos. SAE falls while precharge waits on it, so its edge is not critical} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=MPCUT l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=MPCUT l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -230 0 1 {name=l123 lab=VDD}
 C {lab_pin.sym} 2180 -200 0 0 {name=l124 lab=SAEB}
 C {lab_pin.sym} 2220 -170 0 1 {name=l125 lab=CUT}
 C {lab_pin.sym} 2220 -200 0 1 {name=l126 lab=VDD}
-T {CUT starts the wordline cut from SAEB, so it does not wait for the SAE driver and its 100 fF. Its only load is the phase control's cut latch} 2240 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MNCUT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CUT starts the wordline cut from SAEB, so it does not wait for the SAE driver and its 100 fF. Its only load is the phase control's cut latch, whose set device is wide, so this inverter is twice the size of a minimum one} 2240 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MNCUT l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l127 lab=CUT}
 C {lab_pin.sym} 2180 0 0 0 {name=l128 lab=SAEB}
 C {lab_pin.sym} 2220 30 0 1 {name=l129 lab=VSS}
