@@ -171,10 +171,14 @@ def sense_figures(table, vdd, reads, columns):
             split = sign * (value_at(time, bl, t_sae) - value_at(time, blb, t_sae))
             so_split = sign * (value_at(time, so, t_sae) - value_at(time, sob, t_sae))
             swing = vdd - min(min(bl[k], blb[k]) for k in window)
+            low = blb if sign > 0 else bl
+            # The fall of the low bitline after SAE. Taken from that line alone, because
+            # the wordline edge lifts the high line above VDD on the drawn column.
+            overshoot = value_at(time, low, t_sae) - min(low[k] for k in window)
             splits.append(split)
             so_splits.append(so_split)
             swings.append(swing)
-            overshoots.append(swing - split)
+            overshoots.append(overshoot)
 
     return {
         "split_mv": 1e3 * min(splits),

@@ -146,7 +146,7 @@ C {lab_pin.sym} 380 900 0 0 {name=l181 lab=DWL}
 C {lab_pin.sym} 420 930 0 1 {name=l182 lab=VDD}
 C {lab_pin.sym} 420 900 0 1 {name=l183 lab=VSS}
 T {16 fingers for the access gates between a precharged bitline and a stored 1, which stay off and load the wordline with their overlap only} 440 940 0 0 0.2 0.2 {}
-C {capa.sym} 700 750 0 0 {name=CWL m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 700 750 0 0 {name=CWL m=1 value=11f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 700 720 0 0 {name=l175 lab=DWL}
 C {lab_pin.sym} 700 780 0 0 {name=l176 lab=VSS}
-T {10 fF of estimated wordline wire less about 5 fF of phase control and delay line inputs on DWL} 720 750 0 0 0.2 0.2 {}
+T {a drawn wordline's wire, 1.0 fF in each of the 16 extracted columns, less about 5 fF of phase control and delay line inputs on DWL} 720 750 0 0 0.2 0.2 {}

@@ -42,14 +42,15 @@ def reads_of(words, timeline=plan.FAST):
 
 def macro(reads, columns=plan.SAVED_COLUMNS, access_ns=2.0, split_v=0.15, swing_v=0.3,
           late=None, wrong_bit=None, wrong_edge=None, split_of=None, swing_of=None, dwl_of=None,
-          sae_of=None, no_dwl=()):
+          sae_of=None, no_dwl=(), lift_v=0.0):
     """Waveforms of a macro that reads `reads` [(rise_s, word, data)].
 
     The selected bitline falls at split_v per ns from the WL 50% point and stops at
     swing_v below VDD, so with the default SAE the split at SAE 50% is split_v x 1 ns.
     split_of[(read, column)], swing_of[(read, column)], dwl_of[read] and sae_of[read]
     change one read's bitline slope, swing, DWL delay and SAE delay (both from the
-    clock edge). DWL stays low in the reads listed in no_dwl."""
+    clock edge). DWL stays low in the reads listed in no_dwl. The unselected bitline of
+    a read rises by lift_v from the WL 50% point, as wordline coupling lifts it."""
     split_of, swing_of = split_of or {}, swing_of or {}
     dwl_of, sae_of = dwl_of or {}, sae_of or {}
     stop = reads[-1][0] + 1.5 * PERIOD
@@ -96,9 +97,11 @@ def macro(reads, columns=plan.SAVED_COLUMNS, access_ns=2.0, split_v=0.15, swing_
                     if (data >> column) & 1:
                         v_blb -= drop
                         v_sob -= sense_drop
+                        v_bl += lift_v
                     else:
                         v_bl -= drop
                         v_so -= sense_drop
+                        v_blb += lift_v
             bl.append(v_bl)
             blb.append(v_blb)
             so.append(v_so)

@@ -35,6 +35,14 @@ def test_known_read_figures():
     assert figures["access_ns"] == pytest.approx(1.8, abs=0.002)
 
 
+def test_overshoot_ignores_a_lifted_high_bitline():
+    reads = read_reads()
+    table = macro(reads, columns=ALL, split_v=0.15, swing_v=0.3, lift_v=0.03)
+    figures, _ = post.read_figures(table, VDD, reads, ALL)
+    assert figures["split_mv"] == pytest.approx(180, rel=0.01)
+    assert figures["bl_overshoot_mv"] == pytest.approx(150, rel=0.02)
+
+
 def test_split_the_wrong_way_is_negative():
     reads = read_reads()
     table = macro(reads, columns=ALL)
