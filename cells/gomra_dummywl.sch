@@ -149,4 +149,4 @@ T {16 fingers for the access gates between a precharged bitline and a stored 1, 
 C {capa.sym} 700 750 0 0 {name=CWL m=1 value=11f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 700 720 0 0 {name=l175 lab=DWL}
 C {lab_pin.sym} 700 780 0 0 {name=l176 lab=VSS}
-T {a drawn wordline's wire, 1.0 fF in each of the 16 extracted columns, less about 5 fF of phase control and delay line inputs on DWL} 720 750 0 0 0.2 0.2 {}
+T {a drawn wordline carries 1.0 (edge row) to 1.8 fF of wire in each of the 16 extracted columns. The dummy takes the light end, less about 5 fF of phase control and delay line inputs, because its start from ENA already trails a wordline by about 20 ps} 720 750 0 0 0.2 0.2 {}
