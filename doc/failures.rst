@@ -91,3 +91,74 @@ time after the deck's .control block, whose last commands (linearize, wrdata)
 left the block without a quit; in that second pass every param measure failed,
 and it doubled the bench's run time (1466 s at ff in place of about 730). The
 block now ends with quit.
+
+Read wordline falling after SAE
+-------------------------------
+
+The pattern at tt (commit 84f4ecb, schematic) printed a bitline swing of
+1208.6 mV: in the read of word 0 at 590 ns SAE crossed 50% at 591.2 ns, and WL0
+fell only at 591.6 to 591.7 ns, when BLB had reached 0 V. The cut went from SAE
+through the read-done latch, two inverters, sixteen NAND3 gates with 0.4 um
+pull-ups and the wordline inverter, about 400 ps, while the bitline fell 2.5 mV
+a picosecond.
+
+The wordline drivers now take their supply from a shared switched line (VWL),
+which WLCUT pulls to ground, and a small device in each driver holds a cut
+wordline low. WLCUT comes from the read-done latch, which is set by CUT, an
+inverter on the delay line's SAEB node. CUT does not wait for the SAE driver and
+its load. On the read bench (schematic, commit 003fee5) the fall of the low
+bitline after SAE is now 108.5 mV at ss and 113.6 mV at fs at code 5, and
+95.5 mV at tt at code 0, against 175 and 155 mV with the cut taken from SAE and
+1208 mV before.
+
+Sense window too long for the trim
+----------------------------------
+
+At tt the split reached 90 mV 67 to 82 ps after the wordline, while SAE came
+373 ps after it at code 5, so every code gave far more split than needed and the
+trim would have taken code 0 at every corner. Of the 220 ps from DWL to SAE at
+code 0, about 170 ps was the logic after the ramp. The trip inverter's PMOS
+barely conducts until X is near 0.4 V, so LINE rose only late in the ramp
+whatever the N/P ratio, and the NAND and SAE driver were small for the SAE load.
+
+We took 55 ps out of code 0 with a 4 um trip PMOS, a 5 um NAND stack, a 14 um SAE
+driver and nine mirror legs (180 uA), and kept the step near 32 ps at tt with
+12.5 fF trim units. A 6 um start switch saved another 18 ps but made the first
+step 23% short of the mean, because NSTART takes a share of X's charge that
+depends on the code. The sense amplifier's SAE load was then cut by a third
+(tail W1.0, isolation W0.6). On the read bench (schematic, commit 003fee5) the
+sense-node split at tt is 82 mV at code 0 and 188 to 211 mV at code 5 over the
+five corners.
+
+False SAE in the delay-line bench at ss
+---------------------------------------
+
+With the larger trim units the dline bench printed no window at codes 1 and 2
+at ss_1v08_m40. Its wordline pulse in reset ended at 1.6 ns, but DWL followed it
+by about 0.7 ns and was still high when RST_N rose at 2.1 ns, so the legs pulled
+X down. DWL then fell, the 1 um restore device brought X back only slowly, and
+SEN rose at 2.5 ns while LINE was still high: SAE rose before the counted read.
+In the macro DWL always falls a half cycle before the next SEN. The bench's pulse
+now ends at 0.9 ns, so DWL falls in reset at every corner.
+
+Overshoot grown by a lighter SAE
+--------------------------------
+
+The smaller sense amplifier made SAE about 8 ps faster, and the fall of the low
+bitline after SAE rose from 134 to 150 mV at ss and to 152 mV at fs (read bench,
+code 5), because the cut still took 314 ps from SAE to the wordline's fall at ss:
+CUT 9 ps, the latch's CUTB 84 ps, WLCUT 151 ps. The CUT inverter went to W2.0/1.0
+and the latch's set device to W2.5, which brought the overshoot back to 109 mV
+at ss and 114 mV at fs.
+
+Wire loads of the first drawn column
+------------------------------------
+
+The first extraction of the drawn column put about 30 fF of wire on SAE and
+34 fF on each sense node in every column, and 15 to 18 fF on the output latch's
+internal nodes, where the periphery had been sized for about 1 fF of SAE wire a
+column. With the whole macro on 16 extracted columns at tt, SAE came 463 ps after
+the wordline at code 5, the sense-node split was 80 mV and DOUT followed SAE by
+about 1.7 ns. The wordline edge also lifted the high bitline above VDD, so the
+swing less the split came out negative; the overshoot is now taken from the low
+bitline alone.
