@@ -5,6 +5,7 @@ The plan was reviewed twice before circuit work, by reading it against the
 specification and the locked limits. The table keeps each failing case that held,
 how severe it was, what the design does about it, and the run or test that covers
 it. Findings R1 to R12 come from the first review and S1 to S4 from the second.
+D1 to D8 come from a review of the first cut's simulations.
 "Pending" means that the covering part is not built yet; every such part is listed
 in signoff/pending.
 
@@ -132,3 +133,65 @@ in signoff/pending.
      - After the checkerboard, each word is read and inverted in turn, upward and
        then downward.
      - pattern bench, tests/test_macro_post.py
+   * - D1
+     - The read wordline fell about 400 ps after SAE (pattern at tt, commit
+       84f4ecb), so every read emptied a bitline: bl_swing_mv 1208.6.
+     - serious
+     - A switched wordline supply that WLCUT pulls down, started by CUT from the
+       delay line's SAEB, ahead of the SAE driver (doc/failures.rst).
+     - read bench figure bl_overshoot_mv, project row bl_overshoot_mv (at most
+       150 mV at every corner)
+   * - D2
+     - The sense window was several times what the split needs (805 mV at SAE at
+       tt, code 5), so the trim would take code 0 at every corner.
+     - serious
+     - Faster logic after the ramp, nine mirror legs and 12.5 fF trim units, and a
+       lighter SAE load: code 0 is short and a step is about 32 ps at tt.
+     - read bench so_split_mv at codes 0 and 5; ``make split-sweep`` (codes 0 to
+       7 at the five corners, doc/sweeps.rst)
+   * - D3
+     - Read energy 2.43 pJ at tt against at most 1.5 pJ.
+     - serious
+     - Wordline cut (D1), a smaller sense amplifier and SAE load, a lighter
+       decoder, dummy wordline and phase control. Not met: listed in
+       signoff/pending with its best figure.
+     - energy bench, one figure a block group (e_restore_pj to e_dline_pj) beside
+       e_read_pj and e_iref_pj; row read_energy
+   * - D4
+     - The pattern took 92,544 Newton iterations at tt, and CI grew towards its
+       limit.
+     - serious
+     - Trapezoidal integration at reltol 2e-3 in the whole-macro decks, each
+       checked against a tight run, and a shorter pattern (doc/runtimes.rst).
+     - doc/runtimes.rst, the CI run recorded there
+   * - D5
+     - Four periphery cells were typed out by a schematic generator with few
+       reasons for their sizes.
+     - minor
+     - gomra_predec, gomra_wldriver, gomra_dummywl and gomra_ctrl are ordinary
+       xschem schematics with a reason beside every device; the generator is gone.
+     - the schematics themselves; netlists built by ``make netlists``
+   * - D6
+     - The latch decides on the sense-node split, which trails the bitline split
+       and which no bench measured.
+     - serious
+     - The read bench saves SO and SOB and prints so_split_mv beside split_mv; D2
+       is judged on the sense-node split.
+     - read bench, tests/test_read_post.py
+   * - D7
+     - The sense window starts at DWL while the split starts at WL, and the dummy
+       wordline was no replica (32 gates of 0.3 um); WL led DWL by 45 ps at tt.
+     - serious
+     - The dummy wordline carries 32 access gates of 0.15/0.5, half of them on a
+       stored 1, and the light end of the drawn wordline wire, and starts from
+       the low predecoder's enable; the dline bench loads SAE with 16 sense
+       amplifiers and output latches and the drawn SAE wire.
+     - read bench figure wl_dwl_ps, project row dwl_skew (at most 40 ps either
+       way at every corner)
+   * - D8
+     - The array's share of retention leakage was booked as periphery, because
+       the bitline leakage into stored zeros enters through the precharge supply.
+     - minor
+     - The leakage bench meters the precharge supply on its own and prints the
+       bitline share apart (i_bitline_ua).
+     - leakage bench
