@@ -275,7 +275,9 @@ def summary_lines(mode, rows):
         for corner in dict.fromkeys(row["name"].rsplit("_code", 1)[0] for row in rows):
             codes = [row for row in rows if row["name"].startswith(corner + "_code")]
             splits = ", ".join(f"{row['code']}: {row['split_mv']:.0f}" for row in codes)
+            sense = ", ".join(f"{row['code']}: {row['so_split_mv']:.0f}" for row in codes)
             lines.append(f"{corner} split in mV by code: {splits}")
+            lines.append(f"{corner} sense-node split in mV by code: {sense}")
     if mode == "split-mismatch":
         lines.append(f"lowest split over the seeds {low['split_mv']:.1f} mV at seed {low['seed']}")
     return lines
@@ -313,13 +315,16 @@ def main(argv=None):
     parser.add_argument("mode", choices=MODES)
     parser.add_argument("--first", type=int, help="run only the first N points")
     parser.add_argument("--out", type=pathlib.Path, default=OUT)
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
     args = parser.parse_args(argv)
     try:
         points = MODES[args.mode](signoff_corners())
         if args.first is not None:
             points = points[:args.first]
         stem = args.mode.replace("-", "_")
-        rows = run_all(points, args.out / stem)
+        if args.workers < 1:
+            raise SweepError("--workers must be at least 1")
+        rows = run_all(points, args.out / stem, args.workers)
         write_table(rows, args.out / f"{stem}.csv", KEYS)
         summary = summary_lines(args.mode, rows)
         (args.out / f"{stem}_summary.txt").write_text("\n".join(summary) + "\n")

@@ -225,3 +225,15 @@ def test_points_of_each_sweep():
     mismatch = sweep.mismatch_points(corners)
     assert [p["seed"] for p in mismatch] == list(range(1, 21))
     assert all(p["mismatch"] and p["process"] == "ss" and p["temp"] == -40 for p in mismatch)
+
+
+def test_split_sweep_summary_gives_both_splits_by_code():
+    rows = [{"name": f"tt_1v20_27_code{code}", "code": code, "split_mv": 100.0 + 40 * code,
+             "so_split_mv": 70.0 + 30 * code, "access_ns": 1.5, "bit_errors": 0} for code in (0, 1)]
+    lines = sweep.summary_lines("split-sweep", rows)
+    assert "tt_1v20_27 split in mV by code: 0: 100, 1: 140" in lines
+    assert "tt_1v20_27 sense-node split in mV by code: 0: 70, 1: 100" in lines
+
+
+def test_workers_below_one_fail(tmp_path, no_netlists):
+    assert sweep.main(["crossings", "--first", "1", "--workers", "0", "--out", str(tmp_path)]) == 1
