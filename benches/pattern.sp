@@ -1,4 +1,4 @@
-GOMRA pattern: checkerboard, then read and invert every word up and down, trim code 5
+GOMRA pattern: checkerboard, read and inverted word by word up, inverse read down, trim code 5
 * Trapezoidal integration at reltol 2e-3 keeps split, access and wordline timing
 * within 2% of gear at reltol 1e-3, at 60% of its Newton iterations.
 .option method=trap reltol=2e-3
@@ -14,7 +14,7 @@ GOMRA pattern: checkerboard, then read and invert every word up and down, trim c
 + v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15) v(dout0)
 + v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10)
 + v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-.tran 1n 1670n
+.tran 1n 1330n
 
 .control
 run

@@ -70,6 +70,28 @@ def test_aliased_words_give_errors():
     assert sum(got) > 0
 
 
+def test_march_writes_and_reads_both_polarities():
+    march = plan.march()
+    assert len(march) == 4 * plan.WORDS
+    for word in range(plan.WORDS):
+        for data in (plan.CHECKER[word], ~plan.CHECKER[word] & plan.MASK):
+            assert ("write", word, data) in march
+            assert ("read", word, data) in march
+    stored = {}
+    for op, word, data in march:
+        if op == "write":
+            stored[word] = data
+        else:
+            assert stored[word] == data
+
+
+def test_march_ends_with_a_read_inside_the_run():
+    march = plan.march()
+    assert march[-1][0] == "read"
+    last = plan.rise_ns(len(march) - 1)
+    assert last + 0.95 * plan.PERIOD_NS < plan.PATTERN_STOP_NS <= last + plan.PERIOD_NS
+
+
 def test_crossing_edges():
     time = [0.0, 1.0, 2.0, 3.0]
     values = [0.0, 1.0, 0.0, 1.0]

@@ -202,6 +202,53 @@ def test_energy_windows_follow_the_plan():
     assert f".tran 1n {plan.PATTERN_STOP_NS:g}n" in pattern
 
 
+def test_leakage_windows_follow_the_plan():
+    deck = (ROOT / "benches" / "leakage.sp").read_text()
+    start, stop = plan.LEAK_WINDOW_NS
+    assert deck.count(f"from={start:g}n to={stop:g}n") == 9
+    assert "from=" not in deck.replace(f"from={start:g}n to={stop:g}n", "")
+    assert f".tran 1n {plan.LEAKAGE_STOP_NS:g}n" in deck
+    assert plan.LEAK_RESET_NS + 250 < start < stop < plan.LEAK_RELEASE_NS
+
+
+def pwl_points(text, name):
+    """(time in ns, level) corners of one generated pwl source."""
+    line = next(line for line in text.splitlines() if line.split()[0] == name)
+    fields = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(t.rstrip("n")), level) for t, level in zip(fields[::2], fields[1::2])]
+
+
+def test_leakage_iref_is_off_only_in_reset():
+    text = plan.includes()["leakage_stim.sp"]
+    iref = pwl_points(text, "iiref")
+    on = float(iref[0][1])
+    assert on == pytest.approx(plan.IREF_AMPS)
+    falls = [t for (t, a), (_, b) in zip(iref, iref[1:]) if float(a) > 0 and float(b) == 0]
+    rises = [t for (t, a), (_, b) in zip(iref, iref[1:]) if float(a) == 0 and float(b) > 0]
+    assert falls == [pytest.approx(plan.LEAK_RESET_NS - plan.EDGE_NS)]
+    assert rises == [pytest.approx(plan.LEAK_RELEASE_NS)]
+
+
+@pytest.mark.parametrize("name", ["pattern_stim.sp", "leakage_stim.sp"])
+def test_inputs_move_with_the_falling_clock(name):
+    """Every input edge of the long benches starts with a falling CLK edge, or where
+    one would be while CLK is held high, so it adds no breakpoint of its own."""
+    text = plan.includes()[name]
+    clock = pwl_points(text, "vclk")
+    falls = {t for (t, a), (_, b) in zip(clock, clock[1:]) if a == "{vdd}" and b == "0"}
+    held = [(t, u) for (t, a), (u, b) in zip(clock, clock[1:]) if a == b == "{vdd}"]
+    inputs = ["ven", "vwe"] + [f"vaddr{bit}" for bit in range(4)] + [f"vdin{bit}" for bit in range(plan.BITS)]
+    edges = 0
+    for source in inputs:
+        points = pwl_points(text, source)
+        for (t, a), (_, b) in zip(points, points[1:]):
+            if a != b:
+                edges += 1
+                assert (t - plan.FIRST_RISE_NS) % plan.PERIOD_NS == plan.PERIOD_NS / 2
+                assert t in falls or any(start < t < end for start, end in held), f"{source} moves at {t} ns"
+    assert edges > 100
+
+
 def test_inputs_never_change_before_reset_release():
     late = plan.Timeline(idle_cycles=0, reset_release_ns=25.0, setup_ns=10.0, iref_at_start=True)
     with pytest.raises(ValueError):
