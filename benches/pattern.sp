@@ -1,6 +1,6 @@
-GOMRA pattern: checkerboard, read and inverted word by word up, inverse read down, trim code 5
+GOMRA pattern: checkerboard written, read and inverted word by word up, inverse read down, trim code 5
 * Trapezoidal integration at reltol 2e-3 keeps split, access and wordline timing
-* within 2% of gear at reltol 1e-3, at 60% of its Newton iterations.
+* within 1% of gear at reltol 1e-3, at 63% of its Newton iterations.
 .option method=trap reltol=2e-3
 .param trim0=1 trim1=0 trim2=1
 .include $ROOT/benches/include/gomra_macro_tb.sp
