@@ -2,9 +2,10 @@ GOMRA address race: wordline enable against the registered address at the decode
 * The sequencer's clock gate and address flops are stood in by kit cells on
 * their own supply, so WLEN leaves one gate after CLK while A_Q waits for a
 * flop's clock-to-output. No wordline but the addressed one may rise.
-* The decoder and its loads are timed to picoseconds, not microvolts, so the
-* default reltol serves and keeps the run short.
-.option reltol=1e-3
+* This deck has no XSPICE device, so ngspice keeps trtol at 7, which misses the
+* stray wordline peaks at a 1 ns step. trtol is set to 1 in place of a 10 ps
+* step cap, and the peaks stay within 0.4% of gear at reltol 1e-4.
+.option reltol=1e-3 trtol=1
 .include $ROOT/spice/gomra_decoder.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -82,7 +83,7 @@ xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD
 xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
 .include $ROOT/benches/include/race_ic.sp
 
-.tran 10p 170n
+.tran 1n 170n
 
 * MEASUREMENT
 * Each cycle is judged from 1 ns before its rising edge to its falling edge.
