@@ -1,6 +1,7 @@
 GOMRA read energy: two writes, then reads of words 0, 1 and 0; the read of word 1 is counted
-* Trapezoidal integration at reltol 2e-3, as in the read and pattern benches.
-.option method=trap reltol=2e-3
+* Gear at reltol 1e-3 keeps the read energy within 0.2% of reltol 1e-4. Trap at
+* reltol 2e-3 read 1.8% high, and the bench runs at one corner only.
+.option method=gear reltol=1e-3
 .param trim0=1 trim1=0 trim2=1
 .include $ROOT/benches/include/gomra_macro_tb.sp
 .include $ROOT/benches/include/energy_stim.sp
