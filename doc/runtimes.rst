@@ -1,85 +1,323 @@
 Run times
 =========
 
-The whole-macro benches simulate 256 bitcells and their periphery, about 2,400
-PSP transistors, with the sequencer in d_cosim. They set the length of CI.
-Every figure here comes from the schematic netlists and from ngspice's own
-``rusage`` report, in the CI run of 2026-12-25 at commit 4c99880 unless the row
-says otherwise.
+The whole-macro benches simulate the 256 bitcells and their periphery, about
+2,400 PSP transistors, with the sequencer in d_cosim. They set the length of CI.
+We count their cost in Newton iterations and timepoints from ngspice's
+``rusage`` report, because the seconds depend on what else runs on the machine.
+One iteration costs about 18 ms of one thread when a run is alone and about
+43 ms with eight runs side by side on the 8 cores.
 
-Pattern
--------
+Every figure here comes from the schematic netlists (``make netlists rtl``), at
+tt_1v20_27 unless the row names another corner. Runs marked *tight* use gear
+integration at the reltol given; they were made once from the same netlists to
+check the faster settings that the decks use.
 
-The budget for one pattern run is 12 minutes of one thread. It is not met: the
-pattern takes 25 to 31 minutes of one thread at every corner.
+Read bench
+----------
+
+The read bench reads words 15, 0 and 1 from a checkerboard held by ``.ic``, in
+110 ns. It uses trapezoidal integration at reltol 2e-3.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Simulated
-     - Elapsed
      - Iterations
      - Timepoints (accepted, rejected)
-   * - pattern, tt_1v20_27, reltol 1e-3, in CI with four other patterns and
-       the block benches on the 8 cores
-     - 1890 ns, 80 access cycles
-     - 1706 s
-     - 92,544
-     - 25,845 (19,245, 6,440)
-   * - pattern, ss_1v08_m40, the same run
-     - 1890 ns
-     - 1832 s
-     - 95,594
-     - 26,319 (19,558, 6,601)
-   * - pattern, ff_1v32_85, sf_1v08_m40 and fs_1v08_85, the same run
-     - 1890 ns
-     - 1617, 1690 and 1515 s
-     - 87,636, 95,824 and 85,001
-     - 25,206, 26,476 and 24,073
-   * - pattern, tt_1v20_27, before the output latch was gated by SAE, six other
-       runs on the machine (an earlier run)
-     - 1890 ns
-     - 2263 s
-     - 103,584
-     - 28,226 (20,739, 7,327)
+   * - read, tt_1v20_27, commit 60f3061, trap reltol 2e-3
+     - 2,952
+     - 730 (570, 154)
 
-In the last run of the table ngspice spent 1890 s of the 2256 s analysis in the
-matrix load, that is in the device models, at about 18 ms an iteration. A run
-of the first 400 ns alone took 163 s for 9,752 iterations (16 ms each), so the
-cost is the device count and not the load on the machine. Every cycle needs
-about 320 timepoints for its clock, address, data, wordline, sense and output
-edges, and a quarter of all timepoints are rejected.
+The same run gave bit errors 0, access 1.5474 ns and split 283.95 mV, against
+1.5522 ns and 282.93 mV in the pattern. When the deck was written, trap at
+reltol 2e-3 was checked against gear at reltol 1e-4 on the same reads: split,
+access and wordline timing within 2% at a third of the iterations. That check
+was not repeated for this version.
 
-At the reltol of 1e-4 that the sign-off configuration sets for the block
-benches, a pattern run had not finished after 30 minutes, so the whole-macro
-decks set the default reltol of 1e-3, which still resolves their picosecond
-gaps. The next step is to cut the rejected timepoints.
+Pattern
+-------
+
+The pattern writes the checkerboard to all 16 words, reads and inverts each word
+on the way up through the addresses, and reads the inverse on the way down. That
+is 64 accesses of 20 ns after two idle cycles, 1330 ns in all. Every word is
+written and read with both the checkerboard and its inverse. The run ends with
+the last read's cycle. The budget is 60,000 iterations at tt with the figures of
+a tight run (bit errors equal, access_ns and split_mv within 2%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Tight: gear, reltol 1e-3
+     - Deck: trap, reltol 2e-3
+     - Difference
+   * - Newton iterations
+     - 72,250
+     - 45,673
+     - -37%
+   * - Timepoints (accepted, rejected)
+     - 19,790 (14,683, 4,979)
+     - 12,095 (9,172, 2,795)
+     - -39%
+   * - bit_errors
+     - 0
+     - 0
+     -
+   * - access_ns
+     - 1.5469
+     - 1.5522
+     - +0.34%
+   * - split_mv
+     - 281.83
+     - 282.93
+     - +0.39%
+   * - clk_wl_ns
+     - 0.7488
+     - 0.7556
+     - +0.91%
+
+Both runs are pattern at tt_1v20_27 from commit c157525, schematic. The deck's
+run is ``signoff sim signoff/gomra.toml pattern --corner tt_1v20_27``. The tight
+run is the same deck with its ``.option`` line changed, because at reltol 1e-4
+an earlier pattern had not finished in 30 minutes.
+
+Before this change the pattern had 80 accesses: after the up pass it read the
+inverse and wrote the checkerboard back on the way down, and it ran one idle
+cycle past the last access (1670 ns). At commit e3c6f02, same netlists, it took
+55,954 iterations and 14,858 timepoints (11,326 accepted, 3,372 rejected) with
+trap at reltol 2e-3, against 88,849 iterations and 24,322 timepoints for gear at
+reltol 1e-3. Its figures were bit errors 0 and 0, access 1.5525 and 1.5469 ns,
+and split 282.93 and 281.59 mV. Dropping the 16 write-backs and the idle cycle
+saved 18% of the iterations and left the figures of every read unchanged to
+within 0.1%. An address that selects another row in place of its own is still
+caught for every pair of words. The down pass no longer writes, though, so a
+write that also reaches a lower word of the same parity (56 of the 240 ordered
+pairs) is no longer caught. The 80-access pattern already missed the 64 pairs
+of opposite parity.
+
+The other settings were tried on the first 530 ns of the 80-access pattern (the
+16 writes and the first 4 read-invert pairs) and compared with the tight run
+over the same reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (trap, reltol 2e-3, unless named)
+     - Iterations
+     - Result
+   * - as in the deck
+     - 16,486
+     - access 1.5516 ns, split 284.48 mV (tight 1.5469 ns, 282.26 mV)
+   * - ``xtrtol=7``
+     - 10,460
+     - 64 bit errors, the sense nodes split by 79 mV in place of 216 mV
+   * - ``xtrtol=2``
+     - 13,362
+     - access +1.2%, split +0.6%, but clk_wl_ns +3.6%
+   * - maximum step 4 ns in place of 1 ns
+     - 16,154
+     - figures unchanged, 2% fewer iterations
+   * - 10 ns bench cycle (earlier run on 700 ns)
+     - 1 to 4% fewer
+     - timepoints follow the edges, not the time
+
+With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 unless
+``xtrtol`` is set, so the truncation error of the whole macro is held seven
+times tighter than in a plain deck. Restoring 7 broke the reads, and 2 moved
+the clock-to-wordline row by more than the 2% that we allow, so the decks keep
+the default. The 4 ns step was not worth a change to the deck. Inputs already
+change with the falling clock edge and IREF is on from t=0, so the stimulus
+adds no breakpoints of its own and no bias settling.
 
 Other whole-macro benches
 -------------------------
 
-In the same CI run the leakage bench took 723 s at ff_1v32_85 and 833 s at
-ss_1v08_m40, the address race 452, 511 and 647 s at ff, ss and tt, and the
-energy bench 193 s at tt (from the deck's writing to its log's last change). Before its deck ended with quit, the leakage bench ran
-its transient twice (1466 s at ff); before the bitcells were given an initial
-state, every array bench at ss_1v08_m40 spent most of its time in the operating
-point (doc/failures.rst, "Operating point at ss").
+The leakage bench writes the checkerboard, resets the macro 3 ns into a write
+with CLK stopped high and IREF off, averages the supply current from 300 ns
+after the reset to 10 ns before the release, and reads every word back after
+the bias has settled again. Its rows are at ff_1v32_85 (retention current,
+storage nodes off their rail, read-back errors) and ss_1v08_m40 (read-back
+errors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before: gear, reltol 1e-3, 1750 ns
+     - Tight: gear, reltol 1e-3, 1510 ns
+     - Deck: trap, reltol 2e-3, 1510 ns
+   * - Newton iterations
+     - 40,394
+     - 38,499
+     - 24,704
+   * - Timepoints (accepted, rejected)
+     - 11,858 (9,277, 2,516)
+     - 11,045 (8,465, 2,515)
+     - 6,986 (5,719, 1,202)
+   * - i_vdd_ua
+     - 2.1200
+     - 2.1200
+     - 2.1200
+   * - retention_errors, mid_rail_nodes
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+All three are leakage at ff_1v32_85, schematic. The first is the deck of commit
+e3c6f02, the other two are the deck of commit 60f3061 with the tight one's
+``.option`` line changed. A tight run at reltol 1e-4 was not made. The new
+stimulus turns IREF on at t=0 and off only through the reset, as in the other
+whole-macro benches, so the first write follows the arming edge after two idle
+cycles in place of thirteen. Its inputs also change with the falling clock edge
+in place of 5 ns before the rising one. That saved 5% of the iterations and
+trapezoidal integration another 36%, with every figure equal to five digits.
+At ss_1v08_m40 the deck's settings took 27,560 iterations and 7,410 timepoints
+(5,908 accepted, 1,437 rejected) and gave 0 read-back errors, 0 storage nodes
+off their rail and 0.088 uA (commit 60f3061, schematic).
+
+Note that 2.12 uA is above the 2 uA that the specification allows at ff. The
+same current comes from the deck and stimulus of commit e3c6f02, so it belongs
+to the netlists and not to the bench.
+
+The energy bench writes two words and reads words 0, 1 and 0 in 170 ns, and
+integrates the macro supply over the read of word 1. It runs at tt_1v20_27 only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (energy, tt_1v20_27, schematic)
+     - Iterations
+     - Timepoints (accepted, rejected)
+     - e_read_pj
+   * - Tight: gear, reltol 1e-4
+     - 12,536
+     - 3,552 (2,580, 962)
+     - 1.9570
+   * - Before: trap, reltol 2e-3 (commit e3c6f02)
+     - 4,298
+     - 1,107 (873, 224)
+     - 1.9921
+   * - Deck: gear, reltol 1e-3 (commit 94a80df)
+     - 6,490
+     - 1,748 (1,324, 414)
+     - 1.9534
+
+Trap at reltol 2e-3 read the energy 1.8% high. Gear at reltol 1e-3 is within
+0.2% for 2,200 more iterations, about a CPU minute, so the deck now uses it. The
+runs were made from copies of the deck with ``rusage`` added, because the deck
+itself has no control block.
+
+The address-race bench drives the decoder and a wordline load of sixteen
+columns from kit flops and a clock gate, and reports the highest unselected
+wordline. It has no XSPICE device, so ngspice keeps its default trtol of 7.
+With that and a 1 ns step the run missed part of the stray wordline peak, so
+the deck had capped the step at 10 ps, about 17,000 timepoints for 170 ns. The
+deck now sets trtol to 1 and lets the truncation error place the timepoints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (addr_race, tt_1v20_27, schematic)
+     - Iterations
+     - Timepoints
+     - stray_wl_mv
+     - selected_wl_mv
+   * - Tight: gear, reltol 1e-4, 10 ps step
+     - 37,784
+     - 17,201
+     - 0.8454
+     - 1200.0
+   * - Before: reltol 1e-3, 10 ps step (commit e3c6f02)
+     - not counted
+     - at least 17,000
+     - 0.8449
+     - 1200.0
+   * - reltol 1e-3, 1 ns step
+     - 3,544
+     - 770
+     - 0.6667
+     - 1210.9
+   * - reltol 1e-3, 100 ps step
+     - 6,033
+     - 2,066
+     - 0.6664
+     - 1210.9
+   * - Deck: reltol 1e-3, trtol 1, 1 ns step (commit 60f3061)
+     - 5,875
+     - 1,510
+     - 0.8425
+     - 1202.3
+
+The coarse steps read the stray peak 21% low and let the selected wordline
+overshoot by 1%. With trtol 1 both stay within 0.4% of the tight run. The
+deck of commit e3c6f02 printed no ``rusage``, so its iterations were not
+counted; its 10 ps cap alone forces 17,000 timepoints.
+
+CPU time of a sign-off run
+--------------------------
+
+A sign-off run simulates every whole-macro bench at the corners of its rows.
+The table counts the CPU time of one thread from the ``rusage`` analysis time of
+the runs above, all made on this machine while it was shared with other runs.
+Where a corner was not run, its iterations are estimated from the tt run with
+the ratio between corners of the last CI run of the pattern (ss +3%, ff -5%,
+sf +4%, fs -8%), and its time from the measured cost per iteration. The read
+bench has no row and is counted at all five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Iterations (all runs)
+     - CPU minutes
+     - Source
+   * - pattern
+     - 5
+     - 225,000
+     - 81
+     - tt measured (45,673), four corners estimated
+   * - leakage
+     - 2
+     - 52,264
+     - 19
+     - ff and ss measured
+   * - energy
+     - 1
+     - 6,490
+     - 3
+     - tt measured
+   * - read
+     - 5
+     - 14,760
+     - 9
+     - tt measured, four corners taken equal
+   * - addr_race
+     - 3
+     - 17,600
+     - 6
+     - tt measured, ss and ff taken equal
+   * - whole-macro total
+     - 16
+     - 316,000
+     - 118
+     -
+
+The pattern alone was 276,000 iterations and 99 CPU minutes at its five
+corners before these changes, and the address race had a 10 ps step cap at
+three corners. The block benches (snm, ratio, sa_offset, dline) and the planted
+fault are not counted here.
+
+With eight runs side by side on eight cores an iteration costs about 43 ms, so
+the five patterns, which start together, end after about 34 minutes. A machine
+with two cores runs the same work in no less than half of its 118 CPU minutes,
+about 59 minutes for the whole-macro benches, and the patterns still set
+the end of the run. Each bench's ``minutes`` in signoff/gomra.toml is about
+twice the time of its slowest run at 43 ms an iteration.
 
 Whole CI run
 ------------
 
-``bash .ci/run`` in a clean clone with an empty HOME, on this 8-core machine,
-took 2375 s (40 minutes) in the run named above: build and the 96 Python tests
-in under a minute, then ``signoff run signoff/gomra.toml`` in 2352 s, eight
-ngspice runs at a time. The five patterns run side by side from the start and
-end after 25 to 31 minutes; the leakage benches and the address races follow,
-and the planted fault takes 10 s. It ended SIGNOFF OPEN with every failing row
-on signoff/pending.
-
-Earlier CI runs did not finish: in the first the pattern and the address race
-at ss_1v08_m40 ended at their time-outs (60 and 30 minutes), in the next the
-address race at ss was still in its operating point after 54 minutes when the
-run was stopped, and in the one after that the pattern at ss stopped at 60 ns
-with a time step too small and the leakage row had no value. doc/failures.rst
-gives the causes and fixes.
+The time of ``bash .ci/run`` is not yet recorded for this version of the
+benches.
