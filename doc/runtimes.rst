@@ -229,8 +229,8 @@ deck now sets trtol to 1 and lets the truncation error place the timepoints.
      - 0.8454
      - 1200.0
    * - Before: reltol 1e-3, 10 ps step (commit e3c6f02)
-     - not counted
-     - at least 17,000
+     - 36,990
+     - 17,146
      - 0.8449
      - 1200.0
    * - reltol 1e-3, 1 ns step
@@ -250,9 +250,9 @@ deck now sets trtol to 1 and lets the truncation error place the timepoints.
      - 1202.3
 
 The coarse steps read the stray peak 21% low and let the selected wordline
-overshoot by 1%. With trtol 1 both stay within 0.4% of the tight run. The
-deck of commit e3c6f02 printed no ``rusage``, so its iterations were not
-counted; its 10 ps cap alone forces 17,000 timepoints.
+overshoot by 1%. With trtol 1 both stay within 0.4% of the tight run, at a
+sixth of the iterations of the 10 ps cap. The deck prints no ``rusage``, so
+every run in this table was made from a copy with ``rusage`` added.
 
 CPU time of a sign-off run
 --------------------------
@@ -304,9 +304,9 @@ bench has no row and is counted at all five corners.
      - 118
      -
 
-The pattern alone was 276,000 iterations and 99 CPU minutes at its five
-corners before these changes, and the address race had a 10 ps step cap at
-three corners. The block benches (snm, ratio, sa_offset, dline) and the planted
+Before these changes the pattern alone was 276,000 iterations and 99 CPU
+minutes at its five corners, and the address race about 111,000 iterations at
+its three. The block benches (snm, ratio, sa_offset, dline) and the planted
 fault are not counted here.
 
 With eight runs side by side on eight cores an iteration costs about 43 ms, so
