@@ -14,17 +14,17 @@ set PC_W 0.15 ; set PC_L 0.13
 # Write driver (cells/gomra_wdriver.sch)
 set WD_STACK_W 0.8 ; set WD_L 0.13    ;# MNBLW, MNBLD, MNBLBW, MNBLBD
 set WD_INVP_W 0.3 ; set WD_INVN_W 0.15 ;# MPINV, MNINV
-# Sense amplifier (cells/gomra_senseamp.sch as read when drawn); each pair is drawn as
+# Sense amplifier (cells/gomra_senseamp.sch); each pair is drawn as
 # four fingers of W/4, common centroid over two rows, with shorted dummies at the ends
-set SA_N_W 1.6 ; set SA_N_L 0.3       ;# MNSO, MNSOB
+set SA_N_W 1.2 ; set SA_N_L 0.25      ;# MNSO, MNSOB
 set SA_P_W 0.72 ; set SA_P_L 0.25      ;# MPSO, MPSOB
-set SA_TAIL_W 1.5 ; set SA_TAIL_L 0.13 ; set SA_TAIL_NF 2 ;# MNSE, in fingers of W/NF
-set SA_ISO_W 1.0                      ;# MPISO, MPISOB
+set SA_TAIL_W 1.0 ; set SA_TAIL_L 0.13 ; set SA_TAIL_NF 2 ;# MNSE, in fingers of W/NF
+set SA_ISO_W 0.6                      ;# MPISO, MPISOB
 set SA_PRE_W 0.15                     ;# MPPSO, MPPSOB, MPEQ
 set SA_L 0.13
 # Bitline load (cells/gomra_blload.sch): MNCBL, MNCBLB gate capacitors to VSS
 set BLL_W 1.0 ; set BLL_L 2.0
-# Output latch (cells/gomra_outlatch.sch as read when drawn)
+# Output latch (cells/gomra_outlatch.sch)
 set OL_SON_P_W 0.3 ; set OL_SON_N_W 0.22 ;# MPSON/MPSOBN with MPSONE/MPSOBNE in series; MNSON/MNSOBN
 set OL_SONE_N_W 0.15                     ;# MNSONE, MNSOBNE
 set OL_QP_W 0.3 ; set OL_QN_W 0.15       ;# MPQA, MPQB; MNQA, MNQB
