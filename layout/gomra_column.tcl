@@ -223,41 +223,44 @@ proc bitcell {y0 i} {
 
 # ---- Periphery rows ----------------------------------------------------------------
 # Each row is a list of items: {type w l nf {source/drain nets} {gate nets}}, or
-# {ptap NET} / {ntap NET}. Gate contacts face up. From every source/drain contact a
-# metal1 strip runs down to a via, and metal2 down to its net's metal3 track in the
-# channel below the row; from every gate contact metal2 runs up to its net's track in
-# the channel above. Each channel holds the gate nets of the row below under the
-# source/drain nets of the row above, one track each. A net with more than one track
-# is joined by vertical metal4 trunks. Bottom row first.
+# {ptap NET} / {ntap NET}, and options: flip (gate contacts face down) and gap (the
+# space between items). From every source/drain contact a metal1 strip runs to a via
+# and metal2 on to its net's metal3 track in the channel on the contact side of the
+# row, and likewise from every gate contact to the channel on the gate side. A row and
+# a flipped row above it share one channel for their gates, so that a gate net such
+# as SAE or PCHB needs one track only. Each channel holds the nets of the row below
+# under the nets of the row above, one track each. A net with more than one track is
+# joined by vertical metal4 trunks. Bottom row first.
 # A row that holds both nets of a pair lists its items as a mirror image (the right
 # half is the left half reversed, with each net replaced by its mirror), so that the
 # pair's contacts and drops fall at mirrored x.
 set ROWS [list \
-  [list O1 n {} [list {ptap VSS} \
+  [list O1 n {} [list \
       [list nmos $OL_OUTN_W $OL_L 1 {DOUT VSS} {QN}] \
       [list nmos $OL_QN_W $OL_L 2 {Q VSS Q} {SON QN}] \
-      [list nmos $OL_NN_W $OL_L 2 {QN QNS VSS} {SOBN RST_N}]]] \
-  [list O3 n {} [list \
-      [list nmos $OL_NNB_W $OL_L 1 {QN QNS} {Q}] \
-      [list nmos $OL_SAEBN_W $OL_L 1 {SAEB VSS} {SAE}] {ptap VSS}]] \
-  [list O4 n {} [list \
-      [list nmos $OL_SONE_N_W $OL_L 1 {SON VSS} {SAEB}] {ptap VSS} \
-      [list nmos $OL_SONE_N_W $OL_L 1 {VSS SOBN} {SAEB}]]] \
+      [list nmos $OL_NN_W $OL_L 2 {QN QNS VSS} {SOBN RST_N}] \
+      [list nmos $OL_NNB_W $OL_L 1 {QNS QN} {Q}]] {gap 0.24}] \
   [list P2 p VDDOUT [list \
-      [list pmos $OL_NP_W $OL_L 2 {VDDOUT QNP QN} {SOBN Q}] \
-      [list pmos $OL_NC_P_W $OL_L 1 {QN VDDOUT} {RST_N}] \
       [list pmos $OL_OUTP_W $OL_L 1 {DOUT VDDOUT} {QN}] \
-      [list pmos $OL_SAEBP_W $OL_L 1 {SAEB VDDOUT} {SAE}]]] \
-  [list P3 p VDDOUT [list \
-      [list pmos $OL_QP_W $OL_L 2 {VDDOUT QP Q} {SON QN}] {ntap VDDOUT}]] \
-  [list P1 p VDDOUT [list \
-      [list pmos $OL_SON_P_W $OL_L 2 {VDDOUT SONP SON} {SAEB SO}] {ntap VDDOUT} \
+      [list pmos $OL_QP_W $OL_L 2 {Q QP VDDOUT} {QN SON}] \
+      [list pmos $OL_NP_W $OL_L 2 {VDDOUT QNP QN} {SOBN Q}] {ntap VDDOUT}] {flip 1}] \
+  [list PA p VDDOUT [list \
+      [list pmos $OL_SON_P_W $OL_L 2 {VDDOUT SONP SON} {SAEB SO}] \
+      [list pmos $OL_NC_P_W $OL_L 1 {QN VDDOUT} {RST_N}] \
       [list pmos $OL_SON_P_W $OL_L 2 {SOBN SOBNP VDDOUT} {SOB SAEB}]]] \
-  [list O2 n {} [list \
+  [list NA n {} [list \
+      [list nmos $OL_SONE_N_W $OL_L 1 {VSS SON} {SAEB}] \
       [list nmos $OL_SON_N_W $OL_L 1 {SON VSS} {SO}] {ptap VSS} \
-      [list nmos $OL_SON_N_W $OL_L 1 {VSS SOBN} {SOB}]]] \
+      [list nmos $OL_SON_N_W $OL_L 1 {VSS SOBN} {SOB}] \
+      [list nmos $OL_SONE_N_W $OL_L 1 {SOBN VSS} {SAEB}]] {flip 1}] \
+  [list SE p VDDOUT [list {ntap VDDOUT} \
+      [list pmos $OL_SAEBP_W $OL_L 1 {SAEB VDDOUT} {SAE}]] {flip 1}] \
   [list S1 n {} [list {ptap VSS} \
+      [list nmos $OL_SAEBN_W $OL_L 1 {SAEB VSS} {SAE}] \
       [list nmos [expr {$SA_TAIL_W / $SA_TAIL_NF}] $SA_TAIL_L $SA_TAIL_NF [lrange {TAIL VSS TAIL VSS TAIL VSS TAIL} 0 $SA_TAIL_NF] [lrepeat $SA_TAIL_NF SAE]] {ptap VSS}]] \
+  [list IS p VDD [list \
+      [list pmos $SA_ISO_W $SA_L 1 {BL SO} {SAE}] {ntap VDD} \
+      [list pmos $SA_ISO_W $SA_L 1 {SOB BLB} {SAE}]] {flip 1}] \
   [list S2 n {} [list \
       [list nmos [expr {$SA_N_W / 4.0}] $SA_N_L 6 {TAIL TAIL SO TAIL SOB TAIL TAIL} {TAIL SOB SOB SO SO TAIL}]]] \
   [list S3 n {} [list \
@@ -266,18 +269,16 @@ set ROWS [list \
       [list pmos [expr {$SA_P_W / 4.0}] $SA_P_L 6 {VDD VDD SO VDD SOB VDD VDD} {VDD SOB SOB SO SO VDD}]]] \
   [list S5 p VDD [list \
       [list pmos [expr {$SA_P_W / 4.0}] $SA_P_L 6 {VDD VDD SOB VDD SO VDD VDD} {VDD SO SO SOB SOB VDD}]]] \
-  [list S6 p VDD [list \
-      [list pmos $SA_ISO_W $SA_L 1 {BL SO} {SAE}] \
-      [list pmos $SA_PRE_W $SA_L 3 {VDD SO SOB VDD} {PCHB PCHB PCHB}] \
-      [list pmos $SA_ISO_W $SA_L 1 {SOB BLB} {SAE}]]] \
-  [list S7 p VDD [list {ntap VDD} [list pmos $WD_INVP_W $WD_L 1 {DB VDD} {D}] {ntap VDD}]] \
-  [list N1 n {} [list [list nmos $WD_INVN_W $WD_L 1 {DB VSS} {D}] {ptap VSS}]] \
-  [list W1 n {} [list {ptap VSS} \
-      [list nmos $WD_STACK_W $WD_L 4 {BL NBL VSS NBLB BLB} {WDE DB D WDE}] {ptap VSS}]] \
+  [list SP p VDD [list {ntap VDD} \
+      [list pmos $SA_PRE_W $SA_L 3 {VDD SO SOB VDD} {PCHB PCHB PCHB}] {ntap VDD}]] \
+  [list PC p VDDPCH [list {ntap VDDPCH} \
+      [list pmos $PC_W $PC_L 3 {VDDPCH BL BLB VDDPCH} {PCHB PCHB PCHB}] {ntap VDDPCH}] {flip 1}] \
   [list L1 n {} [list [list nmos $BLL_W $BLL_L 1 {VSS VSS} {BL}] {ptap VSS}]] \
   [list L2 n {} [list {ptap VSS} [list nmos $BLL_W $BLL_L 1 {VSS VSS} {BLB}]]] \
-  [list PC p VDDPCH [list {ntap VDDPCH} \
-      [list pmos $PC_W $PC_L 3 {VDDPCH BL BLB VDDPCH} {PCHB PCHB PCHB}] {ntap VDDPCH}]] \
+  [list W1 n {} [list {ptap VSS} \
+      [list nmos $WD_STACK_W $WD_L 4 {BL NBL VSS NBLB BLB} {WDE DB D WDE}] {ptap VSS}]] \
+  [list N1 n {} [list [list nmos $WD_INVN_W $WD_L 1 {DB VSS} {D}] {ptap VSS}]] \
+  [list S7 p VDD [list {ntap VDD} [list pmos $WD_INVP_W $WD_L 1 {DB VDD} {D}] {ntap VDD}]] \
 ]
 set PORT_NETS {PCHB WDE SAE D RST_N DOUT VDDPCH VDDOUT VDD VSS}
 
@@ -285,25 +286,30 @@ set PORT_NETS {PCHB WDE SAE D RST_N DOUT VDDPCH VDDOUT VDD VSS}
 set GAP 0.25
 set rowinfo {}
 foreach row $ROWS {
-    lassign $row name kind well items
+    lassign $row name kind well items opts
+    set flip [expr {[dict exists $opts flip] && [dict get $opts flip]}]
+    set gap [expr {[dict exists $opts gap] ? [dict get $opts gap] : $GAP}]
+    set side [expr {$flip ? "bot" : "top"}]
     set width 0 ; set hsd 0.15 ; set hg 0.0 ; set parts {}
     foreach it $items {
         if {[lindex $it 0] in {ptap ntap}} {
             set tw [expr {[lindex $it 0] eq "ptap" ? $PTAP : $NTAP}]
-            lappend parts [list $it {} $tw] ; set width [expr {$width + $tw + $GAP}] ; continue
+            lappend parts [list $it {} $tw] ; set width [expr {$width + $tw + $gap}] ; continue
         }
         lassign $it type w l nf sdn gn
-        set info [devdef $type $w $l $nf top]
+        set info [devdef $type $w $l $nf $side]
         set sd [dict get $info sd]
         set dw [expr {[lindex $sd end 0] - [lindex $sd 0 0] + 0.3}]
-        set width [expr {$width + $dw + $GAP}]
+        set width [expr {$width + $dw + $gap}]
         set hsd [expr {max($hsd, max($w, 0.3) / 2.0)}]
-        set hg [expr {max($hg, [lindex [dict get $info g] 0 1] - [lindex $sd 0 1])}]
+        set hg [expr {max($hg, abs([lindex [dict get $info g] 0 1] - [lindex $sd 0 1]))}]
         lappend parts [list $it $info $dw]
     }
-    set width [expr {$width - $GAP}]
-    if {$width > $PITCH - 0.22} { error "row $name is $width um wide" }
-    lappend rowinfo [list $name $kind $well $parts $width $hsd $hg]
+    set width [expr {$width - $gap}]
+    # pmos rows keep the n-well's 0.31 um enclosure inside the cell
+    set room [expr {$kind eq "p" ? $PITCH - 0.62 : $PITCH - 0.22}]
+    if {$width > $room + 1e-6} { error "row $name is $width um wide" }
+    lappend rowinfo [list $name $kind $well $parts $width $hsd $hg $flip $gap]
 }
 
 # Count the terminals of each net, so that nets inside one diffusion get no wire
@@ -318,24 +324,40 @@ foreach r $rowinfo {
 proc wired {net} { global USES PORT_NETS ; return [expr {[dict get $USES $net] > 1 || $net in $PORT_NETS || $net in {BL BLB}}] }
 proc uniq {l} { set o {} ; foreach n $l { if {$n ni $o && [wired $n]} { lappend o $n } } ; return $o }
 
-# Nets of each row's gates and of each row's source/drain contacts, in order
+# Nets and drop x of each row's upper side and lower side: gates face up unless the
+# row is flipped, and the source/drain contacts face the other way
 set TRACK 0.45
-set gnets {} ; set snets {}
+set unets {} ; set dnets {} ; set uxs {} ; set dxs {}
 foreach r $rowinfo {
-    set g {} ; set s {}
-    foreach part [lindex $r 3] {
-        set it [lindex $part 0]
-        if {[lindex $it 0] in {ptap ntap}} { lappend s [lindex $it 1] ; continue }
-        set s [concat $s [lindex $it 4]] ; set g [concat $g [lindex $it 5]]
+    lassign $r name kind well parts width hsd hg flip gap
+    set x [expr {($PITCH - $width) / 2.0}]
+    set g {} ; set s {} ; set gx {} ; set sx {}
+    foreach part $parts {
+        lassign $part it info dw
+        set xc [expr {$x + $dw / 2.0}]
+        if {[lindex $it 0] in {ptap ntap}} {
+            lappend s [lindex $it 1] ; lappend sx [list [lindex $it 1] $xc]
+        } else {
+            set sd [dict get $info sd]
+            set ox [expr {([lindex $sd 0 0] + [lindex $sd end 0]) / 2.0}]
+            foreach p $sd n [lindex $it 4] { lappend s $n ; lappend sx [list $n [expr {$xc + [lindex $p 0] - $ox}]] }
+            foreach p [dict get $info g] n [lindex $it 5] { lappend g $n ; lappend gx [list $n [expr {$xc + [lindex $p 0] - $ox}]] }
+        }
+        set x [expr {$x + $dw + $gap}]
     }
-    lappend gnets [uniq $g] ; lappend snets [uniq $s]
+    if {$flip} {
+        lappend unets [uniq $s] ; lappend dnets [uniq $g] ; lappend uxs $sx ; lappend dxs $gx
+    } else {
+        lappend unets [uniq $g] ; lappend dnets [uniq $s] ; lappend uxs $gx ; lappend dxs $sx
+    }
 }
 
-# A pair's two tracks lie side by side between VSS shields, last among the gate nets
-# (whose drops rise) and first among the source/drain nets (whose drops fall), so
-# that they have the same neighbours and no other net's drop crosses them.
+# A pair's two tracks lie side by side between VSS shields, last among the nets of
+# the row below (whose drops rise) and first among the nets of the row above (whose
+# drops fall), so that they have the same neighbours and no other net's drop crosses
+# them.
 proc mirror_of {net} { global MIRROR ; return [expr {[dict exists $MIRROR $net] ? [dict get $MIRROR $net] : $net}] }
-proc group_order {nets rising} {
+proc split_pairs {nets} {
     set pairs {} ; set rest {}
     foreach n $nets {
         set m [mirror_of $n]
@@ -345,53 +367,125 @@ proc group_order {nets rising} {
             lappend rest $n
         }
     }
-    if {![llength $pairs]} { return $rest }
-    set block {SHIELD}
-    foreach {a b} $pairs { lappend block $a $b SHIELD }
-    return [expr {$rising ? [concat $rest $block] : [concat $block $rest]}]
+    set block {}
+    if {[llength $pairs]} {
+        set block {SHIELD}
+        foreach {a b} $pairs { lappend block $a $b SHIELD }
+    }
+    return [list $rest $block]
+}
+# A net on both sides of a channel gets one track between the two groups. Of two such
+# tracks, a drop rising to the upper one must not meet a drop falling to the lower one,
+# so the order is searched, and a net that fits in no order keeps two tracks.
+proc xs_of {pairs net} { set o {} ; foreach p $pairs { if {[lindex $p 0] eq $net} { lappend o [lindex $p 1] } } ; return $o }
+proc clash {order below above} {
+    for {set i 0} {$i < [llength $order]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $order]} {incr j} {
+            set lo [lindex $order $i] ; set hi [lindex $order $j]
+            if {$lo eq "SHIELD" || $hi eq "SHIELD"} continue
+            foreach xr [xs_of $below $hi] {
+                foreach xf [xs_of $above $lo] { if {abs($xr - $xf) < 0.45} { return 1 } }
+            }
+        }
+    }
+    return 0
+}
+proc permutations {l} {
+    if {[llength $l] <= 1} { return [list $l] }
+    set out {}
+    foreach e $l {
+        set i [lsearch -exact $l $e]
+        foreach p [permutations [lreplace $l $i $i]] { lappend out [concat [list $e] $p] }
+    }
+    return $out
+}
+proc channel_order {lower upper below above} {
+    set shared {}
+    foreach n $lower { if {$n in $upper} { lappend shared $n } }
+    # largest subset first; a pair stays whole
+    set best {} ; set found {}
+    set count [llength $shared]
+    for {set mask [expr {(1 << $count) - 1}]} {$mask >= 0} {incr mask -1} {
+        set sub {}
+        for {set i 0} {$i < $count} {incr i} { if {$mask & (1 << $i)} { lappend sub [lindex $shared $i] } }
+        if {[llength $sub] <= [llength $best] && [llength $best]} continue
+        set whole 1
+        foreach n $sub { if {[mirror_of $n] ne $n && [mirror_of $n] in $shared && [mirror_of $n] ni $sub} { set whole 0 } }
+        if {!$whole} continue
+        lassign [split_pairs $sub] srest sblock
+        if {[llength $srest] > 5} continue
+        foreach p [permutations $srest] {
+            set order [concat $p $sblock]
+            if {![clash $order $below $above]} { set best $sub ; set found $order ; break }
+        }
+    }
+    set shared $best
+    lassign [split_pairs [lmap n $lower {expr {$n in $shared ? [continue] : $n}}]] lrest lblock
+    lassign [split_pairs [lmap n $upper {expr {$n in $shared ? [continue] : $n}}]] urest ublock
+    set out {}
+    foreach n [concat $lrest $lblock] { lappend out [list $n g] }
+    foreach n $found { lappend out [list $n b] }
+    foreach n [concat $ublock $urest] { lappend out [list $n s] }
+    return $out
 }
 
 # Vertical plan: channel 0 under row 0, channel k between rows k-1 and k, the last
-# channel over the top row and under the array.
+# channel over the top row and under the array. A row whose n-well carries another
+# supply than a well already placed is moved up until the wells are 1.9 um apart.
 set TRACKS [dict create]   ;# net -> list of {y channel group}
 set SHIELDS {}             ;# y of the VSS shield tracks
+set WELLS {}               ;# {well lo hi} of each pmos row placed
 set y 0.3
 set rowy {}
 set nrows [llength $rowinfo]
 for {set k 0} {$k <= $nrows} {incr k} {
-    # lower group: gate nets of row k-1
-    if {$k > 0} {
-        foreach n [group_order [lindex $gnets [expr {$k - 1}]] 1] {
-            if {$n eq "SHIELD"} { lappend SHIELDS $y } else { dict lappend TRACKS $n [list $y $k g] }
-            set y [expr {$y + $TRACK}]
-        }
-        # drops from below and from above may meet at one x between the two groups
-        set y [expr {$y + 0.15}]
+    set lower [expr {$k > 0 ? [lindex $unets [expr {$k - 1}]] : {}}]
+    set below [expr {$k > 0 ? [lindex $uxs [expr {$k - 1}]] : {}}]
+    set upper [expr {$k < $nrows ? [lindex $dnets $k] : {}}]
+    set above [expr {$k < $nrows ? [lindex $dxs $k] : {}}]
+    set prev ""
+    foreach t [channel_order $lower $upper $below $above] {
+        lassign $t n grp
+        # drops from below and from above may meet at one x between the groups
+        if {$prev ne "" && $prev ne "s" && $grp ne $prev} { set y [expr {$y + 0.15}] }
+        set prev $grp
+        if {$n eq "SHIELD"} { lappend SHIELDS $y } else { dict lappend TRACKS $n [list $y $k $grp] }
+        set y [expr {$y + $TRACK}]
     }
+    if {$prev in {g b}} { set y [expr {$y + 0.15}] }
     if {$k < $nrows} {
-        foreach n [group_order [lindex $snets $k] 0] {
-            if {$n eq "SHIELD"} { lappend SHIELDS $y } else { dict lappend TRACKS $n [list $y $k s] }
-            set y [expr {$y + $TRACK}]
+        lassign [lindex $rowinfo $k] name kind well parts width hsd hg flip
+        set below_ext [expr {$flip ? $hg : $hsd}] ; set above_ext [expr {$flip ? $hsd : $hg}]
+        # last track + pad, then the via row of the strips
+        set yr [expr {$y - $TRACK + 0.1 + 0.25 + 0.15 + 0.3 + $below_ext}]
+        if {$kind eq "p"} {
+            set lo_ext [expr {$flip ? $hg + 0.2 : $hsd + 0.45}]
+            set hi_ext [expr {$flip ? $hsd + 0.45 : $hg + 0.2}]
+            foreach w $WELLS {
+                lassign $w wnet wlo whi
+                if {$wnet ne $well && $yr - $lo_ext < $whi + 1.9} { set yr [expr {$whi + 1.9 + $lo_ext}] }
+            }
+            lappend WELLS [list $well [expr {$yr - $lo_ext}] [expr {$yr + $hi_ext}]]
         }
-        set r [lindex $rowinfo $k]
-        set hsd [lindex $r 5]
-        # last track + pad, then the via row of the source/drain strips
-        set yr [expr {$y - $TRACK + 0.1 + 0.25 + 0.15 + 0.3 + $hsd}]
         lappend rowy $yr
-        set y [expr {$yr + [lindex $r 6] + 0.3 + 0.15 + 0.25 + 0.1}]
+        set y [expr {$yr + $above_ext + 0.3 + 0.15 + 0.25 + 0.1}]
     }
 }
 set Y_PERI_TOP [expr {$y - $TRACK + 0.1}]
 
 # Draw the rows, collect the drops of every net in every channel
 set DROPS [dict create]   ;# "net/channel/group" -> list of x
-set wellspans [dict create]
+set wellgroups {}         ;# {well lo hi} of each run of pmos rows on one well
+set lastwell ""
 for {set k 0} {$k < $nrows} {incr k} {
-    lassign [lindex $rowinfo $k] name kind well parts width hsd hg
+    lassign [lindex $rowinfo $k] name kind well parts width hsd hg flip gap
     set yr [lindex $rowy $k]
     set x [expr {($PITCH - $width) / 2.0}]
-    set ysv [expr {$yr - $hsd - 0.3}]
-    set ygv [expr {$yr + $hg + 0.3}]
+    if {$flip} {
+        set ysv [expr {$yr + $hsd + 0.3}] ; set ygv [expr {$yr - $hg - 0.3}]
+    } else {
+        set ysv [expr {$yr - $hsd - 0.3}] ; set ygv [expr {$yr + $hg + 0.3}]
+    }
     foreach part $parts {
         lassign $part it info dw
         if {[lindex $it 0] in {ptap ntap}} {
@@ -406,45 +500,68 @@ for {set k 0} {$k < $nrows} {incr k} {
         }
         foreach t $terms {
             lassign $t n tx ty grp
+            set up [expr {($grp eq "g") != $flip}]
             if {![wired $n]} {
-                if {$grp eq "s"} { rect metal1 [expr {$tx - 0.13}] [expr {$ty - 0.35}] [expr {$tx + 0.13}] [expr {$ty + 0.08}] }
+                if {$grp eq "s"} {
+                    if {$up} { set a [expr {$ty - 0.08}] ; set b [expr {$ty + 0.35}] } else { set a [expr {$ty - 0.35}] ; set b [expr {$ty + 0.08}] }
+                    rect metal1 [expr {$tx - 0.13}] $a [expr {$tx + 0.13}] $b
+                }
                 continue
             }
-            if {$grp eq "s"} {
-                rect metal1 [expr {$tx - 0.13}] [expr {$ysv - 0.145}] [expr {$tx + 0.13}] $ty
-                via 1 $tx $ysv 0
-                dict lappend DROPS "$n/$k/s" [list $tx $ysv]
+            set half [expr {$grp eq "s" ? 0.13 : 0.105}]
+            set yv [expr {$grp eq "s" ? $ysv : $ygv}]
+            if {$up} {
+                rect metal1 [expr {$tx - $half}] $ty [expr {$tx + $half}] [expr {$yv + 0.145}]
+                dict lappend DROPS "$n/[expr {$k + 1}]/g" [list $tx $yv]
             } else {
-                rect metal1 [expr {$tx - 0.105}] $ty [expr {$tx + 0.105}] [expr {$ygv + 0.145}]
-                via 1 $tx $ygv 0
-                dict lappend DROPS "$n/[expr {$k + 1}]/g" [list $tx $ygv]
+                rect metal1 [expr {$tx - $half}] [expr {$yv - 0.145}] [expr {$tx + $half}] $ty
+                dict lappend DROPS "$n/$k/s" [list $tx $yv]
             }
+            via 1 $tx $yv 0
         }
-        set x [expr {$x + $dw + $GAP}]
+        set x [expr {$x + $dw + $gap}]
     }
     if {$kind eq "p"} {
-        set lo [expr {$yr - $hsd - 0.45}] ; set hi [expr {$yr + $hg + 0.2}]
-        if {[dict exists $wellspans $well]} {
-            lassign [dict get $wellspans $well] l0 h0
-            set lo [expr {min($lo, $l0)}] ; set hi [expr {max($hi, $h0)}]
+        if {$flip} {
+            set lo [expr {$yr - $hg - 0.2}] ; set hi [expr {$yr + $hsd + 0.45}]
+        } else {
+            set lo [expr {$yr - $hsd - 0.45}] ; set hi [expr {$yr + $hg + 0.2}]
         }
-        dict set wellspans $well [list $lo $hi]
+        if {$lastwell eq $well} {
+            lset wellgroups end 2 $hi
+        } else {
+            lappend wellgroups [list $well $lo $hi]
+        }
+        set lastwell $well
+    } else {
+        set lastwell ""
     }
 }
-dict for {well span} $wellspans { rect nwell 0 [lindex $span 0] $PITCH [lindex $span 1] }
+foreach w $wellgroups { rect nwell 0 [lindex $w 1] $PITCH [lindex $w 2] }
 
 # Drops and tracks
 set NETY [dict create]    ;# net -> list of track y, for the trunks
 dict for {net tl} $TRACKS {
     foreach t $tl {
         lassign $t ty k grp
-        set key "$net/$k/$grp"
-        if {![dict exists $DROPS $key]} continue
+        set drops {}
+        foreach g [expr {$grp eq "b" ? {g s} : $grp}] {
+            if {[dict exists $DROPS "$net/$k/$g"]} { set drops [concat $drops [dict get $DROPS "$net/$k/$g"]] }
+        }
+        if {![llength $drops]} continue
         set xs {}
-        foreach d [dict get $DROPS $key] {
+        # drops from both sides of a shared track may land close together: such a
+        # cluster gets one via and a metal2 bar, because two vias would be too close
+        set last -100 ; set first -100
+        foreach d [lsort -real -index 0 $drops] {
             lassign $d dx dy
             rect metal2 [expr {$dx - 0.105}] [expr {min($dy, $ty) - 0.15}] [expr {$dx + 0.105}] [expr {max($dy, $ty) + 0.15}]
-            via 2 $dx $ty 0 1
+            if {$dx - $last < 0.45} {
+                rect metal2 [expr {$last - 0.105}] [expr {$ty - 0.15}] [expr {$dx + 0.105}] [expr {$ty + 0.15}]
+            } else {
+                via 2 $dx $ty 0 1
+            }
+            set last $dx
             lappend xs $dx
         }
         dict lappend NETY $net [list $ty [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, 100)}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]]
