@@ -50,6 +50,7 @@ set MIRROR [dict create BL BLB BLB BL SO SOB SOB SO SON SOBN SOBN SON D DB DB D]
 set TRUNK_FIXED [dict create BL 0.6 BLB 4.8 VSS $X_VSS]
 set LEFT_SLOTS {2.28 1.86 1.44 1.02 0.6}
 set SPARE_SLOT 0.18
+set EDGE_NETS {SAE}   ;# short trunks that take the spare slot before a mirrored pair
 set SUPPLY_NETS {VDDPCH VDDOUT VDD VSS}
 set GLOBAL_NETS [concat {PCHB WDE SAE RST_N} $SUPPLY_NETS]
 
@@ -326,7 +327,7 @@ proc uniq {l} { set o {} ; foreach n $l { if {$n ni $o && [wired $n]} { lappend 
 
 # Nets and drop x of each row's upper side and lower side: gates face up unless the
 # row is flipped, and the source/drain contacts face the other way
-set TRACK 0.45
+set TRACK 0.42
 set unets {} ; set dnets {} ; set uxs {} ; set dxs {}
 foreach r $rowinfo {
     lassign $r name kind well parts width hsd hg flip gap
@@ -648,6 +649,8 @@ foreach net $order {
         set xs [list [expr {$PITCH - [lindex [dict get $TRUNKX $m] 0]}]]
     } elseif {$m ne $net} {
         set xs [list [mirrored_slot $net $lo $hi]]
+    } elseif {$net in $EDGE_NETS && [slot_free $SPARE_SLOT $lo $hi]} {
+        set xs [list $SPARE_SLOT]
     } elseif {$hi > $Y_SYM} {
         set s [mirrored_slot $net $lo $hi]
         set xs [list $s [expr {$PITCH - $s}]]
@@ -677,9 +680,10 @@ foreach net $order {
 }
 
 # Tracks on metal3. Supplies run the full pitch, and a shared signal does on its
-# lowest track, where the columns join. Every track is widened to its mirror image
-# about XC, so that each trunk and its mirror cross the same tracks, but stops 0.18 um
-# short of an edge, because the neighbour's slot 0.18 pad lies 0.03 um past it.
+# lowest track, where the columns join. From the sense amplifier's inputs up, every
+# track is widened to its mirror image about XC, so that each trunk and its mirror
+# cross the same tracks, but stops 0.18 um short of an edge, because the neighbour's
+# slot 0.18 pad lies 0.03 um past it. The latch's own tracks below stay short.
 dict for {net tl} $NETY {
     set first 1
     foreach t $tl {
@@ -687,8 +691,13 @@ dict for {net tl} $NETY {
         if {$ty == $YT} continue
         if {$net in $SUPPLY_NETS || ($net in $GLOBAL_NETS && $first)} { set x1 0 ; set x2 $PITCH }
         set first 0
-        set a [expr {min($x1, max($PITCH - $x2, 0.18))}] ; set b [expr {max($x2, min($PITCH - $x1, $PITCH - 0.18))}]
-        if {$b - $a < 0.8} { set a [expr {$XC - 0.4}] ; set b [expr {$XC + 0.4}] }
+        if {$ty >= $Y_SYM || [mirror_of $net] ne $net || $x1 == 0} {
+            set a [expr {min($x1, max($PITCH - $x2, 0.18))}] ; set b [expr {max($x2, min($PITCH - $x1, $PITCH - 0.18))}]
+            if {$b - $a < 0.8} { set a [expr {$XC - 0.4}] ; set b [expr {$XC + 0.4}] }
+        } else {
+            set a $x1 ; set b $x2
+            if {$b - $a < 0.8} { set m [expr {($a + $b) / 2.0}] ; set a [expr {$m - 0.4}] ; set b [expr {$m + 0.4}] }
+        }
         rect metal3 $a [expr {$ty - 0.105}] $b [expr {$ty + 0.105}]
     }
     if {$net in $PORT_NETS && $net ne "VSS"} {
