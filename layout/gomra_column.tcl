@@ -50,7 +50,9 @@ set MIRROR [dict create BL BLB BLB BL SO SOB SOB SO SON SOBN SOBN SON D DB DB D]
 set TRUNK_FIXED [dict create BL 0.6 BLB 4.8 VSS $X_VSS]
 set LEFT_SLOTS {2.28 1.86 1.44 1.02 0.6}
 set SPARE_SLOT 0.18
-set EDGE_NETS {SAE}   ;# short trunks that take the spare slot before a mirrored pair
+set EDGE_NETS {SAE}
+# The latch's Q and QN trunks take mirrored slots, so that SON and SOBN see the same
+set SLOT_MIRROR [dict create Q QN QN Q]   ;# short trunks that take the spare slot before a mirrored pair
 set SUPPLY_NETS {VDDPCH VDDOUT VDD VSS}
 set GLOBAL_NETS [concat {PCHB WDE SAE RST_N} $SUPPLY_NETS]
 
@@ -610,18 +612,21 @@ dict for {a b} $MIRROR {
 }
 set Y_SYM [expr {[lindex [dict get $RANGE SO] 0] - 0.5}]
 set busy {}   ;# {x ylo yhi}
-proc slot_free {x lo hi} {
+# A slot with both neighbours free is taken first, to keep trunks apart
+proc slot_free {x lo hi {clear 0.4}} {
     global busy
     foreach b $busy {
         lassign $b bx bl bh
-        if {abs($bx - $x) < 0.4 && $lo < $bh + 0.5 && $hi > $bl - 0.5} { return 0 }
+        if {abs($bx - $x) < $clear && $lo < $bh + 0.5 && $hi > $bl - 0.5} { return 0 }
     }
     return 1
 }
 proc mirrored_slot {net lo hi} {
     global LEFT_SLOTS PITCH busy
-    foreach s $LEFT_SLOTS {
-        if {[slot_free $s $lo $hi] && [slot_free [expr {$PITCH - $s}] $lo $hi]} { return $s }
+    foreach clear {0.8 0.4} {
+        foreach s $LEFT_SLOTS {
+            if {[slot_free $s $lo $hi $clear] && [slot_free [expr {$PITCH - $s}] $lo $hi $clear]} { return $s }
+        }
     }
     foreach b $busy { puts "BUSY $b" }
     error "no mirrored trunk slots for $net ($lo to $hi)"
@@ -633,7 +638,7 @@ dict for {net tl} $NETY {
     if {[llength $tl] > 1 || ($m ne $net && [dict exists $NETY $m] && [llength [dict get $NETY $m]] > 1)} { lappend trunked $net }
 }
 set order {}
-foreach net [concat [dict keys $TRUNK_FIXED] {SO SOB SON SOBN D DB}] {
+foreach net [concat [dict keys $TRUNK_FIXED] {SO SOB SON SOBN D DB Q QN SAEB SAE TAIL DOUT}] {
     if {$net in $trunked && $net ni $order} { lappend order $net }
 }
 set rest [lmap net $trunked {expr {$net in $order ? [continue] : [list $net [lindex [dict get $RANGE $net] 0]]}}]
@@ -642,7 +647,7 @@ foreach item [lsort -real -index 1 $rest] { lappend order [lindex $item 0] }
 set TRUNKX [dict create]
 foreach net $order {
     lassign [dict get $RANGE $net] lo hi
-    set m [mirror_of $net]
+    set m [expr {[dict exists $SLOT_MIRROR $net] ? [dict get $SLOT_MIRROR $net] : [mirror_of $net]}]
     if {[dict exists $TRUNK_FIXED $net]} {
         set xs [list [dict get $TRUNK_FIXED $net]]
     } elseif {$m ne $net && [dict exists $TRUNKX $m]} {
@@ -656,8 +661,10 @@ foreach net $order {
         set xs [list $s [expr {$PITCH - $s}]]
     } else {
         set xs {}
-        foreach s [concat $SPARE_SLOT $LEFT_SLOTS [lmap s $LEFT_SLOTS {expr {$PITCH - $s}}]] {
-            if {[slot_free $s $lo $hi]} { set xs [list $s] ; break }
+        foreach clear {0.8 0.4} {
+            foreach s [concat $SPARE_SLOT $LEFT_SLOTS [lmap s $LEFT_SLOTS {expr {$PITCH - $s}}]] {
+                if {![llength $xs] && [slot_free $s $lo $hi $clear]} { set xs [list $s] }
+            }
         }
         if {![llength $xs]} { foreach b $busy { puts "BUSY $b" } ; error "no trunk slot for $net ($lo to $hi)" }
     }
