@@ -238,6 +238,7 @@ proc bitcell {y0 i} {
 # half is the left half reversed, with each net replaced by its mirror), so that the
 # pair's contacts and drops fall at mirrored x.
 set ROWS [list \
+  [list T0 n {} [list {ptap VSS} {ptap VSS}] {flip 1}] \
   [list O1 n {} [list \
       [list nmos $OL_OUTN_W $OL_L 1 {DOUT VSS} {QN}] \
       [list nmos $OL_QN_W $OL_L 2 {Q VSS Q} {SON QN}] \
@@ -246,21 +247,21 @@ set ROWS [list \
   [list P2 p VDDOUT [list \
       [list pmos $OL_OUTP_W $OL_L 1 {DOUT VDDOUT} {QN}] \
       [list pmos $OL_QP_W $OL_L 2 {Q QP VDDOUT} {QN SON}] \
-      [list pmos $OL_NP_W $OL_L 2 {VDDOUT QNP QN} {SOBN Q}] {ntap VDDOUT}] {flip 1}] \
+      [list pmos $OL_NP_W $OL_L 2 {VDDOUT QNP QN} {SOBN Q}] \
+      [list pmos $OL_NC_P_W $OL_L 1 {QN VDDOUT} {RST_N}]] {flip 1 gap 0.21}] \
   [list PA p VDDOUT [list \
-      [list pmos $OL_SON_P_W $OL_L 2 {VDDOUT SONP SON} {SAEB SO}] \
-      [list pmos $OL_NC_P_W $OL_L 1 {QN VDDOUT} {RST_N}] \
+      [list pmos $OL_SON_P_W $OL_L 2 {VDDOUT SONP SON} {SAEB SO}] {ntap VDDOUT} \
       [list pmos $OL_SON_P_W $OL_L 2 {SOBN SOBNP VDDOUT} {SOB SAEB}]]] \
   [list NA n {} [list \
       [list nmos $OL_SONE_N_W $OL_L 1 {VSS SON} {SAEB}] \
-      [list nmos $OL_SON_N_W $OL_L 1 {SON VSS} {SO}] {ptap VSS} \
-      [list nmos $OL_SON_N_W $OL_L 1 {VSS SOBN} {SOB}] \
-      [list nmos $OL_SONE_N_W $OL_L 1 {SOBN VSS} {SAEB}]] {flip 1}] \
-  [list SE p VDDOUT [list {ntap VDDOUT} \
-      [list pmos $OL_SAEBP_W $OL_L 1 {SAEB VDDOUT} {SAE}]] {flip 1}] \
-  [list S1 n {} [list {ptap VSS} \
+      [list nmos $OL_SON_N_W $OL_L 1 {SON VSS} {SO}] \
       [list nmos $OL_SAEBN_W $OL_L 1 {SAEB VSS} {SAE}] \
-      [list nmos [expr {$SA_TAIL_W / $SA_TAIL_NF}] $SA_TAIL_L $SA_TAIL_NF [lrange {TAIL VSS TAIL VSS TAIL VSS TAIL} 0 $SA_TAIL_NF] [lrepeat $SA_TAIL_NF SAE]] {ptap VSS}]] \
+      [list nmos $OL_SON_N_W $OL_L 1 {VSS SOBN} {SOB}] \
+      [list nmos $OL_SONE_N_W $OL_L 1 {SOBN VSS} {SAEB}]] {gap 0.21}] \
+  [list SE p VDDOUT [list {ntap VDDOUT} \
+      [list pmos $OL_SAEBP_W $OL_L 1 {SAEB VDDOUT} {SAE}]]] \
+  [list S1 n {} [list {ptap VSS} \
+      [list nmos [expr {$SA_TAIL_W / $SA_TAIL_NF}] $SA_TAIL_L $SA_TAIL_NF [lrange {TAIL VSS TAIL VSS TAIL VSS TAIL} 0 $SA_TAIL_NF] [lrepeat $SA_TAIL_NF SAE]] {ptap VSS}] {flip 1}] \
   [list IS p VDD [list \
       [list pmos $SA_ISO_W $SA_L 1 {BL SO} {SAE}] {ntap VDD} \
       [list pmos $SA_ISO_W $SA_L 1 {SOB BLB} {SAE}]] {flip 1}] \
@@ -287,32 +288,42 @@ set PORT_NETS {PCHB WDE SAE D RST_N DOUT VDDPCH VDDOUT VDD VSS}
 
 # Generate the devices and measure each row: width, lowest and highest contact offsets
 set GAP 0.25
+# Periphery n-wells overlap the neighbour's, which is the same well at the same height
+set WELL_OUT 0.2
 set rowinfo {}
 foreach row $ROWS {
     lassign $row name kind well items opts
     set flip [expr {[dict exists $opts flip] && [dict get $opts flip]}]
     set gap [expr {[dict exists $opts gap] ? [dict get $opts gap] : $GAP}]
-    set side [expr {$flip ? "bot" : "top"}]
-    set width 0 ; set hsd 0.15 ; set hg 0.0 ; set parts {}
+    # extents above and below the contact row, and the n-well margins there
+    set width 0 ; set up 0.0 ; set down 0.0 ; set wup 0.0 ; set wdown 0.0 ; set parts {}
     foreach it $items {
         if {[lindex $it 0] in {ptap ntap}} {
             set tw [expr {[lindex $it 0] eq "ptap" ? $PTAP : $NTAP}]
             lappend parts [list $it {} $tw] ; set width [expr {$width + $tw + $gap}] ; continue
         }
-        lassign $it type w l nf sdn gn
-        set info [devdef $type $w $l $nf $side]
+        lassign $it type w l nf sdn gn inv
+        set gup [expr {!$flip != ($inv eq "inv")}]
+        set info [devdef $type $w $l $nf [expr {$gup ? "top" : "bot"}]]
         set sd [dict get $info sd]
         set dw [expr {[lindex $sd end 0] - [lindex $sd 0 0] + 0.3}]
         set width [expr {$width + $dw + $gap}]
-        set hsd [expr {max($hsd, max($w, 0.3) / 2.0)}]
-        set hg [expr {max($hg, abs([lindex [dict get $info g] 0 1] - [lindex $sd 0 1]))}]
-        lappend parts [list $it $info $dw]
+        set esd [expr {max($w, 0.3) / 2.0}]
+        set eg [expr {abs([lindex [dict get $info g] 0 1] - [lindex $sd 0 1])}]
+        if {$gup} {
+            set up [expr {max($up, $eg)}] ; set down [expr {max($down, $esd)}]
+            set wup [expr {max($wup, $eg + 0.2)}] ; set wdown [expr {max($wdown, $esd + 0.45)}]
+        } else {
+            set up [expr {max($up, $esd)}] ; set down [expr {max($down, $eg)}]
+            set wup [expr {max($wup, $esd + 0.45)}] ; set wdown [expr {max($wdown, $eg + 0.2)}]
+        }
+        lappend parts [list $it $info $dw $gup]
     }
     set width [expr {$width - $gap}]
-    # pmos rows keep the n-well's 0.31 um enclosure inside the cell
-    set room [expr {$kind eq "p" ? $PITCH - 0.62 : $PITCH - 0.22}]
+    # the n-well runs WELL_OUT past the cell's sides and encloses the pmos by 0.31 um
+    set room [expr {$kind eq "p" ? $PITCH + 2 * $WELL_OUT - 0.62 : $PITCH - 0.21}]
     if {$width > $room + 1e-6} { error "row $name is $width um wide" }
-    lappend rowinfo [list $name $kind $well $parts $width $hsd $hg $flip $gap]
+    lappend rowinfo [list $name $kind $well $parts $width $up $down $flip $gap $wup $wdown]
 }
 
 # Count the terminals of each net, so that nets inside one diffusion get no wire
@@ -328,31 +339,35 @@ proc wired {net} { global USES PORT_NETS ; return [expr {[dict get $USES $net] >
 proc uniq {l} { set o {} ; foreach n $l { if {$n ni $o && [wired $n]} { lappend o $n } } ; return $o }
 
 # Nets and drop x of each row's upper side and lower side: gates face up unless the
-# row is flipped, and the source/drain contacts face the other way
+# row is flipped or the device turned (inv), and the source/drain contacts face the
+# other way. Taps face the way the row's source/drain contacts do.
 set TRACK 0.42
 set unets {} ; set dnets {} ; set uxs {} ; set dxs {}
 foreach r $rowinfo {
-    lassign $r name kind well parts width hsd hg flip gap
+    lassign $r name kind well parts width up down flip gap
     set x [expr {($PITCH - $width) / 2.0}]
-    set g {} ; set s {} ; set gx {} ; set sx {}
+    set u {} ; set d {} ; set ux {} ; set dx {}
     foreach part $parts {
-        lassign $part it info dw
+        lassign $part it info dw gup
         set xc [expr {$x + $dw / 2.0}]
         if {[lindex $it 0] in {ptap ntap}} {
-            lappend s [lindex $it 1] ; lappend sx [list [lindex $it 1] $xc]
+            set n [lindex $it 1]
+            if {$flip} { lappend u $n ; lappend ux [list $n $xc] } else { lappend d $n ; lappend dx [list $n $xc] }
         } else {
             set sd [dict get $info sd]
             set ox [expr {([lindex $sd 0 0] + [lindex $sd end 0]) / 2.0}]
-            foreach p $sd n [lindex $it 4] { lappend s $n ; lappend sx [list $n [expr {$xc + [lindex $p 0] - $ox}]] }
-            foreach p [dict get $info g] n [lindex $it 5] { lappend g $n ; lappend gx [list $n [expr {$xc + [lindex $p 0] - $ox}]] }
+            foreach p $sd n [lindex $it 4] {
+                set t [list $n [expr {$xc + [lindex $p 0] - $ox}]]
+                if {$gup} { lappend d $n ; lappend dx $t } else { lappend u $n ; lappend ux $t }
+            }
+            foreach p [dict get $info g] n [lindex $it 5] {
+                set t [list $n [expr {$xc + [lindex $p 0] - $ox}]]
+                if {$gup} { lappend u $n ; lappend ux $t } else { lappend d $n ; lappend dx $t }
+            }
         }
         set x [expr {$x + $dw + $gap}]
     }
-    if {$flip} {
-        lappend unets [uniq $s] ; lappend dnets [uniq $g] ; lappend uxs $sx ; lappend dxs $gx
-    } else {
-        lappend unets [uniq $g] ; lappend dnets [uniq $s] ; lappend uxs $gx ; lappend dxs $sx
-    }
+    lappend unets [uniq $u] ; lappend dnets [uniq $d] ; lappend uxs $ux ; lappend dxs $dx
 }
 
 # A pair's two tracks lie side by side between VSS shields, last among the nets of
@@ -403,8 +418,12 @@ proc permutations {l} {
     return $out
 }
 proc channel_order {lower upper below above} {
+    # a pair's net shares a track only where its mirror can too
     set shared {}
-    foreach n $lower { if {$n in $upper} { lappend shared $n } }
+    foreach n $lower {
+        set m [mirror_of $n]
+        if {$n in $upper && ($m eq $n || ($m in $lower) == ($m in $upper))} { lappend shared $n }
+    }
     # largest subset first; a pair stays whole
     set best {} ; set found {}
     set count [llength $shared]
@@ -457,13 +476,11 @@ for {set k 0} {$k <= $nrows} {incr k} {
     }
     if {$prev in {g b}} { set y [expr {$y + 0.15}] }
     if {$k < $nrows} {
-        lassign [lindex $rowinfo $k] name kind well parts width hsd hg flip
-        set below_ext [expr {$flip ? $hg : $hsd}] ; set above_ext [expr {$flip ? $hsd : $hg}]
+        lassign [lindex $rowinfo $k] name kind well parts width above_ext below_ext flip gap wup wdown
         # last track + pad, then the via row of the strips
         set yr [expr {$y - $TRACK + 0.1 + 0.25 + 0.15 + 0.3 + $below_ext}]
         if {$kind eq "p"} {
-            set lo_ext [expr {$flip ? $hg + 0.2 : $hsd + 0.45}]
-            set hi_ext [expr {$flip ? $hsd + 0.45 : $hg + 0.2}]
+            set lo_ext $wdown ; set hi_ext $wup
             foreach w $WELLS {
                 lassign $w wnet wlo whi
                 if {$wnet ne $well && $yr - $lo_ext < $whi + 1.9} { set yr [expr {$whi + 1.9 + $lo_ext}] }
@@ -481,16 +498,12 @@ set DROPS [dict create]   ;# "net/channel/group" -> list of x
 set wellgroups {}         ;# {well lo hi} of each run of pmos rows on one well
 set lastwell ""
 for {set k 0} {$k < $nrows} {incr k} {
-    lassign [lindex $rowinfo $k] name kind well parts width hsd hg flip gap
+    lassign [lindex $rowinfo $k] name kind well parts width up_ext down_ext flip gap wup wdown
     set yr [lindex $rowy $k]
     set x [expr {($PITCH - $width) / 2.0}]
-    if {$flip} {
-        set ysv [expr {$yr + $hsd + 0.3}] ; set ygv [expr {$yr - $hg - 0.3}]
-    } else {
-        set ysv [expr {$yr - $hsd - 0.3}] ; set ygv [expr {$yr + $hg + 0.3}]
-    }
+    set yvu [expr {$yr + $up_ext + 0.3}] ; set yvd [expr {$yr - $down_ext - 0.3}]
     foreach part $parts {
-        lassign $part it info dw
+        lassign $part it info dw gup
         if {[lindex $it 0] in {ptap ntap}} {
             set xc [expr {$x + $dw / 2.0}]
             [lindex $it 0] $xc $yr
@@ -503,7 +516,7 @@ for {set k 0} {$k < $nrows} {incr k} {
         }
         foreach t $terms {
             lassign $t n tx ty grp
-            set up [expr {($grp eq "g") != $flip}]
+            if {[lindex $it 0] in {ptap ntap}} { set up $flip } else { set up [expr {($grp eq "g") == $gup}] }
             if {![wired $n]} {
                 if {$grp eq "s"} {
                     if {$up} { set a [expr {$ty - 0.08}] ; set b [expr {$ty + 0.35}] } else { set a [expr {$ty - 0.35}] ; set b [expr {$ty + 0.08}] }
@@ -512,7 +525,7 @@ for {set k 0} {$k < $nrows} {incr k} {
                 continue
             }
             set half [expr {$grp eq "s" ? 0.13 : 0.105}]
-            set yv [expr {$grp eq "s" ? $ysv : $ygv}]
+            set yv [expr {$up ? $yvu : $yvd}]
             if {$up} {
                 rect metal1 [expr {$tx - $half}] $ty [expr {$tx + $half}] [expr {$yv + 0.145}]
                 dict lappend DROPS "$n/[expr {$k + 1}]/g" [list $tx $yv]
@@ -525,11 +538,7 @@ for {set k 0} {$k < $nrows} {incr k} {
         set x [expr {$x + $dw + $gap}]
     }
     if {$kind eq "p"} {
-        if {$flip} {
-            set lo [expr {$yr - $hg - 0.2}] ; set hi [expr {$yr + $hsd + 0.45}]
-        } else {
-            set lo [expr {$yr - $hsd - 0.45}] ; set hi [expr {$yr + $hg + 0.2}]
-        }
+        set lo [expr {$yr - $wdown}] ; set hi [expr {$yr + $wup}]
         if {$lastwell eq $well} {
             lset wellgroups end 2 $hi
         } else {
@@ -540,7 +549,7 @@ for {set k 0} {$k < $nrows} {incr k} {
         set lastwell ""
     }
 }
-foreach w $wellgroups { rect nwell 0 [lindex $w 1] $PITCH [lindex $w 2] }
+foreach w $wellgroups { rect nwell [expr {-$WELL_OUT}] [lindex $w 1] [expr {$PITCH + $WELL_OUT}] [lindex $w 2] }
 
 # Drops and tracks
 set NETY [dict create]    ;# net -> list of track y, for the trunks
@@ -612,22 +621,57 @@ dict for {a b} $MIRROR {
 }
 set Y_SYM [expr {[lindex [dict get $RANGE SO] 0] - 0.5}]
 set busy {}   ;# {x ylo yhi}
-# A slot with both neighbours free is taken first, to keep trunks apart
-proc slot_free {x lo hi {clear 0.4}} {
+proc slot_free {x lo hi} {
     global busy
     foreach b $busy {
         lassign $b bx bl bh
-        if {abs($bx - $x) < $clear && $lo < $bh + 0.5 && $hi > $bl - 0.5} { return 0 }
+        if {abs($bx - $x) < 0.4 && $lo < $bh + 0.5 && $hi > $bl - 0.5} { return 0 }
     }
     return 1
 }
+# Of the free slots, the one with the least length of trunk beside it is taken, to
+# keep trunks apart. A supply beside counts less, a pair's net more and a bitline most,
+# because its load sets the read split. A single trunk
+# never runs beside one net of a pair, which would then differ from its mirror.
+proc beside {x lo hi {pairs_only 0}} {
+    global busy SUPPLY_NETS MIRROR
+    set run 0.0
+    foreach b $busy {
+        lassign $b bx bl bh bnet
+        if {abs($bx - $x) > 0.5} continue
+        set len [expr {max(0.0, min($hi, $bh) - max($lo, $bl))}]
+        if {$bnet in $SUPPLY_NETS} {
+            set weight [expr {$pairs_only ? 0 : 0.3}]
+        } elseif {$bnet in {BL BLB}} {
+            set weight 4.0
+        } elseif {[dict exists $MIRROR $bnet]} {
+            set weight 2.0
+        } else {
+            set weight [expr {$pairs_only ? 0 : 1.0}]
+        }
+        set run [expr {$run + $weight * $len}]
+    }
+    return $run
+}
+proc best_slot {slots lo hi} {
+    set best "" ; set least 1e9
+    foreach s $slots {
+        if {![slot_free $s $lo $hi] || [beside $s $lo $hi 1] > 0} continue
+        set run [beside $s $lo $hi]
+        if {$run < $least - 1e-9} { set best $s ; set least $run }
+    }
+    return $best
+}
 proc mirrored_slot {net lo hi} {
     global LEFT_SLOTS PITCH busy
-    foreach clear {0.8 0.4} {
-        foreach s $LEFT_SLOTS {
-            if {[slot_free $s $lo $hi $clear] && [slot_free [expr {$PITCH - $s}] $lo $hi $clear]} { return $s }
-        }
+    set best "" ; set least 1e9
+    foreach s $LEFT_SLOTS {
+        set m [expr {$PITCH - $s}]
+        if {![slot_free $s $lo $hi] || ![slot_free $m $lo $hi]} continue
+        set run [expr {[beside $s $lo $hi] + [beside $m $lo $hi]}]
+        if {$run < $least - 1e-9} { set best $s ; set least $run }
     }
+    if {$best ne ""} { return $best }
     foreach b $busy { puts "BUSY $b" }
     error "no mirrored trunk slots for $net ($lo to $hi)"
 }
@@ -660,17 +704,16 @@ foreach net $order {
         set s [mirrored_slot $net $lo $hi]
         set xs [list $s [expr {$PITCH - $s}]]
     } else {
-        set xs {}
-        foreach clear {0.8 0.4} {
-            foreach s [concat $SPARE_SLOT $LEFT_SLOTS [lmap s $LEFT_SLOTS {expr {$PITCH - $s}}]] {
-                if {![llength $xs] && [slot_free $s $lo $hi $clear]} { set xs [list $s] }
-            }
+        set xs [best_slot [concat $SPARE_SLOT $LEFT_SLOTS [lmap s $LEFT_SLOTS {expr {$PITCH - $s}}]] $lo $hi]
+        if {![llength $xs]} {
+            set s [mirrored_slot $net $lo $hi]
+            set xs [list $s [expr {$PITCH - $s}]]
         }
         if {![llength $xs]} { foreach b $busy { puts "BUSY $b" } ; error "no trunk slot for $net ($lo to $hi)" }
     }
     dict set TRUNKX $net $xs
     foreach tx $xs {
-        lappend busy [list $tx $lo $hi]
+        lappend busy [list $tx $lo $hi $net]
         puts "TRUNK $net x $tx y [q $lo] to [q $hi]"
         rect metal4 [expr {$tx - 0.105}] [expr {$lo - 0.15}] [expr {$tx + 0.105}] [expr {$hi + 0.15}]
     }
