@@ -254,14 +254,15 @@ set ROWS [list \
       [list pmos $OL_SON_P_W $OL_L 2 {SOBN SOBNP VDDOUT} {SOB SAEB}]]] \
   [list NA n {} [list \
       [list nmos $OL_SONE_N_W $OL_L 1 {VSS SON} {SAEB}] \
-      [list nmos $OL_SON_N_W $OL_L 1 {SON VSS} {SO}] \
-      [list nmos $OL_SAEBN_W $OL_L 1 {SAEB VSS} {SAE}] \
+      [list nmos $OL_SON_N_W $OL_L 1 {SON VSS} {SO}] {ptap VSS} \
       [list nmos $OL_SON_N_W $OL_L 1 {VSS SOBN} {SOB}] \
-      [list nmos $OL_SONE_N_W $OL_L 1 {SOBN VSS} {SAEB}]] {gap 0.21}] \
+      [list nmos $OL_SONE_N_W $OL_L 1 {SOBN VSS} {SAEB}]]] \
   [list SE p VDDOUT [list {ntap VDDOUT} \
-      [list pmos $OL_SAEBP_W $OL_L 1 {SAEB VDDOUT} {SAE}]]] \
+      [list pmos $OL_SAEBP_W $OL_L 1 {VDDOUT SAEB} {SAE}] {ntap VDDOUT}]] \
   [list S1 n {} [list {ptap VSS} \
-      [list nmos [expr {$SA_TAIL_W / $SA_TAIL_NF}] $SA_TAIL_L $SA_TAIL_NF [lrange {TAIL VSS TAIL VSS TAIL VSS TAIL} 0 $SA_TAIL_NF] [lrepeat $SA_TAIL_NF SAE]] {ptap VSS}] {flip 1}] \
+      [list nmos [expr {$SA_TAIL_W / 2}] $SA_TAIL_L 1 {TAIL VSS} {SAE}] \
+      [list nmos $OL_SAEBN_W $OL_L 1 {SAEB VSS} {SAE}] \
+      [list nmos [expr {$SA_TAIL_W / 2}] $SA_TAIL_L 1 {VSS TAIL} {SAE}] {ptap VSS}]] \
   [list IS p VDD [list \
       [list pmos $SA_ISO_W $SA_L 1 {BL SO} {SAE}] {ntap VDD} \
       [list pmos $SA_ISO_W $SA_L 1 {SOB BLB} {SAE}]] {flip 1}] \
@@ -302,8 +303,8 @@ foreach row $ROWS {
             set tw [expr {[lindex $it 0] eq "ptap" ? $PTAP : $NTAP}]
             lappend parts [list $it {} $tw] ; set width [expr {$width + $tw + $gap}] ; continue
         }
-        lassign $it type w l nf sdn gn inv
-        set gup [expr {!$flip != ($inv eq "inv")}]
+        lassign $it type w l nf sdn gn
+        set gup [expr {!$flip}]
         set info [devdef $type $w $l $nf [expr {$gup ? "top" : "bot"}]]
         set sd [dict get $info sd]
         set dw [expr {[lindex $sd end 0] - [lindex $sd 0 0] + 0.3}]
@@ -339,8 +340,7 @@ proc wired {net} { global USES PORT_NETS ; return [expr {[dict get $USES $net] >
 proc uniq {l} { set o {} ; foreach n $l { if {$n ni $o && [wired $n]} { lappend o $n } } ; return $o }
 
 # Nets and drop x of each row's upper side and lower side: gates face up unless the
-# row is flipped or the device turned (inv), and the source/drain contacts face the
-# other way. Taps face the way the row's source/drain contacts do.
+# row is flipped, and the source/drain contacts and taps face the other way.
 set TRACK 0.42
 set unets {} ; set dnets {} ; set uxs {} ; set dxs {}
 foreach r $rowinfo {
@@ -631,8 +631,8 @@ proc slot_free {x lo hi} {
 }
 # Of the free slots, the one with the least length of trunk beside it is taken, to
 # keep trunks apart. A supply beside counts less, a pair's net more and a bitline most,
-# because its load sets the read split. A single trunk
-# never runs beside one net of a pair, which would then differ from its mirror.
+# because its load sets the read split. A single trunk never runs beside one net of a
+# pair, which would then differ from its mirror.
 proc beside {x lo hi {pairs_only 0}} {
     global busy SUPPLY_NETS MIRROR
     set run 0.0
