@@ -18,7 +18,7 @@ set WD_INVP_W 0.3 ; set WD_INVN_W 0.15 ;# MPINV, MNINV
 # four fingers of W/4, common centroid over two rows, with shorted dummies at the ends
 set SA_N_W 1.2 ; set SA_N_L 0.25      ;# MNSO, MNSOB
 set SA_P_W 0.72 ; set SA_P_L 0.25      ;# MPSO, MPSOB
-set SA_TAIL_W 1.0 ; set SA_TAIL_L 0.13 ; set SA_TAIL_NF 2 ;# MNSE, in fingers of W/NF
+set SA_TAIL_W 1.0 ; set SA_TAIL_L 0.13 ;# MNSE, drawn as two halves either side of MNSAEB
 set SA_ISO_W 0.6                      ;# MPISO, MPISOB
 set SA_PRE_W 0.15                     ;# MPPSO, MPPSOB, MPEQ
 set SA_L 0.13
@@ -50,9 +50,10 @@ set MIRROR [dict create BL BLB BLB BL SO SOB SOB SO SON SOBN SOBN SON D DB DB D]
 set TRUNK_FIXED [dict create BL 0.6 BLB 4.8 VSS $X_VSS]
 set LEFT_SLOTS {2.28 1.86 1.44 1.02 0.6}
 set SPARE_SLOT 0.18
-set EDGE_NETS {SAE}
+set EDGE_NETS {SAE}   ;# short trunks that take the spare slot before a mirrored pair
 # The latch's Q and QN trunks take mirrored slots, so that SON and SOBN see the same
-set SLOT_MIRROR [dict create Q QN QN Q]   ;# short trunks that take the spare slot before a mirrored pair
+# neighbours
+set SLOT_MIRROR [dict create Q QN QN Q]
 set SUPPLY_NETS {VDDPCH VDDOUT VDD VSS}
 set GLOBAL_NETS [concat {PCHB WDE SAE RST_N} $SUPPLY_NETS]
 
@@ -260,9 +261,9 @@ set ROWS [list \
   [list SE p VDDOUT [list {ntap VDDOUT} \
       [list pmos $OL_SAEBP_W $OL_L 1 {VDDOUT SAEB} {SAE}] {ntap VDDOUT}]] \
   [list S1 n {} [list {ptap VSS} \
-      [list nmos [expr {$SA_TAIL_W / 2}] $SA_TAIL_L 1 {TAIL VSS} {SAE}] \
+      [list nmos [expr {$SA_TAIL_W / 2.0}] $SA_TAIL_L 1 {TAIL VSS} {SAE}] \
       [list nmos $OL_SAEBN_W $OL_L 1 {SAEB VSS} {SAE}] \
-      [list nmos [expr {$SA_TAIL_W / 2}] $SA_TAIL_L 1 {VSS TAIL} {SAE}] {ptap VSS}]] \
+      [list nmos [expr {$SA_TAIL_W / 2.0}] $SA_TAIL_L 1 {VSS TAIL} {SAE}] {ptap VSS}]] \
   [list IS p VDD [list \
       [list pmos $SA_ISO_W $SA_L 1 {BL SO} {SAE}] {ntap VDD} \
       [list pmos $SA_ISO_W $SA_L 1 {SOB BLB} {SAE}]] {flip 1}] \
