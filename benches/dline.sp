@@ -40,12 +40,12 @@ xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE CUT VDDLINE 0 gomra_dline
 
 * SAE LOAD
 * The macro's: sixteen sense amplifiers and output latches with their outputs loaded, the
-* phase control, and the array's SAE wire
+* phase control, and the SAE wire of 16 extracted columns (3.3 fF each)
 xctl PCH_N DWL SAE CUT WDEN RST_N PCHB WDE WLCUT VDD 0 gomra_ctrl
 cpchb PCHB 0 40f
 cwde WDE 0 30f
 cwlcut WLCUT 0 10f
-csae SAE 0 15f
+csae SAE 0 53f
 xsa0 VDD VDD SAE PCHB SO0 SOB0 VDD 0 gomra_senseamp
 xsa1 VDD VDD SAE PCHB SO1 SOB1 VDD 0 gomra_senseamp
 xsa2 VDD VDD SAE PCHB SO2 SOB2 VDD 0 gomra_senseamp
