@@ -133,12 +133,34 @@ C {lab_pin.sym} 320 370 0 1 {name=l81 lab=CUTP}
 C {lab_pin.sym} 280 400 0 0 {name=l82 lab=DONE}
 C {lab_pin.sym} 320 430 0 1 {name=l83 lab=CUTB}
 C {lab_pin.sym} 320 400 0 1 {name=l84 lab=VDD}
-T {DONE clears last, so it sits at the output. Two of W1.0 in series raise CUTB in about 0.2 ns, so the WLCUT inverter does not conduct through a slow input edge} 340 410 0 0 0.2 0.2 {}
+T {DONE clears last, so it sits at the output. Three of W1.0 in series raise CUTB quickly enough that the WLCUT inverter does not conduct long through a slow input edge} 340 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 310 0 0 {name=MPCUT2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 280 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 320 280 0 1 {name=l85 lab=CUTR}
 C {lab_pin.sym} 280 310 0 0 {name=l86 lab=CUT}
 C {lab_pin.sym} 320 340 0 1 {name=l87 lab=CUTP}
 C {lab_pin.sym} 320 310 0 1 {name=l88 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 220 0 0 {name=MPCUT3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 190 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} 280 220 0 0 {name=l122 lab=RSTB}
+C {lab_pin.sym} 320 250 0 1 {name=l123 lab=CUTR}
+C {lab_pin.sym} 320 220 0 1 {name=l124 lab=VDD}
+T {reset holds the wordline cut: VWL is pulled to ground, so the 16 wordline drivers' PMOS no longer leak in retention} 340 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 550 0 0 {name=MNCUT3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 520 0 1 {name=l125 lab=CUTB}
+C {lab_pin.sym} 580 550 0 0 {name=l126 lab=RSTB}
+C {lab_pin.sym} 620 580 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 620 550 0 1 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 220 0 0 {name=MPRSTB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 190 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} 780 220 0 0 {name=l130 lab=RST_N}
+C {lab_pin.sym} 820 250 0 1 {name=l131 lab=RSTB}
+C {lab_pin.sym} 820 220 0 1 {name=l132 lab=VDD}
+T {reset inverter, minimum: RSTB moves only at reset and its release} 840 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 320 0 0 {name=MNRSTB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 290 0 1 {name=l133 lab=RSTB}
+C {lab_pin.sym} 780 320 0 0 {name=l134 lab=RST_N}
+C {lab_pin.sym} 820 350 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 820 320 0 1 {name=l136 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 550 0 0 {name=MNCUT1 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 520 0 1 {name=l89 lab=CUTB}
 C {lab_pin.sym} 280 550 0 0 {name=l90 lab=CUT}
