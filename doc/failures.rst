@@ -162,3 +162,41 @@ the wordline at code 5, the sense-node split was 80 mV and DOUT followed SAE by
 about 1.7 ns. The wordline edge also lifted the high bitline above VDD, so the
 swing less the split came out negative; the overshoot is now taken from the low
 bitline alone.
+
+Read energy above its limit
+---------------------------
+
+The read energy at tt, code 5, was 2.43 pJ at commit 84f4ecb against at most
+1.5 pJ. Each attempt below is an energy-bench run at tt_1v20_27 on the
+schematic column.
+
+- The wordline cut of the first entry above ended the full-rail bitline swing.
+  With the new delay line the read took 1.99 pJ, then 2.09 pJ once the re-centred
+  window had raised the delay line to 0.45 pJ.
+- A smaller sense amplifier (pair W1.2 L0.25, tail W1.0, isolation W0.6) cut the
+  sense group from 0.37 to 0.27 pJ and, through the lighter SAE, the delay line
+  from 0.45 to 0.37 pJ: 1.90 pJ.
+- A dummy wordline started from the predecoder's enable, a smaller PCHB buffer, a
+  read-done latch that no longer lets the WLCUT inverter conduct through a slow
+  edge, and a narrower supply switch took the decoder group from 0.31 to 0.29 pJ
+  and the phase control from 0.25 to 0.19 pJ: 1.81 pJ (commit 25c4e11).
+
+What is left is mostly set by the loads: the 20 fF on each DOUT costs 0.30 pJ
+when 8 outputs rise, the wordline and the dummy wordline take about 50 fJ each,
+and every sense node swings full rail. With 16 extracted columns the read takes
+3.38 pJ (commit ae345aa), because the drawn sense nodes, latch nodes and
+bitlines carry 10 to 28 fF of wire each. The row stays on signoff/pending.
+
+Retention leakage over its limit
+--------------------------------
+
+With the 0.5 um access devices the leakage bench gave 2.05 to 2.12 uA at
+ff_1v32_85 (limit 2 uA). The kit's lv NMOS leaks more at 0.5 um than at 0.13 um
+(1.9 nA/um at 0.13 um, 9.9 nA/um at 0.3 um, VDS 1.32 V at 85 C), so each
+bitline loses tens of nanoamperes into the cells that store a 0. In reset the
+precharge is off, and the sense amplifier's pull-ups feed the bitlines through
+the isolation devices, which is why the sense group showed 1.03 uA. The
+decoder group added 0.32 uA, mostly the 16 wordline drivers' 3.2 um PMOS
+leaking from the wordline supply. Reset now holds the wordline cut, so that
+supply sits at ground, and the leakage is 1.87 uA at ff (decoder 0.14 uA,
+commit d7cb18e with the column extracted).
