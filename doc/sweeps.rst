@@ -1,0 +1,100 @@
+Read-bench sweeps
+=================
+
+The read bench (benches/read.sp) reads words 15, 0 and 1 of a checkerboard held
+by ``.ic`` with the whole macro on transistors, the sequencer in d_cosim and the
+16 columns taken from the extracted layout. benches/sweep.py runs it outside the
+sign-off corners, one ngspice process a point, and writes its tables to
+build/sweeps/. The figures below are copied from those tables. Every run here
+used the extracted column (``signoff extract signoff/gomra.toml gomra_column``)
+and the schematics of the other blocks, at commit 626bdb9.
+
+The sense-node split (so_split_mv) is the split between SO and SOB at SAE 50%, the
+one that the latch decides on; split_mv is the bitline split at the same instant.
+Both are the lowest of the 16 columns over the three reads.
+
+Split against trim code
+-----------------------
+
+``make split-sweep`` ran codes 0 to 7 at the five sign-off corners, 40 runs with
+no bit errors.
+
+.. image:: split_sweep.png
+
+.. list-table:: Sense-node split at SAE in mV, and WL 50% to SAE 50% in ps
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 1
+     - Code 2
+     - Code 3
+     - Code 4
+     - Code 5
+     - Code 6
+     - Code 7
+     - WL to SAE, code 0 to 7
+   * - tt_1v20_27
+     - 17
+     - 24
+     - 32
+     - 41
+     - 49
+     - 58
+     - 67
+     - 76
+     - 171 to 399
+   * - ss_1v08_m40
+     - 17
+     - 26
+     - 36
+     - 45
+     - 55
+     - 64
+     - 74
+     - 83
+     - 272 to 654
+   * - ff_1v32_85
+     - 17
+     - 23
+     - 30
+     - 37
+     - 45
+     - 52
+     - 60
+     - 67
+     - 122 to 274
+   * - sf_1v08_m40
+     - 18
+     - 26
+     - 35
+     - 43
+     - 52
+     - 61
+     - 69
+     - 78
+     - 216 to 501
+   * - fs_1v08_85
+     - 16
+     - 23
+     - 31
+     - 39
+     - 47
+     - 55
+     - 63
+     - 71
+     - 217 to 495
+
+The bitline split at code 0 is 46 to 49 mV and at code 7 112 to 130 mV. The split
+rises with the code at every corner, and at tt the sense-node split at code 0 is
+17 mV, below the 90 mV at which a typical part needs its trim. No corner reaches
+150 mV at code 5 or below: the highest sense-node split at code 5 is 64 mV (ss).
+This is listed on signoff/pending (sense_window_drawn). The drawn sense nodes
+carry 28 fF of wire each and the drawn bitlines about 25 fF, so the bitline falls
+at about half the rate of the schematic column and SO trails BL by more. On the
+schematic column the same bench gave 188 to 211 mV at code 5 and 82 mV at tt,
+code 0 (doc/failures.rst, "Sense window too long for the trim").
+
+Over the sweep the fall of the low bitline after SAE was at most 125 mV (ff),
+WL to DWL at most 31 ps (fs), and the longest access 3.99 ns (ss, code 0). The
+40 runs took 104,265 Newton iterations.
