@@ -6,17 +6,20 @@ through standby, from one supply of 1.08 to 1.32 V over -40 to 85 C. Sense-enabl
 is timed by a current-starved delay line mirrored from the chip's reference
 current and trimmed by three static pins.
 
-This is the first cut: every analog block is on transistors, the sequencer is
-synthesisable SystemVerilog that runs inside ngspice through d_cosim, and no
-block is drawn yet.
+Every analog block is on transistors, and the sequencer is synthesisable
+SystemVerilog that runs inside ngspice through d_cosim. One column (16 bitcells,
+precharge, bitline load, write driver, sense amplifier and output latch) is drawn
+in Magic by layout/gomra_column.tcl, and the whole-macro benches run on 16
+copies of its extracted netlist. The decoder, delay line, dummy wordline and
+phase control are schematics with estimated wire loads.
 
 ```
           ADDR[3:0] DIN[15:0] WE EN RST_N CLK                 TRIM[2:0]  IREF
                |        |      |  |   |    |                      |        |
         +------v--------v------v--v---v----v--+              +----v--------v------+
         | gomra_seq (SystemVerilog, d_cosim)  |              | gomra_dline        |
-        | registers, latch clock gates        |--SEN-------->| 1:6 mirror, starved|
-        +--+-----------+--------+--------+----+              | stage, 1:2:4 caps  |
+        | registers, latch clock gates        |--SEN-------->| 1:18 mirror ramp,  |
+        +--+-----------+--------+--------+----+              | 1:2:4 trim caps    |
            | A_Q       | PCH_N  | WDEN   | D_Q               |                    |
     +------v-------+   |        |        |          DWL ---->| start              |
     | gomra_predec |   |        |        |                   +---------+----------+
@@ -24,45 +27,50 @@ block is drawn yet.
     | gomra_dummywl |--DWL (replica wordline, also gates precharge)   |
     +---------------+   v        v        v                            v
             +---------------------------------------------------------------+
-            | column x16: gomra_precharge, 16 x gomra_bitcell,              |
-            | gomra_wdriver, gomra_senseamp, gomra_outlatch                 |--> DOUT[15:0]
+            | column x16, drawn: gomra_precharge, gomra_blload,             |
+            | 16 x gomra_bitcell, gomra_wdriver, gomra_senseamp,            |
+            | gomra_outlatch                                                |--> DOUT[15:0]
             +---------------------------------------------------------------+
 ```
 
 ## Results
 
-All figures come from the schematic; no block is drawn or extracted yet. They
-were printed by `signoff run signoff/gomra.toml` in the CI run of 2026-12-25 at
-commit 4c99880, recorded in doc/runtimes.rst, except the two ratio rows and the
-leakage figures at tt, which come from `signoff sim signoff/gomra.toml ratio
---corner tt_1v20_27` and `signoff sim signoff/gomra.toml leakage --corner
-tt_1v20_27` on the same commit. Each names
-its bench and corner. Limits marked with a star are the project's own; the
-others are the specification's.
+The figures come from `signoff run` in the CI run of 2026-12-25 at commit 626bdb9
+(`bash .ci/run` in a clean clone, doc/runtimes.rst). The whole-macro benches run
+on 16 copies of the extracted column and on the schematics of the other blocks;
+the block benches (snm, sa_offset, dline, addr_race) run on schematics. The
+column's own row and its area come from signoff/column.toml, on its extracted
+layout. Limits marked with a star are the project's own; the others are the
+specification's.
 
-| Figure | Result | Limit | Bench, corner |
+| Figure | Result | Limit | Bench, netlist |
 |---|---|---|---|
-| Bit errors of the pattern, code 5 | 0 at tt, ss, ff, sf and fs | 0 | pattern, each corner |
-| CLK to data valid, code 5 | 1.54 ns (tt), 2.31 ns (ss) | | pattern |
-| Bitline split at SAE, code 5 | 805 mV (tt), 616 mV (sf) | | pattern |
-| CLK to selected wordline | 0.78 ns (tt), 1.13 ns (ss) | at most 1.6 ns at ss * | pattern |
-| Precharge to wordline, wordline to precharge, SAE to precharge | at least 334, 243 and 433 ps (ff) | at least 0 * | pattern |
-| Read SNM, mean less 3 sigma of 30 samples | 115 mV at fs, the lowest corner | at least 70 mV | snm, each corner |
-| Sense-amplifier offset sigma, 30 samples | 6.3 to 6.7 mV (ss the highest) | at most 15 mV | sa_offset, each corner |
-| DWL to SAE at code 0 | 174 ps (ff), 241 ps (tt), 378 ps (ss) | at most 250 ps at ff * | dline |
-| Trim step, and its largest deviation from the mean | 11.5 to 25.8 ps, at most 8.4% (fs) | at most 10% * | dline, each corner |
-| Highest unselected wordline at an address change | 0.52 mV (tt), 0.39 mV (ss), 0.69 mV (ff) | at most 100 mV * | addr_race |
-| Retention leakage, VDD and IREF pins, in reset | 1.21 uA (array 0.25 uA) at ff; 0.12 uA at tt; 0.08 uA at ss | at most 2 uA at ff | leakage |
-| Storage nodes off their rail, and bits lost, after reset and release | 0 and 0 at ff, tt and ss | 0 and 0 * | leakage |
-| Read energy, code 5 | 2.43 pJ, not met | at most 1.5 pJ | energy, tt_1v20_27 |
-| Read rise of the bitcell, equation and simulation | 136.5 and 145.0 mV | | ratio, tt_1v20_27 |
-| Write level of the bitcell, equation and simulation | 64.7 and 65.4 mV | | ratio, tt_1v20_27 |
+| Bit errors of the pattern, code 5 | 0 at tt, ss, ff, sf and fs | 0 | pattern, extracted column |
+| CLK to data valid, code 5 | 2.42 ns (tt), 3.93 ns (ss) | | pattern, extracted column |
+| Sense-node split at SAE, code 5 | 52 (ff) to 64 mV (ss); bitline split 95 to 108 mV | | read, extracted column |
+| Fall of the low bitline after SAE | at most 125 mV (ff) | at most 150 mV * | read, extracted column |
+| WL 50% to DWL 50% | 17 (ff) to 31 ps (fs) | within 40 ps * | read, extracted column |
+| CLK to selected wordline | 0.80 ns (tt), 1.12 ns (ss) | at most 1.6 ns at ss * | pattern, extracted column |
+| Precharge to wordline, wordline to precharge, SAE to precharge | at least 305, 210 and 431 ps (ff) | at least 0 * | pattern, extracted column |
+| Read energy, code 5 | 3.38 pJ at tt, not met (1.81 pJ with the schematic column, commit 25c4e11) | at most 1.5 pJ | energy, extracted column |
+| Retention leakage, VDD and IREF pins, in reset | 1.87 uA at ff (array 0.30 uA, periphery 1.57 uA of which the IREF pin 0.12 uA); 0.09 uA at ss | at most 2 uA at ff | leakage, extracted column |
+| Storage nodes off their rail, and bits lost, after reset and release | 0 and 0 at ff and ss | 0 and 0 * | leakage, extracted column |
+| Read SNM, mean less 3 sigma of 30 samples | 177 mV at fs, the lowest corner | at least 70 mV | snm, schematic |
+| Sense-amplifier offset sigma, 30 samples | 10.6 to 11.5 mV (sf the highest) | at most 15 mV | sa_offset, schematic |
+| Drawn sense-amplifier offset in its column, no mismatch | 0.58 to 1.01 mV | within 3 mV * | column_offset, extracted column |
+| DWL to SAE at code 0 | 123 ps (ff), 175 ps (tt), 281 ps (ss) | at most 250 ps at ff * | dline, schematic |
+| Trim step, and its largest deviation from the mean | 22.0 (ff) to 54.8 ps (ss), at most 9.0% (fs) | at most 10% * | dline, schematic |
+| Highest unselected wordline at an address change | 0.84 mV (tt), 0.67 mV (ss), 1.09 mV (ff) | at most 100 mV * | addr_race, schematic |
+| Column area | 862.75 um2 (5.4 um pitch) | | column layout |
 
-The run ended SIGNOFF OPEN: the read energy misses its limit, and the trim and
-model benches, the sequencer's own bench and flow, and the drawn column are not
-built yet; signoff/pending lists them with every figure that is not met. The
-planted fault (bitcell pull-down and access sizes swapped) was caught by the
-read-SNM row in the same run.
+The run ended SIGNOFF PASS for the column and SIGNOFF OPEN for the macro: the
+read energy misses its limit, and the trim and model benches and the sequencer's
+own bench and flow are not built yet. signoff/pending lists them, with the sense
+window of the drawn column (doc/sweeps.rst), which gives no corner 150 mV at
+code 5. Both planted faults were caught: the bitcell size swap by the read-SNM
+row and the open bitline contact by LVS.
+
+![Split at SAE against trim code on the extracted column](doc/split_sweep.png)
 
 ## Pins
 
@@ -83,12 +91,14 @@ has settled.
 ## Use
 
 The project needs the `signoff` command of this machine, ngspice 45 with
-Verilator for `ngspice vlnggen`, xschem, and the IHP SG13G2 kit under
+Verilator for `ngspice vlnggen`, xschem, Magic, a Python with the klayout module
+in `PYTHON_EXE` (for layout/rules.py and its tests), and the IHP SG13G2 kit under
 `PDK_ROOT` (default /opt/pdk).
 
 ```
 make        # builds everything and runs the whole macro through its pattern at tt
 make test   # builds, runs the Python tests and signoff run on every configuration
+make split-sweep crossings split-mismatch   # read-bench sweeps, recorded in doc/sweeps.rst
 ```
 
 `make test` is what `.ci/run` calls. It prints signoff/pending, the list of rows
@@ -106,5 +116,6 @@ everything that failed is on the pending list.
 | benches/ | ngspice decks and the Python that reads their output |
 | model/ | bitcell sizing from the read-upset and write equations |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design failures, run times |
+| layout/ | the column's Magic script, its rule checks and the make rules for its GDS |
+| doc/ | design review table, design failures, run times, sweeps, column layout |
 | tests/ | tests of every measurement script, with their inputs in tests/cases/ |
