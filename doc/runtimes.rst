@@ -177,8 +177,9 @@ At ss_1v08_m40 the deck's settings took 27,560 iterations and 7,410 timepoints
 off their rail and 0.088 uA (commit 60f3061, schematic).
 
 Note that 2.12 uA is above the 2 uA that the specification allows at ff. The
-same current comes from the deck and stimulus of commit e3c6f02, so it belongs
-to the netlists and not to the bench.
+same current came from the deck and stimulus of commit e3c6f02, so it belonged
+to the netlists and not to the bench (doc/failures.rst, "Retention leakage over
+its limit"); with the wordline cut held in reset it is 1.87 uA.
 
 The energy bench writes two words and reads words 0, 1 and 0 in 170 ns, and
 integrates the macro supply over the read of word 1. It runs at tt_1v20_27 only.
@@ -319,5 +320,32 @@ twice the time of its slowest run at 43 ms an iteration.
 Whole CI run
 ------------
 
-The time of ``bash .ci/run`` is not yet recorded for this version of the
-benches.
+``bash .ci/run`` in a clean clone of commit 626bdb9, with an empty HOME, passed
+on this 8-core machine: ``make test`` took 3136 s (52 minutes), of which the
+column's sign-off took about 2 minutes and the macro's ``signoff run`` 3000 s.
+Four runs of the read-bench sweeps (doc/sweeps.rst) shared the machine with it
+for the whole run. The column ended SIGNOFF PASS and the macro SIGNOFF OPEN, with
+every failing row on signoff/pending.
+
+In that run the whole-macro benches ran on 16 extracted columns. The extracted
+column adds capacitors but no nodes of its own, and the runs cost about what
+they cost on the schematic column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (extracted column, commit 626bdb9)
+     - Iterations
+     - Timepoints
+   * - pattern tt_1v20_27, ss_1v08_m40, ff_1v32_85, sf_1v08_m40, fs_1v08_85
+     - 44,111, 45,868, 40,561, 43,819, 40,926
+     - 11,533, 11,703, 10,789, 11,296, 10,682
+   * - read, the same five corners
+     - 2,668, 2,701, 2,435, 2,627, 2,541
+     - 728, 723, 678, 716, 688
+   * - leakage ff_1v32_85, ss_1v08_m40
+     - 23,414, 25,994
+     - 6,679, 7,095
+
+The pattern at tt stays under its budget of 60,000 iterations. The 40 runs of
+``make split-sweep`` took 104,265 iterations.
