@@ -146,7 +146,9 @@ in signoff/pending.
        tt, code 5), so the trim would take code 0 at every corner.
      - serious
      - Faster logic after the ramp, nine mirror legs and 12.5 fF trim units, and a
-       lighter SAE load: code 0 is short and a step is about 32 ps at tt.
+       lighter SAE load: code 0 is short and a step is about 32 ps at tt. On the
+       extracted column no code of 5 or less gives 150 mV at any corner, because
+       the drawn sense nodes and bitlines are heavy; listed on signoff/pending.
      - read bench so_split_mv at codes 0 and 5; ``make split-sweep`` (codes 0 to
        7 at the five corners, doc/sweeps.rst)
    * - D3
