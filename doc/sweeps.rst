@@ -98,3 +98,55 @@ code 0 (doc/failures.rst, "Sense window too long for the trim").
 Over the sweep the fall of the low bitline after SAE was at most 125 mV (ff),
 WL to DWL at most 31 ps (fs), and the longest access 3.99 ns (ss, code 0). The
 40 runs took 104,265 Newton iterations.
+
+Crossings
+---------
+
+``make crossings`` ran code 5 at the five processes, at 1.08 and 1.32 V and at
+-40 and 85 C, 20 runs with no bit errors (52,079 iterations).
+
+.. list-table:: Code 5, extracted column
+   :header-rows: 1
+
+   * - Process
+     - Sense-node split, mV (lowest point)
+     - Bitline split, mV (lowest point)
+     - Fall after SAE, mV (highest)
+     - WL to DWL, ps (largest)
+     - Access, ns (longest point)
+   * - tt
+     - 50.7 (1.08 V, 85 C)
+     - 90.4
+     - 125.3
+     - 26.0
+     - 3.06 (1.08 V, 85 C)
+   * - ss
+     - 52.5 (1.08 V, 85 C)
+     - 90.8
+     - 118.8
+     - 31.1
+     - 4.00 (1.08 V, 85 C)
+   * - ff
+     - 49.2 (1.08 V, 85 C)
+     - 87.4
+     - 128.4
+     - 22.0
+     - 2.37 (1.08 V, 85 C)
+   * - sf
+     - 46.9 (1.08 V, 85 C)
+     - 78.9
+     - 114.6
+     - 21.7
+     - 3.05 (1.08 V, 85 C)
+   * - fs
+     - 54.7 (1.08 V, 85 C)
+     - 102.7
+     - 135.8
+     - 30.8
+     - 3.08 (1.08 V, 85 C)
+
+The macro reads correctly at every crossing. The lowest split is at low supply
+and high temperature, where the cells are weakest, and the lowest of all is sf at
+1.08 V and 85 C (46.9 mV on the sense nodes), below the sign-off corners' 52 mV.
+The fall of the low bitline after SAE stays under 150 mV at every crossing
+(135.8 mV at fs, 1.32 V, -40 C), and WL to DWL within 31.1 ps.
