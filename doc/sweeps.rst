@@ -150,3 +150,17 @@ and high temperature, where the cells are weakest, and the lowest of all is sf a
 1.08 V and 85 C (46.9 mV on the sense nodes), below the sign-off corners' 52 mV.
 The fall of the low bitline after SAE stays under 150 mV at every crossing
 (135.8 mV at fs, 1.32 V, -40 C), and WL to DWL within 31.1 ps.
+
+Split with mismatch
+-------------------
+
+``make split-mismatch`` runs code 5 at ss_1v08_m40 with the kit's mismatch
+library and fixed seeds 1 to 20, and reports the lowest split of the 16 columns
+over the seeds. It ran once and failed. Seed 1 finished with no bit errors, a
+bitline split of 97.6 mV and a sense-node split of 59.2 mV (against 107.9 and
+64.4 mV without mismatch). Seeds 2 to 5 stopped with "Transient op failed,
+timestep too small": dynamic and true gmin stepping and then source stepping
+failed in the operating point. Seed 1 needed source stepping too, and its
+operating point took about 500 s of the 614 s run. After the first failure the
+sweep starts no new run, so seeds 6 to 20 were not run. The operating point with
+mismatch at ss is listed on signoff/pending (split_mismatch).
