@@ -200,3 +200,15 @@ decoder group added 0.32 uA, mostly the 16 wordline drivers' 3.2 um PMOS
 leaking from the wordline supply. Reset now holds the wordline cut, so that
 supply sits at ground, and the leakage is 1.87 uA at ff (decoder 0.14 uA,
 commit d7cb18e with the column extracted).
+
+Operating point with mismatch at ss
+-----------------------------------
+
+``make split-mismatch`` stopped at its first round: with the kit's mismatch
+library at ss_1v08_m40 the read bench's operating point failed dynamic and true
+gmin stepping and source stepping at seeds 2 to 5, and ngspice ended with
+"Transient op failed, timestep too small". Seed 1 converged by source stepping
+after about 500 s. The bitcells are held by ``.ic``, but the sense amplifiers,
+output latches and the phase control's latches are not, and with mismatch their
+balanced DC solutions are harder to leave. Not fixed yet (doc/sweeps.rst,
+signoff/pending).
