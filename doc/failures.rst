@@ -209,6 +209,6 @@ library at ss_1v08_m40 the read bench's operating point failed dynamic and true
 gmin stepping and source stepping at seeds 2 to 5, and ngspice ended with
 "Transient op failed, timestep too small". Seed 1 converged by source stepping
 after about 500 s. The bitcells are held by ``.ic``, but the sense amplifiers,
-output latches and the phase control's latches are not, and with mismatch their
-balanced DC solutions are harder to leave. Not fixed yet (doc/sweeps.rst,
+output latches and the phase control's latches are not; which of them keeps the
+solver from settling has not been found yet. Not fixed (doc/sweeps.rst,
 signoff/pending).
