@@ -112,8 +112,10 @@ def test_missing_input_fails(python, tmp_path):
     assert code == 2, text
 
 
-def test_garbled_input_fails(python):
-    code, _, text = run(python, ROOT / "tests" / "cases" / "layout_garbled.gds")
+def test_garbled_input_fails(python, tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("this is not a GDS stream file, only text\n")
+    code, _, text = run(python, garbled)
     assert code == 2, text
 
 
