@@ -19,7 +19,7 @@ set WD_INVP_W 0.3 ; set WD_INVN_W 0.15 ;# MPINV, MNINV
 set SA_N_W 1.2 ; set SA_N_L 0.25      ;# MNSO, MNSOB
 set SA_P_W 0.72 ; set SA_P_L 0.25      ;# MPSO, MPSOB
 set SA_TAIL_W 1.0 ; set SA_TAIL_L 0.13 ;# MNSE, drawn as two halves either side of MNSAEB
-set SA_ISO_W 0.6                      ;# MPISO, MPISOB
+set SA_ISO_W 1.2                      ;# MPISO, MPISOB
 set SA_PRE_W 0.15                     ;# MPPSO, MPPSOB, MPEQ
 set SA_L 0.13
 # Bitline load (cells/gomra_blload.sch): MNCBL, MNCBLB gate capacitors to VSS
@@ -730,11 +730,25 @@ foreach net $order {
     dict set NETY $net $new
 }
 
+# x of every trunk of a pair net that passes the height y
+proc pair_trunks {y} {
+    global busy MIRROR
+    set out {}
+    foreach b $busy {
+        lassign $b bx bl bh bnet
+        if {[dict exists $MIRROR $bnet] && $y >= $bl - 0.2 && $y <= $bh + 0.2} { lappend out $bnet $bx }
+    }
+    return $out
+}
+
 # Tracks on metal3. Supplies run the full pitch, and a shared signal does on its
-# lowest track, where the columns join. From the sense amplifier's inputs up, every
-# track is widened to its mirror image about XC, so that each trunk and its mirror
-# cross the same tracks, but stops 0.18 um short of an edge, because the neighbour's
-# slot 0.18 pad lies 0.03 um past it. The latch's own tracks below stay short.
+# lowest track, where the columns join; those stop 0.18 um short of an edge, because
+# the neighbour's slot 0.18 pad lies 0.03 um past it. A pair's tracks are mirror
+# images already, since their drops are. From the sense amplifier's inputs up, a
+# track that crosses one trunk of a pair is stretched over its mirror too, so that
+# SO and SOB, BL and BLB cross the same nets. Tracks are not widened further:
+# full-pitch signal tracks put 3.8 fF between BL and BLB and 4 fF more on each
+# sense node.
 dict for {net tl} $NETY {
     set first 1
     foreach t $tl {
@@ -742,9 +756,18 @@ dict for {net tl} $NETY {
         if {$ty == $YT} continue
         if {$net in $SUPPLY_NETS || ($net in $GLOBAL_NETS && $first)} { set x1 0 ; set x2 $PITCH }
         set first 0
-        if {$ty >= $Y_SYM || [mirror_of $net] ne $net || $x1 == 0} {
+        if {$x1 == 0} {
             set a [expr {min($x1, max($PITCH - $x2, 0.18))}] ; set b [expr {max($x2, min($PITCH - $x1, $PITCH - 0.18))}]
             if {$b - $a < 0.8} { set a [expr {$XC - 0.4}] ; set b [expr {$XC + 0.4}] }
+        } elseif {[mirror_of $net] eq $net && $ty >= $Y_SYM} {
+            set a $x1 ; set b $x2
+            foreach {pn px} [pair_trunks $ty] {
+                if {$px >= $a - 0.2 && $px <= $b + 0.2} {
+                    set mx [expr {$PITCH - $px}]
+                    set a [expr {min($a, $mx - 0.15)}] ; set b [expr {max($b, $mx + 0.15)}]
+                }
+            }
+            if {$b - $a < 0.8} { set m [expr {($a + $b) / 2.0}] ; set a [expr {$m - 0.4}] ; set b [expr {$m + 0.4}] }
         } else {
             set a $x1 ; set b $x2
             if {$b - $a < 0.8} { set m [expr {($a + $b) / 2.0}] ; set a [expr {$m - 0.4}] ; set b [expr {$m + 0.4}] }
