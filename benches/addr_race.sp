@@ -43,46 +43,48 @@ xdec A0 A1 A2 A3 WLEN 0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 VDD 0 gomra_decoder
 
 * WORDLINE LOAD
-* Sixteen columns of sixteen cells on precharged bitlines, as in the array.
-.subckt race_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
-xpch BL BLB VSS VDD gomra_precharge
-xc0 BL BLB WL0 VDD VSS gomra_bitcell
-xc1 BL BLB WL1 VDD VSS gomra_bitcell
-xc2 BL BLB WL2 VDD VSS gomra_bitcell
-xc3 BL BLB WL3 VDD VSS gomra_bitcell
-xc4 BL BLB WL4 VDD VSS gomra_bitcell
-xc5 BL BLB WL5 VDD VSS gomra_bitcell
-xc6 BL BLB WL6 VDD VSS gomra_bitcell
-xc7 BL BLB WL7 VDD VSS gomra_bitcell
-xc8 BL BLB WL8 VDD VSS gomra_bitcell
-xc9 BL BLB WL9 VDD VSS gomra_bitcell
-xc10 BL BLB WL10 VDD VSS gomra_bitcell
-xc11 BL BLB WL11 VDD VSS gomra_bitcell
-xc12 BL BLB WL12 VDD VSS gomra_bitcell
-xc13 BL BLB WL13 VDD VSS gomra_bitcell
-xc14 BL BLB WL14 VDD VSS gomra_bitcell
-xc15 BL BLB WL15 VDD VSS gomra_bitcell
-cbl BL VSS 10f
-cblb BLB VSS 10f
-.ends race_column
-xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
-xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
-xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
-xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
-xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
-xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
-xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
-xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
-xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
-xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
-xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
-xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
-xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
-xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
-xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
-xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 race_column
+* Sixteen extracted columns, idle: precharge on, write drivers and sense
+* amplifiers off, D low. RST_N clears the output latches for the operating
+* point and is released before the first clock edge, so that every latch
+* holds DOUT low with no metastable start.
+vrst RST_N_src 0 pwl(0 0 5n 0 5.1n {vdd})
+rrst RST_N_src RST_N 1k
+xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT0 VDD VDD VDD VDD 0 gomra_column
+xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT1 VDD VDD VDD VDD 0 gomra_column
+xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT2 VDD VDD VDD VDD 0 gomra_column
+xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT3 VDD VDD VDD VDD 0 gomra_column
+xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT4 VDD VDD VDD VDD 0 gomra_column
+xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT5 VDD VDD VDD VDD 0 gomra_column
+xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT6 VDD VDD VDD VDD 0 gomra_column
+xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT7 VDD VDD VDD VDD 0 gomra_column
+xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT8 VDD VDD VDD VDD 0 gomra_column
+xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT9 VDD VDD VDD VDD 0 gomra_column
+xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT10 VDD VDD VDD VDD 0 gomra_column
+xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT11 VDD VDD VDD VDD 0 gomra_column
+xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT12 VDD VDD VDD VDD 0 gomra_column
+xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT13 VDD VDD VDD VDD 0 gomra_column
+xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT14 VDD VDD VDD VDD 0 gomra_column
+xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ 0 0 0 0 RST_N DOUT15 VDD VDD VDD VDD 0 gomra_column
 .include $ROOT/benches/include/race_ic.sp
 
+.save v(vdd) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
++ v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .tran 1n 170n
 
 * MEASUREMENT
@@ -90,6 +92,7 @@ xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD
 * A selected wordline that never reaches 90% of VDD leaves the bench void.
 .control
 run
+rusage all
 let stray = 0
 let weakest = 1e3
 let cycle = 0

@@ -14,15 +14,15 @@ def test_array_matches_its_generator():
 
 
 def test_initial_states_match_their_generator():
-    for name, (prefix, where, separator) in gen_ic.FILES.items():
+    for name, (prefix, where) in gen_ic.FILES.items():
         text = (ROOT / "benches" / "include" / name).read_text()
-        assert text == gen_ic.initial(prefix, where, separator)
+        assert text == gen_ic.initial(prefix, where)
 
 
 def test_initial_states_name_every_cell_once():
-    text = gen_ic.initial("xcore.xarr.", "the fixture", "_")
+    text = gen_ic.initial("xcore.xarr.", "the fixture")
     q = [line.split()[1] for line in text.splitlines() if line.startswith(".ic")]
     assert len(q) == 256 and len(set(q)) == 256
     assert "v(xcore.xarr.xcol15.xc15_q)=0" in q
-    assert "v(xcol15.xc15.q)=0" in gen_ic.initial("", "the address-race bench")
+    assert "v(xcol15.xc15_q)=0" in gen_ic.initial("", "the address-race bench")
 
