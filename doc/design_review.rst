@@ -106,8 +106,9 @@ in signoff/pending.
        inverters (about 0.35 ns at tt) and ends it at once; the write drivers are
        enabled by WDEN AND DWL, so both wait for the settled address and data.
      - addr_race bench (kit flip-flops and clock gate stand in for the sequencer,
-       decoder with 16 loaded columns, eight reads across 3 to 4, 7 to 8, 15 to 0;
-       project row stray_wordline, at most 100 mV at tt, ss and ff). The margin
+       decoder loaded by 16 idle extracted columns, eight reads across 3 to 4,
+       7 to 8, 15 to 0; project row stray_wordline, at most 100 mV at tt, ss and
+       ff). The margin
        against the routed sequencer's delays is pending with the flow
    * - S2
      - A code trimmed at one supply and temperature is kept over the whole range,
