@@ -38,10 +38,11 @@ phase control are schematics with estimated wire loads.
 The figures come from `signoff run` in the CI run of 2026-12-25 at commit 626bdb9
 (`bash .ci/run` in a clean clone, doc/runtimes.rst). The whole-macro benches run
 on 16 copies of the extracted column and on the schematics of the other blocks;
-the block benches (snm, sa_offset, dline, addr_race) run on schematics. The
-column's own row and its area come from signoff/column.toml, on its extracted
-layout. Limits marked with a star are the project's own; the others are the
-specification's.
+the block benches (snm, sa_offset, dline) run on schematics. The address race
+came later, from `signoff sim` at tt, ss and ff at commit 248617b, with the
+decoder's schematic loaded by 16 extracted columns. The column's own row and its
+area come from signoff/column.toml, on its extracted layout. Limits marked with
+a star are the project's own; the others are the specification's.
 
 | Figure | Result | Limit | Bench, netlist |
 |---|---|---|---|
@@ -60,7 +61,7 @@ specification's.
 | Drawn sense-amplifier offset in its column, no mismatch | 0.58 to 1.01 mV | within 3 mV * | column_offset, extracted column |
 | DWL to SAE at code 0 | 123 ps (ff), 175 ps (tt), 281 ps (ss) | at most 250 ps at ff * | dline, schematic |
 | Trim step, and its largest deviation from the mean | 22.0 (ff) to 54.8 ps (ss), at most 9.0% (fs) | at most 10% * | dline, schematic |
-| Highest unselected wordline at an address change | 0.84 mV (tt), 0.67 mV (ss), 1.09 mV (ff) | at most 100 mV * | addr_race, schematic |
+| Highest unselected wordline at an address change | 0.72 mV (tt), 0.62 mV (ss), 0.91 mV (ff) | at most 100 mV * | addr_race, extracted column |
 | Column area | 862.75 um2 (5.4 um pitch) | | column layout |
 
 The run ended SIGNOFF PASS for the column and SIGNOFF OPEN for the macro: the
