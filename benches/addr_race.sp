@@ -4,7 +4,8 @@ GOMRA address race: wordline enable against the registered address at the decode
 * flop's clock-to-output. No wordline but the addressed one may rise.
 * This deck has no XSPICE device, so ngspice keeps trtol at 7, which misses the
 * stray wordline peaks at a 1 ns step. trtol is set to 1 in place of a 10 ps
-* step cap, and the peaks stay within 0.4% of gear at reltol 1e-4.
+* step cap. The stray peak then reads 3% low against gear at reltol 1e-4 with
+* that cap, and the selected wordlines 0.5% high.
 .option reltol=1e-3 trtol=1
 .include $ROOT/spice/gomra_decoder.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -252,8 +252,65 @@ deck now sets trtol to 1 and lets the truncation error place the timepoints.
 
 The coarse steps read the stray peak 21% low and let the selected wordline
 overshoot by 1%. With trtol 1 both stay within 0.4% of the tight run, at a
-sixth of the iterations of the 10 ps cap. The deck prints no ``rusage``, so
-every run in this table was made from a copy with ``rusage`` added.
+sixth of the iterations of the 10 ps cap. The deck printed no ``rusage`` then,
+so every run in this table was made from a copy with ``rusage`` added.
+
+The bench now loads the wordlines with 16 instances of the extracted column in
+place of its own schematic column (a precharge, 16 bitcells and 10 fF on each
+bitline). The columns are held idle with PCHB, WDE, SAE and D low. RST_N is low
+for the operating point, so that every output latch starts with DOUT low, and
+rises at 5 ns, ahead of the first clock edge. The deck now prints ``rusage``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (addr_race, tt_1v20_27)
+     - Iterations
+     - Timepoints (accepted, rejected)
+     - stray_wl_mv
+     - selected_wl_mv
+   * - Before: schematic column, commit d82d23f
+     - 5,947
+     - 1,528 (1,187, 341)
+     - 0.8441
+     - 1201.5
+   * - Tight: extracted, gear, reltol 1e-4, 10 ps step
+     - 37,876
+     - 17,207 (17,175, 32)
+     - 0.7407
+     - 1200.0
+   * - Extracted, gear, reltol 1e-4, trtol 1, 1 ns step
+     - 12,196
+     - 3,464 (2,545, 919)
+     - 0.7371
+     - 1200.0
+   * - Extracted, gear, reltol 5e-4, trtol 1, 1 ns step
+     - 7,587
+     - 2,032 (1,517, 515)
+     - 0.7369
+     - 1201.5
+   * - Deck: extracted, gear, reltol 1e-3, trtol 1, 1 ns step (commit 248617b)
+     - 5,926
+     - 1,539 (1,203, 336)
+     - 0.7188
+     - 1203.9
+
+The deck keeps its settings. On the extracted column they read the stray peak
+3.0% below the tight run, and the stray peak of each cycle 1.8 to 7.2% low. The
+selected wordlines peak 0.3 to 0.5% above VDD in every cycle, where the tight
+run holds them at 1200.0 mV, so that overshoot comes from the integration.
+Reltol 5e-4 would bring the stray peak within 0.5% and the selected wordlines
+within 0.2% for 28% more iterations. We did not take it, because the figure is
+under 1 mV against a limit of 100 mV. The first row is the deck of commit
+d82d23f with ``rusage`` added. The tight and reltol rows are copies of the
+deck's run folder with the ``.option`` and ``.tran`` lines changed.
+
+The iterations and timepoints are as before, but each column now has 160 MOS in
+place of 99, and one iteration at tt took about 42 ms of one thread in place
+of 18 ms (244 to 257 s of analysis against 107 s). At ss_1v08_m40 the deck took
+6,223 iterations and 1,543 timepoints (1,209 accepted, 334 rejected) and gave
+0.6168 mV, and at ff_1v32_85 5,687 iterations and 1,502 timepoints (1,211, 291)
+and 0.9127 mV, both from commit 248617b on the extracted column.
 
 CPU time of a sign-off run
 --------------------------
@@ -296,13 +353,13 @@ bench has no row and is counted at all five corners.
      - tt measured, four corners taken equal
    * - addr_race
      - 3
-     - 17,600
-     - 6
-     - tt measured, ss and ff taken equal
+     - 17,836
+     - 12
+     - all three measured, extracted column
    * - whole-macro total
      - 16
      - 316,000
-     - 118
+     - 124
      -
 
 Before these changes the pattern alone was 276,000 iterations and 99 CPU
@@ -312,10 +369,13 @@ fault are not counted here.
 
 With eight runs side by side on eight cores an iteration costs about 43 ms, so
 the five patterns, which start together, end after about 34 minutes. A machine
-with two cores runs the same work in no less than half of its 118 CPU minutes,
-about 59 minutes for the whole-macro benches, and the patterns still set
+with two cores runs the same work in no less than half of its 124 CPU minutes,
+about 62 minutes for the whole-macro benches, and the patterns still set
 the end of the run. Each bench's ``minutes`` in signoff/gomra.toml is about
-twice the time of its slowest run at 43 ms an iteration.
+twice the time of its slowest run at 43 ms an iteration. The address race is
+the exception, because an iteration on its extracted columns costs about 2.4
+times as much. Its 30 minutes are five times its slowest run alone (ss, 5.5
+minutes), which leaves room for a loaded two-core machine.
 
 Whole CI run
 ------------
