@@ -211,6 +211,77 @@ def checkerboard_ic(prefix="xcore.xarr."):
     return "\n".join(lines) + "\n"
 
 
+def reset_state():
+    """Node levels of the macro in reset at t=0, by node name, as 0 or 1 (VDD).
+    The sequencer drives every output low, the phase control holds PCHB high and
+    WLCUT high, the delay line and dummy wordline are idle, and the decoder sees
+    address 0 with WLEN low."""
+    level = {}
+    for bit in range(4):
+        level[f"a_q{bit}"] = 0
+    for bit in range(BITS):
+        level[f"d_q{bit}"] = 0
+        level[f"dout{bit}"] = 0
+        level[f"load{bit}"] = 1
+    level.update({"pch_n": 0, "wlen": 0, "wden": 0, "sen": 0})
+
+    # CORE NETS
+    level.update({"xcore.pchb": 1, "xcore.wde": 0, "xcore.sae": 0, "xcore.cut": 0, "xcore.wlcut": 1,
+                  "xcore.dwl": 0, "xcore.ena": 0})
+    for word in range(WORDS):
+        level[f"xcore.wl{word}"] = 0
+
+    # PHASE CONTROL
+    for node, value in (("pre", 1), ("prep1", 1), ("prep2", 1), ("pre1", 0), ("pre2", 1), ("rstb", 1),
+                        ("cutb", 0), ("done", 0), ("wdeb", 1)):
+        level[f"xcore.xctl.{node}"] = value
+
+    # DELAY LINE AND DUMMY WORDLINE
+    for node, value in (("x", 1), ("line", 0), ("saeb", 1), ("bot0", 1), ("bot1", 1), ("bot2", 1)):
+        level[f"xcore.xdl.{node}"] = value
+    for node, value in (("pb", 1), ("p", 0), ("dwlb", 1), ("dvwl", 1)):
+        level[f"xcore.xdwl.{node}"] = value
+
+    # DECODER
+    # The low predecoder is gated by WLEN, the high one is always enabled.
+    level["xcore.xdec.vwl"] = 0
+    for name, enable in (("xlow", 0), ("xhigh", 1)):
+        prefix = f"xcore.xdec.{name}."
+        level.update({prefix + "a0b": 1, prefix + "a0t": 0, prefix + "a1b": 1, prefix + "a1t": 0})
+        for stage in range(1, 5):
+            level[prefix + f"end{stage}"] = enable if stage % 2 == 0 else 1 - enable
+        level[prefix + "enb"] = 1 - enable
+        for out in range(4):
+            selected = enable and out == 0
+            level[prefix + f"y{out}b"] = 0 if selected else 1
+    level["xcore.xdec.ena_high"] = 1
+    for out in range(4):
+        level[f"xcore.xdec.pa{out}"] = 0
+        level[f"xcore.xdec.pb{out}"] = 1 if out == 0 else 0
+    for word in range(WORDS):
+        level[f"xcore.xdec.xwl{word}.wlb"] = 1
+    return level
+
+
+def reset_ic(prefix="xcore.xarr."):
+    """Operating point of the read bench in reset. In reset the precharge is off and
+    each column's bitlines and sense nodes are held only by the sense amplifier's
+    pull-ups and by leakage, a latch with a third, metastable DC solution at which
+    the matched column settles (0.85 V at ss and -40 C). Mismatch breaks it, and
+    gmin and source stepping then fail. An .ic puts those nodes at VDD, where the
+    last precharge left them, and leakage moves them by well under a millivolt
+    before reset is released. The nodesets give Newton the reset levels of the
+    periphery, because from zero it failed at every mismatch seed tried."""
+    lines = ["* Reset state of the read bench for its operating point", GENERATED]
+    for col in range(BITS):
+        nodes = " ".join(f"v({prefix}xcol{col}.{n})={{vdd}}" for n in ("bl", "blb", "so", "sob"))
+        lines.append(f".ic {nodes}")
+    items = [f"v({node})={'{vdd}' if value else 0}" for node, value in reset_state().items()]
+    for k in range(0, len(items), 4):
+        lines.append(".nodeset " + " ".join(items[k:k + 4]))
+    return "\n".join(lines) + "\n"
+
+
 def column_saves(columns, title):
     nodes = [f"v(xcore.xarr.xcol{c}.{n})" for c in columns for n in ("bl", "blb", "so", "sob")]
     lines = [f"* {title}", GENERATED]
@@ -244,6 +315,7 @@ def includes():
         "read_stim.sp": stimulus(FAST, [(0, READ_PLAN)], READ_STOP_NS,
                                  "Read inputs: words 15, 0 and 1 from the checkerboard held by .ic"),
         "read_ic.sp": checkerboard_ic(),
+        "read_reset.sp": reset_ic(),
         "column_save.sp": column_saves(SAVED_COLUMNS, "Bitlines and sense nodes of the columns the pattern post reads"),
         "read_save.sp": column_saves(range(BITS), "Bitlines and sense nodes of every column, for the read bench"),
     }

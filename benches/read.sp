@@ -5,6 +5,7 @@ GOMRA read: words 15, 0 and 1 from the checkerboard held by .ic, trim code 5
 .param trim0=1 trim1=0 trim2=1
 .include $ROOT/benches/include/gomra_macro_tb.sp
 .include $ROOT/benches/include/read_ic.sp
+.include $ROOT/benches/include/read_reset.sp
 .include $ROOT/benches/include/read_stim.sp
 .include $ROOT/benches/include/read_save.sp
 
