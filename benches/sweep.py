@@ -198,13 +198,18 @@ def run_point(spec, folder, options, netlists, pdk_root):
 
 
 def run_cost(log):
-    """Newton iterations and timepoints from rusage."""
+    """Newton iterations and timepoints from rusage. The operating point's share is
+    what the total holds beyond the transient."""
+    names = {"Transient iterations": "iterations", "Transient timepoints": "timepoints",
+             "Total iterations": "total"}
     cost = {}
     for line in log.splitlines():
         key, _, value = line.partition("=")
-        key = key.strip()
-        if key in ("Transient iterations", "Transient timepoints"):
-            cost["iterations" if key.endswith("iterations") else "timepoints"] = int(float(value))
+        if key.strip() in names:
+            cost[names[key.strip()]] = int(float(value))
+    if "total" in cost and "iterations" in cost:
+        cost["op_iterations"] = cost["total"] - cost["iterations"]
+    cost.pop("total", None)
     return cost
 
 
@@ -307,7 +312,8 @@ def plot_split(rows, path):
 
 
 MODES = {"split-sweep": split_sweep_points, "crossings": crossings_points, "split-mismatch": mismatch_points}
-KEYS = ["name", "process", "vdd", "temp", "code", "seed", "mismatch", *FIGURES, "iterations", "timepoints"]
+KEYS = ["name", "process", "vdd", "temp", "code", "seed", "mismatch", *FIGURES, "op_iterations", "iterations",
+        "timepoints"]
 
 
 def main(argv=None):

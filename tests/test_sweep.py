@@ -15,7 +15,7 @@ import pattern_gen as plan  # noqa: E402
 import sweep  # noqa: E402
 from macro_waves import macro, write_table  # noqa: E402
 
-RUSAGE = "Transient iterations = 2454\nTransient timepoints = 679\n"
+RUSAGE = "Total iterations = 2462\nTransient iterations = 2454\nTransient timepoints = 679\n"
 
 
 @pytest.fixture(scope="module")
@@ -53,6 +53,7 @@ def test_crossings_table(monkeypatch, tmp_path, good_read, no_netlists):
     assert [float(row["vdd"]) for row in rows] == [1.08, 1.08, 1.32]
     assert float(rows[0]["split_mv"]) == pytest.approx(150, rel=0.01)
     assert int(rows[0]["iterations"]) == 2454
+    assert int(rows[0]["op_iterations"]) == 8
     assert rows[0]["code"] == "5"
     assert ".temp 85" in seen["tt_1v08_85"] and ".param vdd=1.32" in seen["tt_1v32_m40"]
     summary = (tmp_path / "crossings_summary.txt").read_text()
