@@ -208,7 +208,106 @@ Operating point with mismatch at ss
 library at ss_1v08_m40 the read bench's operating point failed dynamic and true
 gmin stepping and source stepping at seeds 2 to 5, and ngspice ended with
 "Transient op failed, timestep too small". Seed 1 converged by source stepping
-after about 500 s. The bitcells are held by ``.ic``, but the sense amplifiers,
-output latches and the phase control's latches are not; which of them keeps the
-solver from settling has not been found yet. Not fixed (doc/sweeps.rst,
-signoff/pending).
+after about 500 s. Without mismatch the same point needed dynamic gmin stepping,
+335 iterations of its operating point.
+
+The operating point had two weak spots. Newton from the all-zero start failed on
+the whole macro even without mismatch, so every run relied on the stepping that
+follows. The columns are the part that mismatch changes. In reset the phase
+control holds PCHB high, so the precharge is off, and SAE is low, so the
+isolation devices join each bitline to its sense node. BL, BLB, SO and SOB are
+then held only by the sense amplifier's cross-coupled pull-ups against the
+leakage of the cells and the write driver. This is a latch with a metastable DC
+solution, and without mismatch all 16 columns settled there, at BL = BLB = SO =
+SOB = 0.845 V. With mismatch the columns no longer share that point, and some of
+them resolve. We checked this at seed 2:
+
+- With ``.ic`` on the four column nodes alone, gmin and source stepping still
+  failed.
+- With the ``.ic`` and nodesets on the sequencer's outputs, the core nets and the
+  phase control, delay line and dummy wordline, Newton alone failed. Adding the
+  decoder's internal logic nodes made it converge.
+- With all those nodesets and no ``.ic``, Newton alone converged in about 270
+  iterations.
+  Fourteen columns came out between 0.837 and 0.861 V, and columns 10 and 11
+  resolved to BL at 0.43 V and BLB at 1.08 V.
+
+The read bench now starts from the reset state, in
+benches/include/read_reset.sp, which benches/pattern_gen.py generates (commit
+e0f023e):
+
+- An ``.ic`` at VDD holds BL, BLB, SO and SOB of every column, where the last
+  precharge leaves them. They stay at 1.0800 V until RST_N rises at 25 ns, and
+  the first precharge then finds them as it did before.
+- A ``.nodeset`` gives 150 nodes their reset level: the sequencer's outputs,
+  DOUT, PCHB, SAE, DWL, WLCUT, the wordlines, and the logic nodes of the phase
+  control, delay line, dummy wordline and decoder. None lies in the extracted
+  column. Each level agrees within 20 mV with the operating point that gmin
+  stepping found without mismatch.
+
+Every operating point of the 20 seeds now converges by Newton alone, in 44 to 60
+iterations (doc/sweeps.rst, "Split with mismatch"). Without mismatch the figures
+moved by no more than 1.3% (extracted column, code 5):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, read bench
+     - Sense-node split, mV
+     - Bitline split, mV
+     - Access, ns
+     - Fall after SAE, mV
+     - Bit errors
+     - Iterations, operating point and transient
+     - Timepoints
+   * - ss_1v08_m40, commit d82d23f
+     - 64.39
+     - 107.87
+     - 3.914
+     - 105.1
+     - 0
+     - 335, 2,701
+     - 723
+   * - ss_1v08_m40, commit e0f023e
+     - 64.39
+     - 107.87
+     - 3.914
+     - 106.5
+     - 0
+     - 40, 2,699
+     - 722
+   * - tt_1v20_27, commit d82d23f
+     - 58.07
+     - 104.39
+     - 2.412
+     - 114.4
+     - 0
+     - 359, 2,668
+     - 728
+   * - tt_1v20_27, commit e0f023e
+     - 58.07
+     - 104.39
+     - 2.412
+     - 115.5
+     - 0
+     - 38, 2,664
+     - 728
+   * - ff_1v32_85, commit d82d23f
+     - 52.22
+     - 94.56
+     - 1.737
+     - 124.7
+     - 0
+     - 338, 2,435
+     - 678
+   * - ff_1v32_85, commit e0f023e
+     - 52.21
+     - 94.55
+     - 1.737
+     - 126.4
+     - 0
+     - 26, 2,413
+     - 675
+
+Only the fall after SAE moved beyond 0.03%, up by 0.9 to 1.3%. The operating
+point now takes about a tenth of its former iterations.

@@ -35,6 +35,11 @@ reltol 2e-3 was checked against gear at reltol 1e-4 on the same reads: split,
 access and wordline timing within 2% at a third of the iterations. That check
 was not repeated for this version.
 
+Since commit e0f023e the read bench starts from the reset state (doc/failures.rst,
+"Operating point with mismatch at ss"), and its operating point takes 26 to 40
+iterations on the extracted column at ss, tt and ff, where it took 335 to 359
+with gmin stepping. The transient's iterations moved by less than 1%.
+
 Pattern
 -------
 

@@ -156,11 +156,108 @@ Split with mismatch
 
 ``make split-mismatch`` runs code 5 at ss_1v08_m40 with the kit's mismatch
 library and fixed seeds 1 to 20, and reports the lowest split of the 16 columns
-over the seeds. It ran once and failed. Seed 1 finished with no bit errors, a
-bitline split of 97.6 mV and a sense-node split of 59.2 mV (against 107.9 and
-64.4 mV without mismatch). Seeds 2 to 5 stopped with "Transient op failed,
-timestep too small": dynamic and true gmin stepping and then source stepping
-failed in the operating point. Seed 1 needed source stepping too, and its
-operating point took about 500 s of the 614 s run. After the first failure the
-sweep starts no new run, so seeds 6 to 20 were not run. The operating point with
-mismatch at ss is listed on signoff/pending (split_mismatch).
+over the seeds. We ran it once in full with ``--workers 3``, on the extracted
+column at commit 6bc4d2b (the read bench's reset state from commit e0f023e).
+All 20 seeds ran, and none gave a bit error.
+
+.. list-table:: Code 5, ss_1v08_m40, mismatch, extracted column, lowest of the 16 columns
+   :header-rows: 1
+
+   * - Seed
+     - Sense-node split, mV
+     - Bitline split, mV
+     - Bit errors
+   * - 1
+     - 59.0
+     - 97.6
+     - 0
+   * - 2
+     - 57.3
+     - 96.1
+     - 0
+   * - 3
+     - 57.2
+     - 97.6
+     - 0
+   * - 4
+     - 55.5
+     - 94.5
+     - 0
+   * - 5
+     - 56.6
+     - 94.5
+     - 0
+   * - 6
+     - 58.5
+     - 96.5
+     - 0
+   * - 7
+     - 58.7
+     - 97.6
+     - 0
+   * - 8
+     - 56.0
+     - 95.2
+     - 0
+   * - 9
+     - 58.3
+     - 98.1
+     - 0
+   * - 10
+     - 59.8
+     - 100.0
+     - 0
+   * - 11
+     - 60.5
+     - 100.1
+     - 0
+   * - 12
+     - 54.3
+     - 93.1
+     - 0
+   * - 13
+     - 57.1
+     - 97.7
+     - 0
+   * - 14
+     - 58.2
+     - 96.6
+     - 0
+   * - 15
+     - 57.6
+     - 98.0
+     - 0
+   * - 16
+     - 55.6
+     - 94.5
+     - 0
+   * - 17
+     - 54.6
+     - 92.8
+     - 0
+   * - 18
+     - 58.1
+     - 96.6
+     - 0
+   * - 19
+     - 60.2
+     - 101.9
+     - 0
+   * - 20
+     - 60.9
+     - 101.4
+     - 0
+
+The lowest sense-node split is 54.3 mV (seed 12) and the lowest bitline split
+92.8 mV (seed 17), against 64.4 and 107.9 mV without mismatch. Over the seeds the
+sense-node split averages 57.7 mV, so mismatch takes about 6.7 mV off the mean
+and another 3.4 mV off the worst seed. The longest access is 4.16 ns (seed 18),
+and the fall of the low bitline after SAE stays at or below 116.4 mV. The
+wordline to DWL delay spreads from -22.5 to 47.8 ps over the seeds, so at some
+seeds the dummy wordline rises ahead of the selected one.
+
+Every operating point converged by Newton alone in 44 to 60 iterations. The 20
+runs took 962 iterations in their operating points, 55,675 in their transients
+and 14,540 timepoints (714 to 742 a run). Before the reset state was added, the
+run at seed 1 needed source stepping and seeds 2 to 5 failed
+(doc/failures.rst, "Operating point with mismatch at ss").
