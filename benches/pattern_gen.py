@@ -264,14 +264,11 @@ def reset_state():
 
 
 def reset_ic(prefix="xcore.xarr."):
-    """Operating point of the read bench in reset. In reset the precharge is off and
-    each column's bitlines and sense nodes are held only by the sense amplifier's
-    pull-ups and by leakage, a latch with a third, metastable DC solution at which
-    the matched column settles (0.85 V at ss and -40 C). Mismatch breaks it, and
-    gmin and source stepping then fail. An .ic puts those nodes at VDD, where the
-    last precharge left them, and leakage moves them by well under a millivolt
-    before reset is released. The nodesets give Newton the reset levels of the
-    periphery, because from zero it failed at every mismatch seed tried."""
+    """Start of the read bench's operating point. In reset the precharge is off and
+    each column's bitlines and sense nodes form a leakage latch with a metastable
+    DC solution, which mismatch splits, so gmin and source stepping failed. The .ic
+    puts them at VDD, where the last precharge left them. The nodesets let Newton
+    converge without stepping (doc/failures.rst)."""
     lines = ["* Reset state of the read bench for its operating point", GENERATED]
     for col in range(BITS):
         nodes = " ".join(f"v({prefix}xcol{col}.{n})={{vdd}}" for n in ("bl", "blb", "so", "sob"))
