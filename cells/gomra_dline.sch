@@ -26,7 +26,7 @@ C {lab_pin.sym} -580 370 0 1 {name=l5 lab=NLEG}
 C {lab_pin.sym} -620 400 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} -580 430 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -580 400 0 1 {name=l8 lab=VSS}
-T {nine legs of twice the diode, 1:18, 180 uA. The current sets the step against the trim unit and the base ramp at code 0 against the fixed load on X} -560 440 0 0 0.2 0.2 {}
+T {three legs of twice the diode, 1:6, 60 uA. The current sets the step against the trim unit and the base ramp at code 0 against the fixed load on X. It is low so that the split at code 5 reaches 150 mV on the drawn sense nodes at every corner, while code 0 stays under 90 mV at tt} -560 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 400 0 0 {name=MNLEG2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 370 0 1 {name=l9 lab=NLEG}
 C {lab_pin.sym} -420 400 0 0 {name=l10 lab=IREF}
@@ -37,36 +37,6 @@ C {lab_pin.sym} -180 370 0 1 {name=l13 lab=NLEG}
 C {lab_pin.sym} -220 400 0 0 {name=l14 lab=IREF}
 C {lab_pin.sym} -180 430 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} -180 400 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNLEG4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l17 lab=NLEG}
-C {lab_pin.sym} -20 400 0 0 {name=l18 lab=IREF}
-C {lab_pin.sym} 20 430 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 20 400 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNLEG5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 370 0 1 {name=l115 lab=NLEG}
-C {lab_pin.sym} 180 400 0 0 {name=l116 lab=IREF}
-C {lab_pin.sym} 220 430 0 1 {name=l117 lab=VSS}
-C {lab_pin.sym} 220 400 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MNLEG6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 370 0 1 {name=l119 lab=NLEG}
-C {lab_pin.sym} 380 400 0 0 {name=l120 lab=IREF}
-C {lab_pin.sym} 420 430 0 1 {name=l121 lab=VSS}
-C {lab_pin.sym} 420 400 0 1 {name=l122 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MNLEG7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l131 lab=NLEG}
-C {lab_pin.sym} 580 400 0 0 {name=l132 lab=IREF}
-C {lab_pin.sym} 620 430 0 1 {name=l133 lab=VSS}
-C {lab_pin.sym} 620 400 0 1 {name=l134 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MNLEG8 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 370 0 1 {name=l135 lab=NLEG}
-C {lab_pin.sym} 780 400 0 0 {name=l136 lab=IREF}
-C {lab_pin.sym} 820 430 0 1 {name=l137 lab=VSS}
-C {lab_pin.sym} 820 400 0 1 {name=l138 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MNLEG9 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 370 0 1 {name=l139 lab=NLEG}
-C {lab_pin.sym} 980 400 0 0 {name=l140 lab=IREF}
-C {lab_pin.sym} 1020 430 0 1 {name=l141 lab=VSS}
-C {lab_pin.sym} 1020 400 0 1 {name=l142 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MNRST l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 170 0 1 {name=l21 lab=NSTART}
 C {lab_pin.sym} -420 200 0 0 {name=l22 lab=RST_N}
@@ -85,42 +55,42 @@ C {lab_pin.sym} -420 -200 0 0 {name=l30 lab=DWL}
 C {lab_pin.sym} -380 -170 0 1 {name=l31 lab=X}
 C {lab_pin.sym} -380 -200 0 1 {name=l32 lab=VDD}
 T {unstarved, so X and the trim caps are back at VDD early in precharge} -360 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPT0 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPT0 l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l34 lab=TRIMB0}
 C {lab_pin.sym} 220 -170 0 1 {name=l35 lab=BOT0}
 C {lab_pin.sym} 220 -200 0 1 {name=l36 lab=VDD}
-T {bottom-plate switch to VDD with the full gate drive, so its RC (under 10 ps) is small against the ramp. Off, the plate floats between the rails and adds only its junction in series. W scales with the cap} 240 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPT1 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bottom-plate switch to VDD with the full gate drive. A unit joins the ramp only after its switch's RC, which cost the short ramps of the low codes a larger share, so at W1.2 a unit the first step was 16% short at ff. At 3.6 um a unit the steps stay within 6% of their mean. Off, the plate floats between the rails and adds only its junction in series. W scales with the cap} 240 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPT1 l=0.13u w=7.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 380 -200 0 0 {name=l38 lab=TRIMB1}
 C {lab_pin.sym} 420 -170 0 1 {name=l39 lab=BOT1}
 C {lab_pin.sym} 420 -200 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPT2 l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPT2 l=0.13u w=14.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=l42 lab=TRIMB2}
 C {lab_pin.sym} 620 -170 0 1 {name=l43 lab=BOT2}
 C {lab_pin.sym} 620 -200 0 1 {name=l44 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 220 0 0 0 {name=CT0 model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 0 0 0 {name=CT0 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l45 lab=X}
 C {lab_pin.sym} 220 30 0 1 {name=l46 lab=BOT0}
-T {trim unit, about 12.5 fF between X and its switch. One step is C x (VDD - trip) / 180 uA, about 32 ps at tt and 54 ps at ss. Below the model's 7 um range, as a MIM this small must be; its area term dominates} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CT1A model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
+T {trim unit, about 15 fF between X and its switch. One step is C x (VDD - trip) / 60 uA, about 100 ps at tt and 160 ps at ss. Below the model's 7 um range, as a MIM this small must be; its area term dominates} 240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CT1A model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l47 lab=X}
 C {lab_pin.sym} 420 30 0 1 {name=l48 lab=BOT1}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=CT1B model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=CT1B model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 1 {name=l49 lab=X}
 C {lab_pin.sym} 480 30 0 1 {name=l50 lab=BOT1}
-C {sg13g2_pr/cap_cmim.sym} 620 0 0 0 {name=CT2A model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 0 0 0 {name=CT2A model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l51 lab=X}
 C {lab_pin.sym} 620 30 0 1 {name=l52 lab=BOT2}
-C {sg13g2_pr/cap_cmim.sym} 680 0 0 0 {name=CT2B model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 0 0 0 {name=CT2B model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 680 -30 0 1 {name=l53 lab=X}
 C {lab_pin.sym} 680 30 0 1 {name=l54 lab=BOT2}
-C {sg13g2_pr/cap_cmim.sym} 740 0 0 0 {name=CT2C model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 740 0 0 0 {name=CT2C model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l55 lab=X}
 C {lab_pin.sym} 740 30 0 1 {name=l56 lab=BOT2}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CT2D model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CT2D model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l57 lab=X}
 C {lab_pin.sym} 800 30 0 1 {name=l58 lab=BOT2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MPTB0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
