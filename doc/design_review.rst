@@ -146,10 +146,11 @@ in signoff/pending.
      - The sense window was several times what the split needs (805 mV at SAE at
        tt, code 5), so the trim would take code 0 at every corner.
      - serious
-     - Faster logic after the ramp, nine mirror legs and 12.5 fF trim units, and a
-       lighter SAE load: code 0 is short and a step is about 32 ps at tt. On the
-       extracted column no code of 5 or less gives 150 mV at any corner, because
-       the drawn sense nodes and bitlines are heavy; listed on signoff/pending.
+     - Faster logic after the ramp and a lighter SAE load, so code 0 is short.
+       On the drawn column: signal tracks kept to their own span, isolation
+       devices W1.2, and a 60 uA mirror with 3.2 um trim units, so a step is
+       about 69 ps at ff and 96 ps at fs (doc/failures.rst, "Sense-node split
+       short on the drawn column").
      - read bench so_split_mv at codes 0 and 5; ``make split-sweep`` (codes 0 to
        7 at the five corners, doc/sweeps.rst)
    * - D3

@@ -7,7 +7,7 @@ by ``.ic`` with the whole macro on transistors, the sequencer in d_cosim and the
 sign-off corners, one ngspice process a point, and writes its tables to
 build/sweeps/. The figures below are copied from those tables. Every run here
 used the extracted column (``signoff extract signoff/gomra.toml gomra_column``)
-and the schematics of the other blocks, at commit 626bdb9.
+and the schematics of the other blocks, at commit dfcfd93.
 
 The sense-node split (so_split_mv) is the split between SO and SOB at SAE 50%, the
 one that the latch decides on; split_mv is the bitline split at the same instant.
@@ -35,69 +35,66 @@ no bit errors.
      - Code 7
      - WL to SAE, code 0 to 7
    * - tt_1v20_27
-     - 17
-     - 24
-     - 32
-     - 41
-     - 49
-     - 58
-     - 67
-     - 76
-     - 171 to 399
-   * - ss_1v08_m40
-     - 17
-     - 26
-     - 36
-     - 45
-     - 55
-     - 64
-     - 74
+     - 53
      - 83
-     - 272 to 654
+     - 114
+     - 144
+     - 176
+     - 207
+     - 239
+     - 270
+     - 251 to 898
+   * - ss_1v08_m40
+     - 51
+     - 79
+     - 107
+     - 136
+     - 165
+     - 194
+     - 224
+     - 253
+     - 382 to 1322
    * - ff_1v32_85
-     - 17
-     - 23
-     - 30
-     - 37
-     - 45
-     - 52
-     - 60
-     - 67
-     - 122 to 274
+     - 53
+     - 80
+     - 109
+     - 139
+     - 168
+     - 197
+     - 227
+     - 256
+     - 185 to 653
    * - sf_1v08_m40
-     - 18
-     - 26
-     - 35
-     - 43
-     - 52
-     - 61
-     - 69
-     - 78
-     - 216 to 501
+     - 51
+     - 76
+     - 101
+     - 126
+     - 152
+     - 178
+     - 203
+     - 227
+     - 306 to 1004
    * - fs_1v08_85
-     - 16
-     - 23
-     - 31
-     - 39
-     - 47
-     - 55
-     - 63
-     - 71
-     - 217 to 495
+     - 50
+     - 74
+     - 99
+     - 122
+     - 148
+     - 172
+     - 197
+     - 220
+     - 311 to 977
 
-The bitline split at code 0 is 46 to 49 mV and at code 7 112 to 130 mV. The split
-rises with the code at every corner, and at tt the sense-node split at code 0 is
-17 mV, below the 90 mV at which a typical part needs its trim. No corner reaches
-150 mV at code 5 or below: the highest sense-node split at code 5 is 64 mV (ss).
-This is listed on signoff/pending (sense_window_drawn). The drawn sense nodes
-carry 28 fF of wire each and the drawn bitlines about 25 fF, so the bitline falls
-at about half the rate of the schematic column and SO trails BL by more. On the
-schematic column the same bench gave 188 to 211 mV at code 5 and 82 mV at tt,
-code 0 (doc/failures.rst, "Sense window too long for the trim").
+The bitline split at code 0 is 74 to 81 mV and at code 7 267 to 319 mV. The
+split rises with the code at every corner, and at tt the sense-node split at code
+0 is 53 mV, below the 90 mV at which a typical part needs its trim. Every corner
+reaches 150 mV at code 5 or below: code 4 at tt, ss, ff and sf (152 to 176 mV)
+and code 5 at fs (172 mV). The sense node trails the bitline by 23 to 54 mV at
+SAE, the isolation device's on-resistance times the drawn sense node.
 
-Over the sweep the fall of the low bitline after SAE was at most 125 mV (ff),
-WL to DWL at most 31 ps (fs), and the longest access 3.99 ns (ss, code 0). The
-40 runs took 104,265 Newton iterations.
+Over the sweep the fall of the low bitline after SAE was at most 132 mV (ff, code
+0), WL to DWL at most 31 ps (fs), and the longest access 4.21 ns (ss, code 7). The
+40 runs took 105,213 Newton iterations.
 
 Crossings
 ---------

@@ -18,7 +18,7 @@ phase control are schematics with estimated wire loads.
                |        |      |  |   |    |                      |        |
         +------v--------v------v--v---v----v--+              +----v--------v------+
         | gomra_seq (SystemVerilog, d_cosim)  |              | gomra_dline        |
-        | registers, latch clock gates        |--SEN-------->| 1:18 mirror ramp,  |
+        | registers, latch clock gates        |--SEN-------->| 1:6 mirror ramp,   |
         +--+-----------+--------+--------+----+              | 1:2:4 trim caps    |
            | A_Q       | PCH_N  | WDEN   | D_Q               |                    |
     +------v-------+   |        |        |          DWL ---->| start              |
