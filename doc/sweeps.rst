@@ -100,7 +100,7 @@ Crossings
 ---------
 
 ``make crossings`` ran code 5 at the five processes, at 1.08 and 1.32 V and at
--40 and 85 C, 20 runs with no bit errors (52,079 iterations).
+-40 and 85 C, 20 runs with no bit errors (53,609 iterations).
 
 .. list-table:: Code 5, extracted column
    :header-rows: 1
@@ -112,50 +112,51 @@ Crossings
      - WL to DWL, ps (largest)
      - Access, ns (longest point)
    * - tt
-     - 50.7 (1.08 V, 85 C)
-     - 90.4
-     - 125.3
-     - 26.0
-     - 3.06 (1.08 V, 85 C)
+     - 152.5 (1.08 V, 85 C)
+     - 185.6
+     - 127.0
+     - 25.8
+     - 3.08 (1.08 V, 85 C)
    * - ss
-     - 52.5 (1.08 V, 85 C)
-     - 90.8
-     - 118.8
-     - 31.1
-     - 4.00 (1.08 V, 85 C)
+     - 153.1 (1.08 V, 85 C)
+     - 186.0
+     - 121.1
+     - 31.0
+     - 3.96 (1.08 V, 85 C)
    * - ff
-     - 49.2 (1.08 V, 85 C)
-     - 87.4
-     - 128.4
-     - 22.0
-     - 2.37 (1.08 V, 85 C)
+     - 147.9 (1.08 V, 85 C)
+     - 179.7
+     - 129.0
+     - 21.6
+     - 2.42 (1.08 V, 85 C)
    * - sf
-     - 46.9 (1.08 V, 85 C)
-     - 78.9
-     - 114.6
+     - 133.4 (1.08 V, 85 C)
+     - 158.7
+     - 116.3
      - 21.7
      - 3.05 (1.08 V, 85 C)
    * - fs
-     - 54.7 (1.08 V, 85 C)
-     - 102.7
-     - 135.8
-     - 30.8
-     - 3.08 (1.08 V, 85 C)
+     - 172.3 (1.08 V, 85 C)
+     - 215.2
+     - 136.9
+     - 30.6
+     - 3.13 (1.08 V, -40 C)
 
 The macro reads correctly at every crossing. The lowest split is at low supply
 and high temperature, where the cells are weakest, and the lowest of all is sf at
-1.08 V and 85 C (46.9 mV on the sense nodes), below the sign-off corners' 52 mV.
-The fall of the low bitline after SAE stays under 150 mV at every crossing
-(135.8 mV at fs, 1.32 V, -40 C), and WL to DWL within 31.1 ps.
+1.08 V and 85 C (133.4 mV on the sense nodes at code 5). That is below the
+150 mV that the sign-off corners reach at code 5 or below, so the trim must take
+a higher code for such a part. The fall of the low bitline after SAE stays under
+150 mV at every crossing (136.9 mV at fs, 1.32 V, -40 C), and WL to DWL within
+31.0 ps.
 
 Split with mismatch
 -------------------
 
 ``make split-mismatch`` runs code 5 at ss_1v08_m40 with the kit's mismatch
 library and fixed seeds 1 to 20, and reports the lowest split of the 16 columns
-over the seeds. We ran it once in full with ``--workers 3``, on the extracted
-column at commit 6bc4d2b (the read bench's reset state from commit e0f023e).
-All 20 seeds ran, and none gave a bit error.
+over the seeds. We ran it once in full with ``--workers 5``, on the extracted
+column at commit dfcfd93. All 20 seeds ran, and none gave a bit error.
 
 .. list-table:: Code 5, ss_1v08_m40, mismatch, extracted column, lowest of the 16 columns
    :header-rows: 1
@@ -163,98 +164,125 @@ All 20 seeds ran, and none gave a bit error.
    * - Seed
      - Sense-node split, mV
      - Bitline split, mV
+     - WL to DWL, ps
      - Bit errors
    * - 1
-     - 59.0
-     - 97.6
+     - 177.2
+     - 215.0
+     - 17.7
      - 0
    * - 2
-     - 57.3
-     - 96.1
+     - 167.0
+     - 201.9
+     - 28.5
      - 0
    * - 3
-     - 57.2
-     - 97.6
+     - 188.0
+     - 227.0
+     - -16.6
      - 0
    * - 4
-     - 55.5
-     - 94.5
+     - 187.0
+     - 229.1
+     - 18.8
      - 0
    * - 5
-     - 56.6
-     - 94.5
+     - 176.7
+     - 212.9
+     - -15.4
      - 0
    * - 6
-     - 58.5
-     - 96.5
+     - 172.8
+     - 209.6
+     - -22.5
      - 0
    * - 7
-     - 58.7
-     - 97.6
+     - 178.6
+     - 215.6
+     - 32.3
      - 0
    * - 8
-     - 56.0
-     - 95.2
+     - 183.2
+     - 221.0
+     - 25.1
      - 0
    * - 9
-     - 58.3
-     - 98.1
+     - 171.9
+     - 210.6
+     - 19.9
      - 0
    * - 10
-     - 59.8
-     - 100.0
+     - 186.9
+     - 225.6
+     - 45.8
      - 0
    * - 11
-     - 60.5
-     - 100.1
+     - 186.3
+     - 224.4
+     - 22.1
      - 0
    * - 12
-     - 54.3
-     - 93.1
+     - 175.8
+     - 213.4
+     - 22.6
      - 0
    * - 13
-     - 57.1
-     - 97.7
+     - 184.3
+     - 219.8
+     - 24.4
      - 0
    * - 14
-     - 58.2
-     - 96.6
+     - 177.3
+     - 214.4
+     - 18.0
      - 0
    * - 15
-     - 57.6
-     - 98.0
+     - 189.4
+     - 229.3
+     - 25.4
      - 0
    * - 16
-     - 55.6
-     - 94.5
+     - 176.1
+     - 213.4
+     - 9.9
      - 0
    * - 17
-     - 54.6
-     - 92.8
+     - 178.2
+     - 216.2
+     - 19.5
      - 0
    * - 18
-     - 58.1
-     - 96.6
+     - 177.0
+     - 214.4
+     - 49.0
      - 0
    * - 19
-     - 60.2
-     - 101.9
+     - 173.0
+     - 209.3
+     - 28.8
      - 0
    * - 20
-     - 60.9
-     - 101.4
+     - 178.3
+     - 215.8
+     - 17.1
      - 0
 
-The lowest sense-node split is 54.3 mV (seed 12) and the lowest bitline split
-92.8 mV (seed 17), against 64.4 and 107.9 mV without mismatch. Over the seeds the
-sense-node split averages 57.7 mV, so mismatch takes about 6.7 mV off the mean
-and another 3.4 mV off the worst seed. The longest access is 4.16 ns (seed 18),
-and the fall of the low bitline after SAE stays at or below 116.4 mV. The
-wordline to DWL delay spreads from -22.5 to 47.8 ps over the seeds, so at some
-seeds the dummy wordline rises ahead of the selected one.
+The lowest sense-node split is 167.0 mV and the lowest bitline split 201.9 mV,
+both at seed 2, against 193.8 and 237.1 mV without mismatch. Over the seeds the
+sense-node split averages 179.3 mV, so mismatch takes about 14.5 mV off the mean
+and another 12.3 mV off the worst seed. The longest access is 4.07 ns (seed 8),
+and the fall of the low bitline after SAE stays at or below 120.6 mV.
 
-Every operating point converged by Newton alone in 44 to 60 iterations. The 20
-runs took 962 iterations in their operating points, 55,675 in their transients
-and 14,540 timepoints (714 to 742 a run). Before the reset state was added, the
-run at seed 1 needed source stepping and seeds 2 to 5 failed
+The wordline to DWL delay spreads from -22.5 to 49.0 ps over the seeds, against
+27.9 ps without mismatch, and passes the 40 ps of the dwl_skew row at seeds 10
+and 18. The dummy wordline and the selected wordline each come from a single
+small driver, so their mismatch moves the start of the window against the start
+of the split. This is listed on signoff/pending (dwl_skew_mismatch) for the
+model, whose window must run from the wordline with this spread.
+
+Every operating point converged by Newton alone, 17 of them in 43 to 54
+iterations and seeds 4, 10 and 14 in 327 to 329. The 20 runs took 1,769
+iterations in their operating points, 56,923 in their transients and 14,660
+timepoints (724 to 747 a run). Before the reset state was added (commit
+e0f023e), the run at seed 1 needed source stepping and seeds 2 to 5 failed
 (doc/failures.rst, "Operating point with mismatch at ss").
