@@ -191,7 +191,8 @@ in signoff/pending.
        the low predecoder's enable; the dline bench loads SAE with 16 sense
        amplifiers and output latches and the drawn SAE wire.
      - read bench figure wl_dwl_ps, project row dwl_skew (at most 40 ps either
-       way at every corner)
+       way at every corner); ``make split-mismatch`` gives its spread under
+       mismatch, up to 49 ps at ss, listed on signoff/pending for the model
    * - D8
      - The array's share of retention leakage was booked as periphery, because
        the bitline leakage into stored zeros enters through the precharge supply.

@@ -230,9 +230,19 @@ schematic column.
 
 What is left is mostly set by the loads: the 20 fF on each DOUT costs 0.30 pJ
 when 8 outputs rise, the wordline and the dummy wordline take about 50 fJ each,
-and every sense node swings full rail. With 16 extracted columns the read takes
+and every sense node swings full rail. With 16 extracted columns the read took
 3.38 pJ (commit ae345aa), because the drawn sense nodes, latch nodes and
-bitlines carry 10 to 28 fF of wire each. The row stays on signoff/pending.
+bitlines carry 10 to 28 fF of wire each.
+
+- Signal tracks of the drawn column kept to their own span (the entry "Sense-node
+  split short on the drawn column" above) took the sense group from 0.88 to
+  0.76 pJ and the outputs from 1.12 to 1.03 pJ. The re-centred window makes the
+  bitline swing at code 5 about 370 mV instead of 240 mV, which raised the
+  restore group from 0.44 to 0.50 pJ, and the delay line went from 0.42 to
+  0.47 pJ: 3.28 pJ (CI run at commit 8f31ad2).
+
+The limit needs about half of that. The row stays on signoff/pending with its
+best figure.
 
 Retention leakage over its limit
 --------------------------------

@@ -385,32 +385,35 @@ minutes), which leaves room for a loaded two-core machine.
 Whole CI run
 ------------
 
-``bash .ci/run`` in a clean clone of commit 626bdb9, with an empty HOME, passed
-on this 8-core machine: ``make test`` took 3136 s (52 minutes), of which the
-column's sign-off took about 2 minutes and the macro's ``signoff run`` 3000 s.
-Four runs of the read-bench sweeps (doc/sweeps.rst) shared the machine with it
-for the whole run. The column ended SIGNOFF PASS and the macro SIGNOFF OPEN, with
-every failing row on signoff/pending.
+``bash .ci/run`` in a clean clone of commit 8f31ad2, with an empty HOME, passed
+on this 8-core machine with nothing else running: ``make test`` took 2026 s (34
+minutes), of which the macro's ``signoff run`` spent 1928 s in its benches. The
+column ended SIGNOFF PASS and the macro SIGNOFF OPEN, with every failing row on
+signoff/pending. The run before, at commit 626bdb9, took 3136 s with four runs of
+the read-bench sweeps beside it.
 
-In that run the whole-macro benches ran on 16 extracted columns. The extracted
-column adds capacitors but no nodes of its own, and the runs cost about what
-they cost on the schematic column:
+The whole-macro benches and the address race ran on 16 extracted columns:
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench (extracted column, commit 626bdb9)
+   * - Bench (extracted column, commit 8f31ad2)
      - Iterations
      - Timepoints
    * - pattern tt_1v20_27, ss_1v08_m40, ff_1v32_85, sf_1v08_m40, fs_1v08_85
-     - 44,111, 45,868, 40,561, 43,819, 40,926
-     - 11,533, 11,703, 10,789, 11,296, 10,682
+     - 44,617, 46,881, 41,062, 44,037, 40,816
+     - 11,546, 11,731, 10,727, 11,189, 10,605
    * - read, the same five corners
-     - 2,668, 2,701, 2,435, 2,627, 2,541
-     - 728, 723, 678, 716, 688
+     - 2,714, 2,781, 2,515, 2,698, 2,522
+     - 739, 733, 686, 723, 686
    * - leakage ff_1v32_85, ss_1v08_m40
-     - 23,414, 25,994
-     - 6,679, 7,095
+     - 23,617, 26,471
+     - 6,651, 7,117
+   * - addr_race tt_1v20_27, ss_1v08_m40, ff_1v32_85
+     - 5,601, 5,814, 5,488
+     - 1,539, 1,543, 1,496
 
-The pattern at tt stays under its budget of 60,000 iterations. The 40 runs of
-``make split-sweep`` took 104,265 iterations.
+The pattern at tt stays under its budget of 60,000 iterations. The longer sense
+window of the re-centred delay line (doc/failures.rst) added about 1% to the
+pattern's iterations. The 40 runs of ``make split-sweep`` took 105,213
+iterations.

@@ -35,41 +35,44 @@ phase control are schematics with estimated wire loads.
 
 ## Results
 
-The figures come from `signoff run` in the CI run of 2026-12-25 at commit 626bdb9
-(`bash .ci/run` in a clean clone, doc/runtimes.rst). The whole-macro benches run
-on 16 copies of the extracted column and on the schematics of the other blocks;
-the block benches (snm, sa_offset, dline) run on schematics. The address race
-came later, from `signoff sim` at tt, ss and ff at commit 248617b, with the
-decoder's schematic loaded by 16 extracted columns. The column's own row and its
-area come from signoff/column.toml, on its extracted layout. Limits marked with
-a star are the project's own; the others are the specification's.
+The figures come from `signoff run` in the CI run of 2026-12-25 at commit 8f31ad2
+(`bash .ci/run` in a clean clone, doc/runtimes.rst). The whole-macro benches and
+the address race run on 16 copies of the extracted column and on the schematics
+of the other blocks; the block benches (snm, sa_offset, dline) run on
+schematics. The column's own row and its area come from signoff/column.toml, on
+its extracted layout. Limits marked with a star are the project's own; the
+others are the specification's.
 
 | Figure | Result | Limit | Bench, netlist |
 |---|---|---|---|
 | Bit errors of the pattern, code 5 | 0 at tt, ss, ff, sf and fs | 0 | pattern, extracted column |
-| CLK to data valid, code 5 | 2.42 ns (tt), 3.93 ns (ss) | | pattern, extracted column |
-| Sense-node split at SAE, code 5 | 52 (ff) to 64 mV (ss); bitline split 95 to 108 mV | | read, extracted column |
-| Fall of the low bitline after SAE | at most 125 mV (ff) | at most 150 mV * | read, extracted column |
-| WL 50% to DWL 50% | 17 (ff) to 31 ps (fs) | within 40 ps * | read, extracted column |
+| CLK to data valid, code 5 | 2.54 ns (tt), 3.95 ns (ss) | | pattern, extracted column |
+| Sense-node split at SAE, code 5 | 172 (fs) to 207 mV (tt); bitline split 210 to 249 mV | | read, extracted column |
+| Fall of the low bitline after SAE | at most 127 mV (ff) | at most 150 mV * | read, extracted column |
+| WL 50% to DWL 50% | 16 (ff) to 31 ps (fs) | within 40 ps * | read, extracted column |
 | CLK to selected wordline | 0.80 ns (tt), 1.12 ns (ss) | at most 1.6 ns at ss * | pattern, extracted column |
-| Precharge to wordline, wordline to precharge, SAE to precharge | at least 305, 210 and 431 ps (ff) | at least 0 * | pattern, extracted column |
-| Read energy, code 5 | 3.38 pJ at tt, not met (1.81 pJ with the schematic column, commit 25c4e11) | at most 1.5 pJ | energy, extracted column |
-| Retention leakage, VDD and IREF pins, in reset | 1.87 uA at ff (array 0.30 uA, periphery 1.57 uA of which the IREF pin 0.12 uA); 0.09 uA at ss | at most 2 uA at ff | leakage, extracted column |
+| Precharge to wordline, wordline to precharge, SAE to precharge | at least 305, 210 and 425 ps (ff) | at least 0 * | pattern, extracted column |
+| Read energy, code 5 | 3.28 pJ at tt, not met (restore 0.50, sense 0.76, outputs 1.03, decoder 0.32, control 0.20, delay line 0.47) | at most 1.5 pJ | energy, extracted column |
+| Reference current, 10 uA for a 20 ns cycle | 0.24 pJ at tt, apart from the read energy | | energy, extracted column |
+| Retention leakage, VDD and IREF pins, in reset | 1.90 uA at ff (array 0.35 uA, periphery 1.55 uA of which the IREF pin 0.12 uA); 0.09 uA at ss | at most 2 uA at ff | leakage, extracted column |
 | Storage nodes off their rail, and bits lost, after reset and release | 0 and 0 at ff and ss | 0 and 0 * | leakage, extracted column |
 | Read SNM, mean less 3 sigma of 30 samples | 177 mV at fs, the lowest corner | at least 70 mV | snm, schematic |
-| Sense-amplifier offset sigma, 30 samples | 10.6 to 11.5 mV (sf the highest) | at most 15 mV | sa_offset, schematic |
-| Drawn sense-amplifier offset in its column, no mismatch | 0.58 to 1.01 mV | within 3 mV * | column_offset, extracted column |
-| DWL to SAE at code 0 | 123 ps (ff), 175 ps (tt), 281 ps (ss) | at most 250 ps at ff * | dline, schematic |
-| Trim step, and its largest deviation from the mean | 22.0 (ff) to 54.8 ps (ss), at most 9.0% (fs) | at most 10% * | dline, schematic |
+| Sense-amplifier offset sigma, 30 samples | 10.4 to 12.0 mV (ss the highest) | at most 15 mV | sa_offset, schematic |
+| Drawn sense-amplifier offset in its column, no mismatch | 0.75 to 1.14 mV | within 3 mV * | column_offset, extracted column |
+| DWL to SAE at code 0 | 188 ps (ff), 259 ps (tt), 393 ps (ss) | at most 250 ps at ff * | dline, schematic |
+| Trim step, and its largest deviation from the mean | 68.6 (ff) to 136.5 ps (ss), at most 6.1% (ss) | at most 10% * | dline, schematic |
 | Highest unselected wordline at an address change | 0.72 mV (tt), 0.62 mV (ss), 0.91 mV (ff) | at most 100 mV * | addr_race, extracted column |
-| Column area | 862.75 um2 (5.4 um pitch) | | column layout |
+| Column area | 866.23 um2 (5.4 um pitch) | | column layout |
 
 The run ended SIGNOFF PASS for the column and SIGNOFF OPEN for the macro: the
 read energy misses its limit, and the trim and model benches and the sequencer's
-own bench and flow are not built yet. signoff/pending lists them, with the sense
-window of the drawn column (doc/sweeps.rst), which gives no corner 150 mV at
-code 5. Both planted faults were caught: the bitcell size swap by the read-SNM
-row and the open bitline contact by LVS.
+own bench and flow are not built yet. signoff/pending lists them, with the spread
+of WL to DWL under mismatch (doc/sweeps.rst), which the model must carry. Both
+planted faults were caught: the bitcell size swap by the read-SNM row and the
+open bitline contact by LVS. The read-bench sweeps (split against code,
+crossings and 20 mismatch seeds) are in doc/sweeps.rst; every sign-off corner
+reaches a sense-node split of 150 mV at code 5 or below, and tt gives 53 mV at
+code 0.
 
 ![Split at SAE against trim code on the extracted column](doc/split_sweep.png)
 
