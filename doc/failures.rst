@@ -170,7 +170,9 @@ With 16 extracted columns (commit 626bdb9) the sense-node split at code 5 was 52
 to 64 mV over the five corners, against 188 to 211 mV on the schematic column, so
 no code of 5 or less gave the 150 mV that the trim needs. The window and the
 step had been set on the schematic, and the drawn column was heavier in two
-places.
+places. The figures in this entry that name no commit come from read-bench,
+dline-bench and column_offset runs on the extracted column, made while the
+changes below were tried one at a time and not committed in between.
 
 - Every metal3 track from the sense amplifier up was drawn over the full pitch,
   so that each trunk and its mirror crossed the same nets. That put 3.8 fF
@@ -180,8 +182,8 @@ places.
   24.7 fF, on BL from 25.0 to 19.7 fF and on SON from 10.4 to 6.2 fF, and the
   drawn offset stays within 1.2 mV (column_offset).
 - SO trailed BL through the 0.6 um isolation device. At tt and code 5 the
-  bitline split was 121 mV and the sense-node split 72 mV (read bench, new
-  tracks). The isolation devices are now W1.2, which gave 83 mV.
+  bitline split was 121 mV and the sense-node split 72 mV with the new tracks.
+  The isolation devices are now W1.2, which gave 83 mV.
 
 We also took out the VSS shields beside the sense-node tracks, which saved
 another 4.7 fF on SO. SO then saw 0.04 fF more of SAEB than SOB did, and the
@@ -195,7 +197,7 @@ ff and 96 ps at fs (dline bench). On the read bench the sense-node split at code
 The bitline load stays. Without it the bitline fell twice as fast, but after SAE
 isolates the sense node the cell discharges the lighter bitline alone until the
 wordline falls, and the fall after SAE grew to 236 mV at tt and 262 mV at ff
-(limit 150 mV). Delaying the sense amplifier's tail behind SAE by two inverters
+(limit 150 mV, code 5, nine mirror legs). Delaying the sense amplifier's tail behind SAE by two inverters
 changed that fall by less than 3 mV, so it is the cell's current and not the
 latch's kickback.
 
@@ -208,7 +210,10 @@ code. A trim unit joins the ramp only after the RC of its bottom-plate switch,
 1.2 um for 15 fF, and that delay is a larger share of the short ramps at the low
 codes. A fixed unit on X evened the steps only to 10.7% and took the code-0
 window to 227 ps at ff. Switches three times wider (3.6 um a unit) brought the
-steps within 5.7% of their mean at ff and 2.1% at fs, with code 0 at 188 ps.
+steps within 5.7% of their mean at ff and 2.1% at fs, with code 0 at 188 ps. In
+the CI run at commit 8f31ad2 the largest deviation over the five corners is 6.1%
+(ss). The earlier figures in this entry come from dline-bench runs of the
+schematic that were not committed.
 
 Read energy above its limit
 ---------------------------
