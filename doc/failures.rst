@@ -246,8 +246,21 @@ bitlines carry 10 to 28 fF of wire each.
   restore group from 0.44 to 0.50 pJ, and the delay line went from 0.42 to
   0.47 pJ: 3.28 pJ (CI run at commit 8f31ad2).
 
-The limit needs about half of that. The row stays on signoff/pending with its
-best figure.
+The limit needs less than half of that, and the loads of this architecture
+alone take more than the limit at tt (1.2 V), from the extracted column:
+
+- Every read swings one sense node of each column full rail: 16 x about 33 fF
+  (24.7 fF of wire and the devices) x 1.44 V2, 0.76 pJ.
+- The outputs: 8 rising DOUT of 20 fF (0.23 pJ), SAEB of every output latch
+  with about 12 fF (0.28 pJ) and one of SON and SOBN in every column with about
+  8 fF (0.18 pJ), 0.69 pJ.
+- The bitline restore: 16 x about 47 fF x 0.37 V x 1.2 V, 0.33 pJ.
+
+That is 1.78 pJ before the decoder, the wordline and the delay line. Meeting
+1.5 pJ needs another sense scheme (sense nodes that do not swing full rail, or
+one set of output latches shared by the columns), which is a change of the
+architecture and its review. The row stays on signoff/pending with its best
+figure.
 
 Retention leakage over its limit
 --------------------------------
