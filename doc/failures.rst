@@ -257,9 +257,9 @@ alone take more than the limit at tt (1.2 V), from the extracted column:
 - The bitline restore: 16 x about 47 fF x 0.37 V x 1.2 V, 0.33 pJ.
 
 That is 1.78 pJ before the decoder, the wordline and the delay line. Meeting
-1.5 pJ needs another sense scheme (sense nodes that do not swing full rail, or
-one set of output latches shared by the columns), which is a change of the
-architecture and its review. The row stays on signoff/pending with its best
+1.5 pJ needs a sense amplifier whose nodes do not swing full rail and an output
+stage without a full-swing SAEB in every column, which changes the architecture
+and needs its review. The row stays on signoff/pending with its best
 figure.
 
 Retention leakage over its limit
