@@ -74,7 +74,7 @@ C {lab_pin.sym} 620 -200 0 1 {name=l44 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 220 0 0 0 {name=CT0 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l45 lab=X}
 C {lab_pin.sym} 220 30 0 1 {name=l46 lab=BOT0}
-T {trim unit, about 15 fF between X and its switch. One step is C x (VDD - trip) / 60 uA, about 100 ps at tt and 160 ps at ss. Below the model's 7 um range, as a MIM this small must be; its area term dominates} 240 40 0 0 0.2 0.2 {}
+T {trim unit, about 15 fF between X and its switch. One step is C x (VDD - trip) / 60 uA, about 94 ps at tt and 136 ps at ss. Below the model's 7 um range, as a MIM this small must be; its area term dominates} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CT1A model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l47 lab=X}
 C {lab_pin.sym} 420 30 0 1 {name=l48 lab=BOT1}
