@@ -17,11 +17,13 @@ WORDS = BITS = 16
 HERE = pathlib.Path(__file__).resolve().parent
 
 # Where the array's columns sit in each bench: the whole-macro fixture puts
-# them in xcore.xarr, the address-race bench instantiates them at its top.
+# them in xcore.xarr, the macro-level fixture in xmacro.xcore.xarr, and the
+# address-race bench instantiates them at its top.
 # Both use the extracted column, a flat netlist in which a cell's node is xc0_q.
 # Each file names only the nodes that its bench has, because ngspice warns on an
 # .ic of a missing node and signoff takes the warning as a failed run.
 FILES = {"array_ic.sp": ("xcore.xarr.", "the whole-macro fixture"),
+         "macro_array_ic.sp": ("xmacro.xcore.xarr.", "the macro-level fixture"),
          "race_ic.sp": ("", "the address-race bench")}
 
 

@@ -279,8 +279,8 @@ def reset_ic(prefix="xcore.xarr."):
     return "\n".join(lines) + "\n"
 
 
-def column_saves(columns, title):
-    nodes = [f"v(xcore.xarr.xcol{c}.{n})" for c in columns for n in ("bl", "blb", "so", "sob")]
+def column_saves(columns, title, prefix="xcore.xarr."):
+    nodes = [f"v({prefix}xcol{c}.{n})" for c in columns for n in ("bl", "blb", "so", "sob")]
     lines = [f"* {title}", GENERATED]
     for k in range(0, len(nodes), 4):
         lines.append(".save " + " ".join(nodes[k:k + 4]))
@@ -315,6 +315,9 @@ def includes():
         "read_reset.sp": reset_ic(),
         "column_save.sp": column_saves(SAVED_COLUMNS, "Bitlines and sense nodes of the columns the pattern post reads"),
         "read_save.sp": column_saves(range(BITS), "Bitlines and sense nodes of every column, for the read bench"),
+        "macro_column_save.sp": column_saves(SAVED_COLUMNS, "Bitlines and sense nodes of the columns the "
+                                             "pattern post reads, in the macro-level fixture",
+                                             prefix="xmacro.xcore.xarr."),
     }
 
 

@@ -117,12 +117,21 @@ def deck_text(spec, options, netlists, pdk_root, deck=DECK):
     if not lines or lines[-1].strip().lower() != ".end":
         raise SweepError(f"{deck}: does not end with .end")
     models = f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/models"
+    code = spec["code"]
+    header = [f"{lines[0]} ({spec['process']}, {spec['vdd']} V, {spec['temp']} C, seed {spec['seed']})"]
+    header += header_lines(spec, options, models) + [f".include {n}" for n in netlists]
+    body = expand(lines[1:-1], pdk_root)
+    trim = f".param trim0={code & 1} trim1={(code >> 1) & 1} trim2={(code >> 2) & 1}"
+    return "\n".join(header + body + [trim, ".end"]) + "\n"
+
+
+def header_lines(spec, options, models):
+    """Kit sections of the corner, seed, options, temperature and supply, as signoff
+    writes them in a bench's header."""
     process = spec["process"]
     mos = f"mos_{process}_mismatch" if spec["mismatch"] else f"mos_{process}"
     diode = f"dio_{process}" if process in ("tt", "ss", "ff") else "dio_tt"
-    code = spec["code"]
-    header = [
-        f"{lines[0]} ({process}, {spec['vdd']} V, {spec['temp']} C, seed {spec['seed']})",
+    return [
         f".lib {models}/cornerMOSlv.lib {mos}",
         f".lib {models}/cornerMOShv.lib mos_{process}",
         f".lib {models}/cornerRES.lib res_{spec['res']}",
@@ -133,10 +142,7 @@ def deck_text(spec, options, netlists, pdk_root, deck=DECK):
         f".option seed={spec['seed']} {options}".rstrip(),
         f".temp {spec['temp']}",
         f".param vdd={spec['vdd']}",
-    ] + [f".include {n}" for n in netlists]
-    body = expand(lines[1:-1], pdk_root)
-    trim = f".param trim0={code & 1} trim1={(code >> 1) & 1} trim2={(code >> 2) & 1}"
-    return "\n".join(header + body + [trim, ".end"]) + "\n"
+    ]
 
 
 def expand(lines, pdk_root, depth=0):

@@ -1,0 +1,27 @@
+GOMRA trim pattern: the macro level writes and reads the checkerboard and its inverse at one trim code
+* The pattern of benches/pattern.sp on gomra_macro. benches/trim_bench.py sets the code
+* with a .param line after this deck's own.
+.option method=trap reltol=2e-3
+.param trim0=0 trim1=0 trim2=0
+.include $ROOT/benches/include/gomra_macro_pins.sp
+.include $ROOT/benches/include/pattern_stim.sp
+.include $ROOT/benches/include/macro_column_save.sp
+
+.save v(clk) v(xmacro.xcore.sae) v(xmacro.xcore.pchb) v(xmacro.xcore.dwl) v(xmacro.xcore.wl0)
++ v(xmacro.xcore.wl1) v(xmacro.xcore.wl2) v(xmacro.xcore.wl3) v(xmacro.xcore.wl4) v(xmacro.xcore.wl5)
++ v(xmacro.xcore.wl6) v(xmacro.xcore.wl7) v(xmacro.xcore.wl8) v(xmacro.xcore.wl9) v(xmacro.xcore.wl10)
++ v(xmacro.xcore.wl11) v(xmacro.xcore.wl12) v(xmacro.xcore.wl13) v(xmacro.xcore.wl14) v(xmacro.xcore.wl15)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
++ v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.tran 1n 1330n
+
+.control
+run
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata trim.dat all
+* Batch ngspice would run the transient a second time after this block
+quit
+.endc
+.end
