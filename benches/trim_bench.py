@@ -47,18 +47,23 @@ def deck_text(header, netlist, code, pdk_root, deck=DECK):
 # FIGURES
 def strip_prefix(table, prefix=PREFIX):
     """Vector names as the whole-macro fixture has them, so that the pattern's own
-    measures read the macro level: v(xmacro.xcore.sae) becomes v(xcore.sae)."""
+    measures read the macro level: xmacro.xcore.sae becomes xcore.sae."""
     out = {}
     for name, values in table.items():
-        bare = name.replace(f"v({prefix}", "v(", 1)
+        if name.startswith(prefix):
+            bare = name[len(prefix):]
+        elif name.startswith(f"v({prefix}"):
+            bare = "v(" + name[len(prefix) + 2:]
+        else:
+            bare = name
         if bare in out:
             raise TrimError(f"two vectors map to {bare}")
         out[bare] = values
     return out
 
 
-def pattern_figures(table, vdd):
-    march = plan.march()
+def pattern_figures(table, vdd, march=None):
+    march = march or plan.march()
     reads = post.seconds(plan.read_cycles(march))
     accesses = [(plan.rise_ns(k) * 1e-9, word, op) for k, (op, word, _) in enumerate(march)]
     try:
