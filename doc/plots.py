@@ -30,7 +30,7 @@ def butterfly(folder, out):
         forced_qb = snm_post.read_curve(folder / f"{condition}_qb.dat")
         margin = snm_post.snm(forced_q, forced_qb) * 1e3
         line, = axes.plot([q for q, _ in forced_q], [qb for _, qb in forced_q], style,
-                          label=f"{condition}, SNM {margin:.1f} mV")
+                          label=f"{condition}, SNM {margin:.2f} mV")
         axes.plot([q for q, _ in forced_qb], [qb for _, qb in forced_qb], style, color=line.get_color())
     axes.set_xlabel("V(Q) (V)")
     axes.set_ylabel("V(QB) (V)")

@@ -1,0 +1,536 @@
+GOMRA datasheet
+===============
+
+GOMRA is a 16-word by 16-bit 6T SRAM hard macro on IHP SG13G2, built from sg13_lv
+MOS only. A power-management chip keeps its regulator configuration and trim
+words in it through standby, so retention leakage is its main figure. It runs
+from one supply of 1.08 to 1.32 V over -40 to 85 C. Sense-enable is timed by a
+current-starved delay line that mirrors the chip's reference current, and three
+static pins trim that delay. A production procedure picks the trim code of each
+part from a pattern test and a model of the bitline split.
+
+A synthesisable SystemVerilog sequencer registers the address and data and
+orders precharge, wordline, write and sense-enable from the clock. The array and
+its periphery are transistors. One column is drawn, and the whole-macro figures
+below come from 16 copies of its extracted netlist with the schematics of the
+decoder, dummy wordline, phase control and delay line.
+
+::
+
+            ADDR[3:0] DIN[15:0] WE EN RST_N CLK                 TRIM[2:0]  IREF
+                 |        |      |  |   |    |                      |        |
+          +------v--------v------v--v---v----v--+              +----v--------v------+
+          | gomra_seq (SystemVerilog)           |              | gomra_dline        |
+          | registers, latch clock gates        |--SEN-------->| 1:6 mirror ramp,   |
+          +--+-----------+--------+--------+----+              | 1:2:4 trim caps    |
+             | A_Q       | PCH_N  | WDEN   | D_Q               |                    |
+      +------v-------+   |        |        |          DWL ---->| start              |
+      | gomra_predec |   |        |        |                   +---------+----------+
+      | gomra_wldriver ==> WL[15:0]        |                         SAE = SEN AND line
+      | gomra_dummywl |--DWL (replica wordline, also gates precharge)   |
+      +---------------+   v        v        v                            v
+              +---------------------------------------------------------------+
+              | column x16: gomra_precharge, gomra_blload,                    |
+              | 16 x gomra_bitcell, gomra_wdriver, gomra_senseamp,            |
+              | gomra_outlatch                                                |--> DOUT[15:0]
+              +---------------------------------------------------------------+
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Reference current into IREF, RST_N high
+     -
+     - 10
+     -
+     - uA
+   * - Clock period, 50% duty cycle, as simulated
+     -
+     - 20
+     -
+     - ns
+
+Every figure in this datasheet comes from a 20 ns clock with a 10 ns high phase.
+No shorter cycle and no other duty cycle has been simulated. The reference
+current was simulated at 10 uA only, from a source with 10 MOhm across it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - One read or write per cycle, access while high, precharge while low
+   * - RST_N
+     - in
+     - Asynchronous reset, low active, which is also the retention state
+   * - EN, WE
+     - in
+     - Cycle enable and write select, registered at the rising edge of CLK
+   * - ADDR[3:0]
+     - in
+     - Word address, registered at the rising edge of CLK
+   * - DIN[15:0]
+     - in
+     - Write data, registered at the rising edge of CLK
+   * - DOUT[15:0]
+     - out
+     - Read data from the output latches, 0 in reset, held until the next read
+   * - TRIM[2:0]
+     - in
+     - Sense-enable delay code, 0 the shortest, static
+   * - IREF
+     - in
+     - Reference current of 10 uA sunk into the macro
+   * - VDD, VSS
+     -
+     - Supply and ground. The array supply VDDAR is its own net, tied to VDD at the top level
+
+The integrator must keep these rules:
+
+- IREF must be off while RST_N is low. The retention figures count the IREF pin
+  with the macro's supply, and the delay-line mirror legs are cut in reset.
+- The first access may start no earlier than 200 ns after RST_N rises, so that
+  the delay-line bias has settled.
+- TRIM[2:0] carry the part's code from the trim table and must be static. No
+  bench changes them while the macro runs.
+- VDD must stay within 1.08 to 1.32 V and the die within -40 to 85 C.
+- DOUT drives 20 fF of routing and one kit inverter (sg13g2_inv_1) in every bench.
+  A larger load has not been simulated.
+
+Operation
+---------
+
+Each cycle starts at the rising edge of CLK, which registers EN, WE, ADDR and
+DIN. While CLK is high the macro makes its access, and while CLK is low it
+precharges the bitlines and sense nodes.
+
+- CLK rises and precharge and equalize are released. The decoder raises one
+  wordline, and the dummy wordline DWL rises through an identical leg with the
+  load of one wordline.
+- In a read, DWL starts the delay line, so the window from wordline to
+  sense-enable does not depend on the decoder's speed. SAE is SEN AND the delay
+  line's output. It fires the 16 sense amplifiers and cuts the read wordline at
+  the drivers, so the bitline swing stays near the split. The output latches
+  take the data while SAE is high.
+- In a write, the write drivers pull BL or BLB from the registered data for the
+  whole high phase, enabled by WDEN and DWL.
+- CLK falls, and SAE falls one gate after SEN. Precharge returns only when the
+  phase enable, DWL and SAE are all low.
+
+In reset every wordline, DWL, SAE and the write enable are low, the output
+latches hold 0, the wordline supply is at ground and the delay-line mirror legs
+are cut. The stored words are kept. The leakage bench writes the checkerboard,
+asserts RST_N 3 ns into a write (which carries the word's own data), stops CLK
+high, releases reset with CLK high and reads all 16 words back. No bit was lost
+at ff_1v32_85 and ss_1v08_m40, and no storage node sat more than 10% of VDD
+away from its rail in retention (sign-off run at commit 8f31ad2).
+
+Timing
+------
+
+The figures below are at trim code 5 on the extracted column, from the sign-off
+run at commit 8f31ad2. Read access and CLK to wordline come from the pattern
+bench, which reads every word twice, and CLK to SAE from the read bench. The
+trimmed code is not known yet, so the specification's read access at the trimmed
+code is still open (see Specification rows).
+
+.. list-table:: Timing at trim code 5, extracted column, sign-off run at commit 8f31ad2
+   :header-rows: 1
+
+   * - Parameter
+     - tt_1v20_27
+     - ss_1v08_m40
+     - ff_1v32_85
+     - sf_1v08_m40
+     - fs_1v08_85
+     - Bench
+   * - Read access, CLK 50% to DOUT 50%, slowest bit of any read, ns
+     - 2.54
+     - 3.95
+     - 1.86
+     - 3.04
+     - 3.13
+     - pattern
+   * - CLK 50% to the selected wordline 50%, ns
+     - 0.80
+     - 1.12
+     - 0.63
+     - 0.94
+     - 0.99
+     - pattern
+   * - CLK 50% to SAE 50%, ns
+     - 1.50
+     - 2.17
+     - 1.14
+     - 1.73
+     - 1.77
+     - read
+   * - Selected wordline 50% to SAE 50%, ns
+     - 0.71
+     - 1.04
+     - 0.51
+     - 0.80
+     - 0.78
+     - pattern
+   * - Setup of ADDR, DIN, EN and WE to the rising edge of CLK
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - sequencer flow
+   * - Hold of ADDR, DIN, EN and WE after the rising edge of CLK
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - sequencer flow
+
+The setup and hold times will come from the sequencer's OpenROAD flow, with its
+slow and fast Liberty corners named beside them. Over the crossings of supply
+and temperature at code 5, the longest read access was 3.96 ns (ss, 1.08 V,
+85 C, read bench on the extracted column at commit dfcfd93, Read-bench sweeps,
+section "Crossings").
+
+A read at tt, with the figures of the first rows above::
+
+                   setup hold
+                   |<-->|<-->|
+   ADDR DIN EN WE ===X==== valid ====X=========================================
+                         ______________________________________
+   CLK            ______/      access, 10 ns                   \__precharge__/
+                          0.80 ns  ________
+   WL             _______________/  cut    \_____________________________________
+                                    _______________________________________
+   DWL            _________________/                                       \_____
+                          1.50 ns             _____________________________
+   SAE            ___________________________/                             \_____
+                          2.54 ns                 __________________________________
+   DOUT           XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX  new data, held until the next read
+
+.. figure:: read_waveform.png
+
+   One read of word 0 (0x5555) at tt: CLK, the selected wordline WL0, DWL and SAE,
+   the bitlines and sense nodes of column 0, and DOUT0. Read bench,
+   tt_1v20_27, code 5, extracted column, commit 5608243 (whose circuit is that of
+   8f31ad2), 2,752 Newton iterations and 739 timepoints. The run printed the
+   same figures as the sign-off run (access 2.53 ns, CLK to SAE 1.50 ns).
+
+Specification rows
+------------------
+
+Every row of the specification and every row of the project's own is listed
+below with its worst figure over the corners that the row names. The source is
+that of the bench in the sign-off configuration. The whole-macro benches
+(pattern, read, leakage, energy, addr_race) simulate the extracted column with
+the schematics of the other blocks, and the block benches (snm, sa_offset,
+dline) simulate schematics. A row marked open stands on signoff/pending with
+the reason given there, and a row with no figure is not yet measured.
+
+.. include:: spec_rows.rst
+
+The read static noise margin is the mean less 3 sigma of 30 mismatch samples of
+the schematic bitcell. The nominal butterfly at tt gives 269.60 mV in read and
+463.95 mV in hold (snm bench, tt_1v20_27, no mismatch, schematic, commit
+5608243).
+
+.. figure:: read_butterfly.png
+
+   Read (solid) and hold (dashed) transfer curves of the bitcell, each pair from
+   one instance with one storage node forced. snm bench, tt_1v20_27, no
+   mismatch, schematic, commit 5608243.
+
+Trim
+----
+
+The delay line has eight codes, and a longer code gives a larger split at SAE.
+The trim procedure sweeps the codes with the write and read pattern and takes the
+lowest passing code. It then adds codes until the model's weakest-cell split
+(mean less 3 sigma over the 256 cells) reaches 90 mV at the lowest point over
+supply and temperature. Each process gets one static code, and the trim bench
+runs the pattern at that code at the supply and temperature extremes.
+
+.. list-table:: Trim table, one static code per process
+   :header-rows: 1
+
+   * - Process
+     - Lowest passing code, pattern sweep
+     - Model code, weakest-cell split 90 mV
+     - Static code
+     - Weakest-cell split at the code, mV (model)
+     - Bit errors at the extremes (trim bench)
+     - Read access at the code, ns
+   * - tt
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+   * - ss
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+   * - ff
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+   * - sf
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+   * - fs
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+
+Until the trim and model benches exist, the read-bench sweep shows how the split
+grows with the code. At the five sign-off corners the sense-node split at SAE is
+50 to 53 mV at code 0 and rises by 24 to 32 mV a code. Every corner reaches
+150 mV at code 5 or below, and no run of the sweep had a bit error. At sf,
+1.08 V and 85 C the sense-node split at code 5 is 133.4 mV, so such a part will
+need a higher code (Read-bench sweeps, sections "Split against trim code" and
+"Crossings").
+
+.. figure:: split_sweep.png
+
+   Bitline (solid) and sense-node (dashed) split at SAE against trim code at the
+   five sign-off corners. ``make split-sweep``, read bench, extracted column,
+   commit dfcfd93.
+
+Energy
+------
+
+A read costs 3.28 pJ from VDD at tt, against the specification's 1.5 pJ, which is
+not met (see Limits and open items). The energy bench counts the cycle of a read
+of word 1 after a read of word 0, so every output toggles, at code 5. The
+sequencer is excluded and runs from a supply of its own. Each block group has its
+own supply pin in the netlist, so the bench meters them apart.
+
+.. list-table:: Read energy by block group, energy bench, tt_1v20_27, code 5, extracted column, sign-off run at commit 8f31ad2
+   :header-rows: 1
+
+   * - Block group
+     - Energy, pJ
+   * - Bitline restore (precharge supply)
+     - 0.50
+   * - Sense amplifiers and write drivers
+     - 0.76
+   * - Output latches, with 20 fF and a kit inverter on every DOUT
+     - 1.03
+   * - Decoder and dummy wordline
+     - 0.32
+   * - Phase control
+     - 0.20
+   * - Delay line
+     - 0.47
+   * - Bitcell array (VDDAR)
+     - 0.002
+   * - Read, VDD pin
+     - 3.28
+
+The reference current is not part of the read energy. It flows whenever RST_N is
+high, whether or not the macro reads: 10 uA from a 1.2 V source is 12 uW, or
+0.24 pJ in a 20 ns cycle (e_iref_pj in the same run). A clock cycle with EN low
+took 0.0014 pJ from VDD.
+
+Leakage
+-------
+
+The leakage bench holds the macro in reset with IREF off and averages each
+supply current over 250 ns of a settled transient. The VDD figure counts the IREF
+pin, which the bench's off reference still feeds through its 10 MOhm into the
+mirror diode.
+
+.. list-table:: Retention current by block group in uA, leakage bench, extracted column, sign-off run at commit 8f31ad2
+   :header-rows: 1
+
+   * - Block group
+     - ff_1v32_85
+     - ss_1v08_m40
+   * - Bitcell array (VDDAR)
+     - 0.352
+     - below resolution
+   * - Bitline restore (precharge supply)
+     - 0.012
+     - below resolution
+   * - Sense amplifiers and write drivers
+     - 1.019
+     - 0.018
+   * - Output latches
+     - 0.139
+     - 0.0035
+   * - Decoder and dummy wordline
+     - 0.137
+     - 0.0003
+   * - Phase control
+     - 0.038
+     - 0.0002
+   * - Delay line
+     - 0.084
+     - 0.0001
+   * - IREF pin
+     - 0.120
+     - 0.077
+   * - VDD and IREF pins
+     - 1.902
+     - 0.093
+   * - Sequencer, from the kit's Liberty
+     - not yet measured
+     - not yet measured
+
+The specification's limit is 2 uA at ff, 1.32 V and 85 C, for array and
+periphery together. The array takes 0.352 uA and the periphery 1.550 uA,
+including the IREF pin. The sense-amplifier group leads because in reset its
+pull-ups feed the bitlines through the isolation devices, into the cells that
+store a 0. At ss the array and bitline averages came out at -0.006 and
+-0.0005 uA. A negative supply current is no leakage figure, so we give none and
+read it as smaller than the averaging error of the transient, which was not
+measured on its own.
+
+The sequencer's leakage is reported apart and not added. It will come from the
+kit's Liberty with its corner named. The kit has no Liberty view at ff and 85 C
+(its views are slow_1p08V_125C, typ_1p20V_25C and fast_1p32V_m40C), so the
+figure will be given at one of these, beside the sum of the sequencer's cells
+in kit SPICE at ff, 85 C in reset.
+
+Area
+----
+
+The drawn column is 5.80 um wide and 149.35 um high, 866.23 um2, read from the
+bounding box of its GDS. Columns abut at a pitch of 5.40 um, since the periphery
+n-wells reach 0.2 um past each side into the neighbour's same well. The 16
+bitcells take the top 64.8 um at 4.05 um each, and the periphery (precharge,
+bitline load, write driver, sense amplifier and output latch) the lower
+84.40 um.
+
+.. figure:: column_layout.png
+
+   The drawn column, from layout/gomra_column.tcl by layout/snapshot.py, commit
+   5ab003f (the drawing of 8f31ad2). Periphery at the bottom, the 16 bitcells
+   above.
+
+The rest of the macro is not drawn, so its area is an estimate. Each block's
+devices are taken from its schematic netlist, and each device is given the
+footprint that the kit's Magic generator draws for it (a fit to the boxes that
+doc/footprints.tcl prints, exact across the gates and within 9% in height). The sum of the
+footprints is divided by the utilisation of the drawn column's periphery, 43
+devices of 61.9 um2 in 455.8 um2, which is 0.136. The delay line's seven MIM
+trim capacitors are counted at their own footprint of 4.4 by 4.4 um, side by
+side. doc/area.py makes the estimate, at commit 5608243.
+
+.. list-table:: Area, drawn column and estimate of the rest
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Footprint, um2
+     - Area, um2
+     - Source
+   * - 16 columns, 86.80 by 149.35 um
+     - 16 x 160 (extracted)
+     -
+     - 12,964
+     - drawn
+   * - Row decoder and wordline drivers
+     - 222
+     - 327.0
+     - 2,406
+     - estimate
+   * - Dummy wordline
+     - 24
+     - 57.8
+     - 425
+     - estimate
+   * - Phase control
+     - 34
+     - 65.0
+     - 478
+     - estimate
+   * - Delay line
+     - 33
+     - 229.6, of which MIM 135.5
+     - 828
+     - estimate
+   * - Sequencer
+     -
+     -
+     - not yet measured
+     - OpenROAD flow
+   * - Macro without the sequencer
+     -
+     -
+     - 17,100
+     - estimate
+
+The blocks add up to about 17,100 um2. Placed as a rectangle, with the wordline
+drivers beside the array rows and the other blocks beside the column periphery,
+the decoder strip is the wider at 37.0 um, so the outline is about 123.8 by
+149.35 um, 18,500 um2, before the sequencer. The estimate leaves out the
+wiring between blocks and the supply rings. It counts no routing of the
+decoder onto the array pitch beyond the column's own utilisation.
+
+Limits and open items
+---------------------
+
+- Read energy. 3.28 pJ at tt against at most 1.5 pJ (energy bench, sign-off run
+  at commit 8f31ad2). The loads of this architecture alone take about 1.78 pJ:
+  one full-swing sense node in every column, the outputs with a full-swing SAEB
+  in every output latch, and the bitline restore. Meeting the limit needs a
+  change of architecture (Design failures, section "Read energy above its
+  limit"). The row stands on
+  signoff/pending with its best figure.
+- Trimmed code. The rows at the trimmed code (pattern, read access, bitline
+  split), the trim table and the stretch row on the largest code wait for the
+  trim bench.
+- Model. The model's agreement with the transistors and its bit-error
+  probability wait for the model bench. With mismatch at ss the wordline to DWL
+  delay spreads from -22.5 to 49.0 ps over 20 seeds, past the 40 ps of the
+  dwl_skew row at two of them, and the model must carry that spread (Read-bench
+  sweeps, section "Split with mismatch").
+- Sequencer. Its cocotb bench, reset test, OpenROAD flow, setup and hold, area
+  and Liberty leakage are not yet measured, nor the address race against the
+  routed sequencer's delays.
+- Macro level. The benches wrap the analog core with the sequencer's bench
+  fixture. A gomra_macro subcircuit with the pins above is not written yet.
+- Schematic blocks. The decoder, dummy wordline, phase control and delay line are
+  schematics with estimated wire loads, and the read static noise margin and
+  sense-amplifier offset come from schematic mismatch.
+- Retention leakage. 1.902 uA at ff leaves 5% to the limit.
+- Area. Only the column is drawn, and the rest of the area is an estimate.

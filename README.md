@@ -92,6 +92,8 @@ code 0.
 The first access may start 200 ns after RST_N rises, so that the delay-line bias
 has settled.
 
+Timing, energy, leakage, the trim table and the area are in doc/datasheet.rst.
+
 ## Use
 
 The project needs the `signoff` command of this machine, ngspice 45 with
