@@ -51,7 +51,7 @@ Operating conditions
      - 1.20
      - 1.32
      - V
-   * - Junction temperature
+   * - Temperature
      - -40
      - 27
      - 85
@@ -67,8 +67,8 @@ Operating conditions
      -
      - ns
 
-Every figure in this datasheet comes from a 20 ns clock with a 10 ns high phase.
-No shorter cycle and no other duty cycle has been simulated. The reference
+Every clocked bench runs a 20 ns clock with a 10 ns high phase. No shorter cycle
+and no other duty cycle has been simulated. The reference
 current was simulated at 10 uA only, from a source with 10 MOhm across it.
 
 Pins
@@ -216,21 +216,23 @@ and temperature at code 5, the longest read access was 3.96 ns (ss, 1.08 V,
 85 C, read bench on the extracted column at commit dfcfd93, Read-bench sweeps,
 section "Crossings").
 
-A read at tt, with the figures of the first rows above::
+A read, not to scale. At tt the wordline rises 0.80 ns, SAE 1.50 ns and the
+slowest DOUT 2.54 ns after the rising edge of CLK. The read wordline falls soon
+after SAE, while DWL and SAE stay high until CLK falls::
 
-                   setup hold
-                   |<-->|<-->|
-   ADDR DIN EN WE ===X==== valid ====X=========================================
-                         ______________________________________
-   CLK            ______/      access, 10 ns                   \__precharge__/
-                          0.80 ns  ________
-   WL             _______________/  cut    \_____________________________________
-                                    _______________________________________
-   DWL            _________________/                                       \_____
-                          1.50 ns             _____________________________
-   SAE            ___________________________/                             \_____
-                          2.54 ns                 __________________________________
-   DOUT           XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX  new data, held until the next read
+                    setup hold
+                    |<-->|<-->|
+   ADDR DIN EN WE ==X==valid==X====================================================
+                          ___________________________________________
+   CLK            _______/   access                                  \_precharge___
+                                    _________
+   WL             _________________/         \_____________________________________
+                                     _________________________________
+   DWL            __________________/                                 \____________
+                                            __________________________
+   SAE            _________________________/                          \____________
+
+   DOUT           XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX new data, held until the next read
 
 .. figure:: read_waveform.png
 
@@ -322,7 +324,7 @@ runs the pattern at that code at the supply and temperature extremes.
 
 Until the trim and model benches exist, the read-bench sweep shows how the split
 grows with the code. At the five sign-off corners the sense-node split at SAE is
-50 to 53 mV at code 0 and rises by 24 to 32 mV a code. Every corner reaches
+50 to 53 mV at code 0 and rises by 23 to 32 mV a code. Every corner reaches
 150 mV at code 5 or below, and no run of the sweep had a bit error. At sf,
 1.08 V and 85 C the sense-node split at code 5 is 133.4 mV, so such a part will
 need a higher code (Read-bench sweeps, sections "Split against trim code" and
@@ -386,10 +388,10 @@ mirror diode.
      - ss_1v08_m40
    * - Bitcell array (VDDAR)
      - 0.352
-     - below resolution
+     - -0.006 (negative)
    * - Bitline restore (precharge supply)
      - 0.012
-     - below resolution
+     - -0.0005 (negative)
    * - Sense amplifiers and write drivers
      - 1.019
      - 0.018
@@ -419,10 +421,10 @@ The specification's limit is 2 uA at ff, 1.32 V and 85 C, for array and
 periphery together. The array takes 0.352 uA and the periphery 1.550 uA,
 including the IREF pin. The sense-amplifier group leads because in reset its
 pull-ups feed the bitlines through the isolation devices, into the cells that
-store a 0. At ss the array and bitline averages came out at -0.006 and
--0.0005 uA. A negative supply current is no leakage figure, so we give none and
-read it as smaller than the averaging error of the transient, which was not
-measured on its own.
+store a 0. At ss the array and bitline averages came out negative. A supply
+cannot take back current from a macro in retention, so these two figures hold
+the averaging error of the transient, whose size was not measured. They stay in
+the total as printed.
 
 The sequencer's leakage is reported apart and not added. It will come from the
 kit's Liberty with its corner named. The kit has no Liberty view at ff and 85 C
@@ -448,10 +450,11 @@ bitline load, write driver, sense amplifier and output latch) the lower
 
 The rest of the macro is not drawn, so its area is an estimate. Each block's
 devices are taken from its schematic netlist, and each device is given the
-footprint that the kit's Magic generator draws for it (a fit to the boxes that
-doc/footprints.tcl prints, exact across the gates and within 9% in height). The sum of the
-footprints is divided by the utilisation of the drawn column's periphery, 43
-devices of 61.9 um2 in 455.8 um2, which is 0.136. The delay line's seven MIM
+footprint that the kit's Magic generator draws for it, from a fit to the boxes
+that doc/footprints.tcl prints (exact across the gates and within 9% in height).
+The sum of the footprints is divided by the utilisation of the drawn column's
+periphery, whose 43 devices have 61.9 um2 of footprint in 455.8 um2, which is
+0.136. The delay line's seven MIM
 trim capacitors are counted at their own footprint of 4.4 by 4.4 um, side by
 side. doc/area.py makes the estimate, at commit 5608243.
 
@@ -499,12 +502,12 @@ side. doc/area.py makes the estimate, at commit 5608243.
      - 17,100
      - estimate
 
-The blocks add up to about 17,100 um2. Placed as a rectangle, with the wordline
-drivers beside the array rows and the other blocks beside the column periphery,
-the decoder strip is the wider at 37.0 um, so the outline is about 123.8 by
-149.35 um, 18,500 um2, before the sequencer. The estimate leaves out the
-wiring between blocks and the supply rings. It counts no routing of the
-decoder onto the array pitch beyond the column's own utilisation.
+Placed as a rectangle, with the wordline drivers beside the array rows and the
+other blocks beside the column periphery, the decoder strip is the wider at
+37.0 um, so the outline is about 123.8 by 149.35 um, 18,500 um2, before the
+sequencer. The estimate leaves out the wiring between blocks and the supply
+rings, and fitting the wordline drivers to the 4.05 um row pitch may need more
+room than the column's utilisation allows.
 
 Limits and open items
 ---------------------
@@ -514,8 +517,7 @@ Limits and open items
   one full-swing sense node in every column, the outputs with a full-swing SAEB
   in every output latch, and the bitline restore. Meeting the limit needs a
   change of architecture (Design failures, section "Read energy above its
-  limit"). The row stands on
-  signoff/pending with its best figure.
+  limit"). The row stands on signoff/pending with its best figure.
 - Trimmed code. The rows at the trimmed code (pattern, read access, bitline
   split), the trim table and the stretch row on the largest code wait for the
   trim bench.
