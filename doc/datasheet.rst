@@ -529,8 +529,9 @@ Limits and open items
 - Sequencer. Its cocotb bench, reset test, OpenROAD flow, setup and hold, area
   and Liberty leakage are not yet measured, nor the address race against the
   routed sequencer's delays.
-- Macro level. The benches wrap the analog core with the sequencer's bench
-  fixture. A gomra_macro subcircuit with the pins above is not written yet.
+- Macro level. The sign-off run at commit 8f31ad2 simulated the analog core
+  with the sequencer's bench fixture around it, not a gomra_macro level with the
+  pins above. Runs at that level stand open on signoff/pending (gomra_macro).
 - Schematic blocks. The decoder, dummy wordline, phase control and delay line are
   schematics with estimated wire loads, and the read static noise margin and
   sense-amplifier offset come from schematic mismatch.
