@@ -42,6 +42,19 @@ build/rtl/gomra_seq_cosim.so: $(SEQ_SOURCES)
 	@test -f $(@D)/.so || { cat $(@D)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 	mv $(@D)/.so $@
 
+# SEQUENCER BENCHES AND FLOW
+# Each writes under build/ unless SIGNOFF_DIR names another folder.
+.PHONY: seq-bench seq-reset seq-flow
+
+seq-bench:
+	$(PYTHON) benches/seq_bench.py
+
+seq-reset:
+	$(PYTHON) benches/seq_reset.py
+
+seq-flow:
+	$(PYTHON) benches/seq_flow.py
+
 include layout/layout.mk
 include benches/sweeps.mk
 

@@ -12,6 +12,7 @@ PLATFORM = "ihp-sg13g2"
 DESIGN = "gomra_seq"
 LEAKAGE_CORNERS = ["slow_1p08V_125C", "typ_1p20V_25C", "fast_1p32V_m40C"]
 FLOW_MINUTES = 20
+PERIOD_NS = 20.0
 
 
 class ReportError(Exception):
@@ -91,6 +92,46 @@ def derate_percent(text):
     return min(sides.values()), sides
 
 
+def race_margins(text, period_ns, widths=(("a_q", 4), ("d_q", 16))):
+    """Margins of the enables over the registered address and data at one
+    corner's outputs: how long after A_Q (D_Q) settles WLEN (WDEN) rises, and
+    how long after WLEN (WDEN) falls A_Q (D_Q) can next change."""
+    edges = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 5 or fields[2] not in ("min", "max") or fields[3] not in ("rise", "fall"):
+            raise ReportError(f"unread line in the race report: {line}")
+        try:
+            edges[tuple(fields[:4])] = float(fields[4])
+        except ValueError:
+            raise ReportError(f"unread line in the race report: {line}") from None
+    margins = {}
+    corners = sorted({key[0] for key in edges})
+    if not corners:
+        raise ReportError("the race report is empty")
+    for corner in corners:
+        def arrivals(prefix, delay):
+            found = {(port, edge): value for (c, port, d, edge), value in edges.items()
+                     if c == corner and d == delay and port.startswith(prefix + "[")}
+            if len(found) != 2 * dict(widths)[prefix]:
+                raise ReportError(f"the race report lacks bits of {prefix} {delay} at {corner}")
+            return list(found.values())
+
+        for enable, register, name in (("wlen", "a_q", "address"), ("wden", "d_q", "data")):
+            try:
+                rise = edges[(corner, enable, "min", "rise")]
+                fall = edges[(corner, enable, "max", "fall")]
+            except KeyError:
+                raise ReportError(f"the race report lacks {enable} at {corner}") from None
+            if not 0 < rise < period_ns / 2 < fall < period_ns:
+                raise ReportError(f"{enable} edges at {corner} are not in their phases: {rise}, {fall}")
+            margins[f"race_{name}_setup_{corner}_ns"] = rise - max(arrivals(register, "max"))
+            margins[f"race_{name}_hold_{corner}_ns"] = period_ns + min(arrivals(register, "min")) - fall
+    return margins
+
+
 def leakage_nw(text):
     """Total leakage of a report_power report, in nW."""
     for line in text.splitlines():
@@ -160,7 +201,10 @@ def figures(work, reports):
         for delay, name in (("max", "setup"), ("min", "hold")):
             text = (reports / f"timing_{corner}_{delay}.rpt").read_text()
             values[f"{name}_slack_{corner}_ns"] = worst_slack(text, corner, delay)
-    values["derate_pct"] = derate_percent((reports / "derate.rpt").read_text())[0]
+    # Arrivals come with 1 fs resolution, so the percentage is good to about 1e-4
+    # and is printed to 0.01.
+    values["derate_pct"] = round(derate_percent((reports / "derate.rpt").read_text())[0], 2)
+    values.update(race_margins((reports / "race.rpt").read_text(), PERIOD_NS))
     for corner in LEAKAGE_CORNERS:
         values[f"seq_leak_{corner}_nw"] = leakage_nw((reports / f"leakage_{corner}.rpt").read_text())
     return values

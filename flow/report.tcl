@@ -53,6 +53,35 @@ foreach {side corner delay} {late slow max early fast min} {
 }
 close $stream
 
+# OUTPUT EDGES FOR THE ADDRESS RACE
+# WLEN and WDEN from CLK through the gates, A_Q and D_Q from their flops, each
+# at its earliest and latest, in ns from the rising edge at 0.
+set stream [open $reports/race.rpt w]
+foreach corner {slow fast} {
+  set ports {wlen wden}
+  foreach port [get_ports {a_q[*] d_q[*]}] {
+    lappend ports [get_full_name $port]
+  }
+  foreach port $ports {
+    if {$port eq "wlen" || $port eq "wden"} {
+      set from [list -from [get_ports clk]]
+    } else {
+      set from {}
+    }
+    foreach delay {min max} {
+      foreach edge {rise fall} {
+        set paths [find_timing_paths -unconstrained {*}$from -${edge}_to [get_ports $port] \
+          -path_delay $delay -corner $corner]
+        if {[llength $paths] == 0} {
+          error "no $edge path to $port at $corner"
+        }
+        puts $stream "$corner $port $delay $edge [path_arrival [lindex $paths 0]]"
+      }
+    }
+  }
+}
+close $stream
+
 # LEAKAGE IN RESET
 # No clock and every input low, which holds RST_N low.
 delete_clock [get_clocks clk]

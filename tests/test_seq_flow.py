@@ -139,3 +139,56 @@ def test_leakage_without_total_fails():
 def test_leakage_garbled_total_fails():
     with pytest.raises(seq_flow.ReportError):
         seq_flow.leakage_nw("Total 0.0 0.0\n")
+
+
+# ADDRESS RACE
+
+RACE = (CASES / "seq_flow_race.rpt").read_text()
+TWO_BITS = (("a_q", 2), ("d_q", 2))
+
+
+def test_race_margins_known_answer():
+    margins = seq_flow.race_margins(RACE, 20.0, TWO_BITS)
+    assert margins["race_address_setup_slow_ns"] == pytest.approx(1.341563 - 0.990561)
+    assert margins["race_address_hold_slow_ns"] == pytest.approx(20 + 0.848885 - 11.439430)
+    assert margins["race_data_setup_slow_ns"] == pytest.approx(1.339743 - 1.100318)
+    assert margins["race_data_hold_slow_ns"] == pytest.approx(20 + 0.857926 - 11.440409)
+
+
+def test_race_takes_the_latest_register_in_either_order():
+    lines = RACE.splitlines()
+    reordered_text = "\n".join(reversed(lines)) + "\n"
+    assert seq_flow.race_margins(reordered_text, 20.0, TWO_BITS) == seq_flow.race_margins(RACE, 20.0, TWO_BITS)
+
+
+def test_race_enable_before_the_address_is_negative():
+    text = RACE.replace("slow wlen min rise 1.341563", "slow wlen min rise 0.500000")
+    assert seq_flow.race_margins(text, 20.0, TWO_BITS)["race_address_setup_slow_ns"] < 0
+
+
+def test_race_fall_in_the_wrong_phase_fails():
+    text = RACE.replace("slow wlen max fall 11.439430", "slow wlen max fall 1.439430")
+    with pytest.raises(seq_flow.ReportError, match="phases"):
+        seq_flow.race_margins(text, 20.0, TWO_BITS)
+
+
+def test_race_without_enable_fails():
+    text = "\n".join(line for line in RACE.splitlines() if " wden " not in line)
+    with pytest.raises(seq_flow.ReportError, match="wden"):
+        seq_flow.race_margins(text, 20.0, TWO_BITS)
+
+
+def test_race_with_one_register_bit_fails():
+    text = "\n".join(line for line in RACE.splitlines() if "d_q[1]" not in line)
+    with pytest.raises(seq_flow.ReportError, match="d_q"):
+        seq_flow.race_margins(text, 20.0, TWO_BITS)
+
+
+def test_race_garbled_fails():
+    with pytest.raises(seq_flow.ReportError):
+        seq_flow.race_margins(RACE.replace("0.975122", "0.97x"), 20.0, TWO_BITS)
+
+
+def test_race_empty_fails():
+    with pytest.raises(seq_flow.ReportError):
+        seq_flow.race_margins("", 20.0, TWO_BITS)
