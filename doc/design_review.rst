@@ -74,8 +74,9 @@ in signoff/pending.
        write-to-read boundary.
      - serious
      - The sequencer holds its enables in latches transparent while CLK is low.
-     - pattern (every read follows a write of the word before it); the
-       clock-gating check of the flow is pending
+     - pattern (every read follows a write of the word before it); seq_flow
+       gating checks on the phase latches (Sequencer, "Flow"), which made the
+       flow repair a 0.4 ns hold miss that clock-tree synthesis had made
    * - R9
      - Reads with no output transition hide a slow or stuck output.
      - minor
@@ -92,7 +93,8 @@ in signoff/pending.
      - minor
      - Report the Liberty figure with its corner named and the sum of the
        sequencer's cells in kit SPICE.
-     - pending (synthesised sequencer)
+     - seq_flow figures seq_leak_slow_1p08V_125C_nw and the other two views
+       (Sequencer, "Flow"); the sum in kit SPICE at ff 85 C is pending
    * - R12
      - A cell-current spread from threshold mismatch alone misses about 4%.
      - minor
@@ -108,8 +110,10 @@ in signoff/pending.
      - addr_race bench (kit flip-flops and clock gate stand in for the sequencer,
        decoder loaded by 16 idle extracted columns, eight reads across 3 to 4,
        7 to 8, 15 to 0; project row stray_wordline, at most 100 mV at tt, ss and
-       ff). The margin
-       against the routed sequencer's delays is pending with the flow
+       ff). seq_flow's STA of the routed sequencer at its slow and fast Liberty
+       corners: WLEN rises at least 0.149 ns after the last A_Q bit and WDEN
+       0.142 ns after the last D_Q bit (Sequencer, "Address race"); the same
+       run in kit SPICE driving the decoder is pending
    * - S2
      - A code trimmed at one supply and temperature is kept over the whole range,
        where the split can fall below 90 mV.

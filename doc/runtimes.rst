@@ -317,6 +317,32 @@ of 18 ms (244 to 257 s of analysis against 107 s). At ss_1v08_m40 the deck took
 0.6168 mV, and at ff_1v32_85 5,687 iterations and 1,502 timepoints (1,211, 291)
 and 0.9127 mV, both from commit 248617b on the extracted column.
 
+Sequencer benches
+-----------------
+
+The three logic benches run no ngspice, so their cost is counted in CPU seconds
+of the processes that they start. Each was run alone at commit ab05f05.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time
+     - What takes it
+   * - seq_flow
+     - 119 s (78 s in the flow's own steps)
+     - global route 24 s and detailed route 41 s of the stock flow, the rest in
+       make, Yosys, the other steps and the sign-off STA
+   * - seq_reset
+     - 5.0 s
+     - the flow's synthesis and two Icarus runs of 1843 samples
+   * - seq_bench
+     - 0.8 s
+     - two cocotb tests, 29.6 us of simulated time
+
+The flow's steps are about 100 cells on one thread (NUM_CORES=1). Its
+``minutes`` of 20 is ten times the run alone.
+
 CPU time of a sign-off run
 --------------------------
 

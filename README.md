@@ -96,13 +96,16 @@ has settled.
 
 The project needs the `signoff` command of this machine, ngspice 45 with
 Verilator for `ngspice vlnggen`, xschem, Magic, a Python with the klayout module
-in `PYTHON_EXE` (for layout/rules.py and its tests), and the IHP SG13G2 kit under
-`PDK_ROOT` (default /opt/pdk).
+in `PYTHON_EXE` (for layout/rules.py and its tests), the IHP SG13G2 kit under
+`PDK_ROOT` (default /opt/pdk), Icarus Verilog 13 with cocotb 2.1 from PyPI for the
+sequencer's benches, and OpenROAD-flow-scripts in `FLOW_HOME` (default
+/opt/orfs/flow) for its flow.
 
 ```
 make        # builds everything and runs the whole macro through its pattern at tt
 make test   # builds, runs the Python tests and signoff run on every configuration
 make split-sweep crossings split-mismatch   # read-bench sweeps, recorded in doc/sweeps.rst
+make seq-bench seq-reset seq-flow           # the sequencer's benches and flow, doc/sequencer.rst
 ```
 
 `make test` is what `.ci/run` calls. It prints signoff/pending, the list of rows
@@ -116,7 +119,8 @@ everything that failed is on the pending list.
 |---|---|
 | cells/ | xschem schematics and symbols of the leaf cells, with the reason for each size beside its device |
 | spice/ | column, array, row decoder and analog core as SPICE subcircuits |
-| rtl/ | the sequencer and its d_cosim wrapper |
+| rtl/ | the sequencer, its d_cosim wrapper and the behavioural model of the macro for integrators |
+| flow/ | configuration, constraints and timing scripts of the sequencer's OpenROAD flow |
 | benches/ | ngspice decks and the Python that reads their output |
 | model/ | bitcell sizing from the read-upset and write equations |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
