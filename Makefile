@@ -55,6 +55,26 @@ seq-reset:
 seq-flow:
 	$(PYTHON) benches/seq_flow.py
 
+# ADDRESS RACE WITH THE ROUTED SEQUENCER
+# The flow's routed netlist in kit cells drives the decoder and 16 extracted
+# columns at the slow and fast corners, one ngspice process each, side by side.
+# signoff sim needs the bench in a configuration, so one is written beside the
+# runs from signoff/gomra.toml.
+ROUTED := build/addr_race_routed
+ROUTED_CORNERS := ss_1v08_m40 ff_1v32_85
+
+.PHONY: addr-race-routed
+
+addr-race-routed: netlists
+	$(PYTHON) benches/seq_flow.py --work $(CURDIR)/build/seq_flow
+	$(PYTHON) benches/routed_seq.py build/seq_flow/results/ihp-sg13g2/gomra_seq/base $(ROUTED)/gomra_seq_routed.sp
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "addr_race_routed"\ndeck = "benches/addr_race_routed.sp"\npost = "python3 benches/race_post.py"\nminutes = 60\n'; } >$(ROUTED)/race.toml
+	rm -rf $(ROUTED_CORNERS:%=$(ROUTED)/%)
+	for corner in $(ROUTED_CORNERS); do \
+	  signoff sim $(ROUTED)/race.toml addr_race_routed --corner $$corner --out $(ROUTED)/$$corner >$(ROUTED)/$$corner.log 2>&1 & \
+	done; wait
+	grep -h "addr_race_routed" $(ROUTED_CORNERS:%=$(ROUTED)/%.log)
+
 include layout/layout.mk
 include benches/sweeps.mk
 
