@@ -19,8 +19,8 @@ vseq VDDSEQ 0 {vdd}
 * 2 ns after each edge.
 vclk CLK_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 rclk CLK_src CLK 1k
-vrstn RST_N_src 0 pwl(0 0 15n 0 15.1n {vdd})
-rrstn RST_N_src RST_N 1k
+vseqrst SEQ_RST_N_src 0 pwl(0 0 15n 0 15.1n {vdd})
+rseqrst SEQ_RST_N_src SEQ_RST_N 1k
 ven EN_src 0 pwl(0 0 32n 0 32.1n {vdd})
 ren EN_src EN 1k
 vwe WE_src 0 pwl(0 0 52n 0 52.1n {vdd} 72n {vdd} 72.1n 0 92n 0 92.1n {vdd} 112n {vdd} 112.1n 0
@@ -43,7 +43,7 @@ vdin DIN_src 0 pwl(0 0 52n 0 52.1n {vdd} 92n {vdd} 92.1n 0 132n 0 132.1n {vdd} 1
 rdin DIN_src DIN 1k
 
 * ROUTED SEQUENCER
-xseq CLK RST_N EN WE ADDR3 ADDR2 ADDR1 ADDR0
+xseq CLK SEQ_RST_N EN WE ADDR3 ADDR2 ADDR1 ADDR0
 + DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN
 + A3 A2 A1 A0 DQ15 DQ14 DQ13 DQ12 DQ11 DQ10 DQ9 DQ8 DQ7 DQ6 DQ5 DQ4 DQ3 DQ2 DQ1 DQ0
 + PCH_N WLEN WDEN SEN VDDSEQ 0 gomra_seq_routed
