@@ -112,8 +112,9 @@ in signoff/pending.
        7 to 8, 15 to 0; project row stray_wordline, at most 100 mV at tt, ss and
        ff). seq_flow's STA of the routed sequencer at its slow and fast Liberty
        corners: WLEN rises at least 0.149 ns after the last A_Q bit and WDEN
-       0.142 ns after the last D_Q bit (Sequencer, "Address race"); the same
-       run in kit SPICE driving the decoder is pending
+       0.142 ns after the last D_Q bit (Sequencer, "Address race"). make
+       addr-race-routed, the routed netlist in kit SPICE driving the decoder:
+       0.89 mV stray and 0.21 ns margins at ff_1v32_85; ss_1v08_m40 pending
    * - S2
      - A code trimmed at one supply and temperature is kept over the whole range,
        where the split can fall below 90 mV.

@@ -343,6 +343,12 @@ of the processes that they start. Each was run alone at commit ab05f05.
 The flow's steps are about 100 cells on one thread (NUM_CORES=1). Its
 ``minutes`` of 20 is ten times the run alone.
 
+``make addr-race-routed`` is not part of sign-off. At ff_1v32_85 it took 15,359
+iterations and 4,121 timepoints (3,021 accepted, 1,100 rejected) in 594 s of
+analysis, beside its ss_1v08_m40 run and three runs of another sweep, from
+commit f9fd241 on the extracted column. The routed sequencer adds about 190
+kit cells to the load of the addr_race bench and runs 210 ns in place of 170 ns.
+
 CPU time of a sign-off run
 --------------------------
 

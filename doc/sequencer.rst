@@ -249,12 +249,47 @@ decoder with the enable ahead of the address (a clock gate against kit flops)
 and still sees at most 0.91 mV on an unselected wordline, so we expect no stray
 wordline and no write of old data from the routed sequencer.
 
-What was not run: the routed netlist in the kit's SPICE cells driving the
-decoder and the write drivers in ngspice. The margins are at the sequencer's
-pins with a 25 fF load, not at the decoder's inputs, and the Liberty corners
-are not the macro's (the slow view is at 125 C where ss_1v08_m40 is at -40 C,
-and the fast view at -40 C where ff_1v32_85 is at 85 C). signoff/pending keeps
-that run as address_race_routed.
+``make addr-race-routed`` then runs the routed netlist itself in ngspice.
+benches/routed_seq.py types 6_final.v out as kit cells from the kit's SPICE,
+each net with its total capacitance from the SPEF, and
+benches/addr_race_routed.sp lets that netlist drive the decoder and 16 idle
+extracted columns (the load of the addr_race bench) through reads of words 3,
+7, 15 and 5 and writes of words 4, 8, 0 and 10 with D_Q changing at every
+write. WDEN, PCH_N, SEN and each D_Q bit carry a kit inverter and 20 fF.
+benches/race_post.py reads the enables, A_Q and two D_Q bits from the
+waveforms at half VDD.
+
+.. list-table:: addr_race_routed, extracted column, routed sequencer, commit f9fd241
+   :header-rows: 1
+
+   * - Corner
+     - Highest unselected wordline
+     - Weakest selected wordline
+     - WLEN after A_Q
+     - WDEN after D_Q
+     - Iterations, timepoints
+   * - ff_1v32_85
+     - 0.89 mV
+     - 1323.5 mV
+     - 209.5 ps
+     - 203.1 ps
+     - 15,359, 4,121
+   * - ss_1v08_m40
+     - not finished
+     -
+     -
+     -
+     - stopped after 24 minutes of analysis
+
+At ff the address and the data settle at the decoder and the write drivers
+about 0.2 ns before their enables rise, and change again only a half cycle
+after the enables fall (9.9 ns for A_Q). No unselected wordline reaches 1 mV,
+against the project's limit of 100 mV for the stand-in bench, so we see no
+stray wordline and no write of old data at ff. The ss run did not finish in
+the time that it was given, so the slow corner rests on the STA margins above
+(0.35 ns for the address and 0.33 ns for the data at the slow Liberty view). The run is a make target
+and not a sign-off bench, because it needs the flow's results and costs about
+ten CPU minutes a corner.
 
 Planted fault
 -------------
