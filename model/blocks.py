@@ -668,8 +668,13 @@ def parallel_copy(netlist_text, name, count):
 
 # SENSE-ENABLE WINDOW
 CHAIN_START = 0.2e-9
-CHAIN_STOP = 2.8e-9           # past SAE at every code and point
+CHAIN_STOP = 2.2e-9           # past SAE at code 0 at the slowest point
+LINE_STOP_STEP = 0.6          # stop of the delay line alone, in code-0 windows per code
+LINE_STOP_MARGIN = 0.8e-9
 CHAIN_STEP = 20e-12
+IREF_STEP = 0.02              # relative IREF step for the window's slope against ramp current
+TRIP_STEP_V = 0.01            # trip inverter input step for the window's slope against trip level
+SENSITIVITY_CODES = (0, CODES - 1)
 
 
 def heaviest_word(netlist_text):
@@ -698,8 +703,24 @@ def mismatch_header(header, seed):
     return "\n".join(lines) + "\n"
 
 
+def shifted_dline(netlist_text):
+    """gomra_dline_shifted: the delay line whose trip inverter sees X plus tripshift,
+    through a source in series with its gates."""
+    head, body = subckt_lines(netlist_text, "gomra_dline")
+    words = head.split()
+    trip = {d["name"] for d in ramp_devices(netlist_text) if d["nodes"][1].upper() == "X"}
+    lines = [" ".join([words[0], "gomra_dline_shifted"] + words[2:] + ["tripshift=0"])]
+    for line in body:
+        fields = line.split()
+        if fields and fields[0] in trip:
+            fields[2] = "XSHIFTED"
+            line = " ".join(fields)
+        lines.append(line)
+    return lines + ["vtripshift XSHIFTED X {tripshift}", ".ends"]
+
+
 def chain_deck(header, netlist_path, netlist_text, pdk_root, codes, word, decoder, column_load, name,
-               nodesets=()):
+               nodesets=(), stops=None, probes=(), extra_runs=()):
     """The sense-enable path through one access for each code, from its operating
     point: PCH_N, SEN and WLEN rise together from the sequencer's kit buffers at
     CHAIN_START, as at a read clock edge, with precharge on, every wordline low,
@@ -711,7 +732,12 @@ def chain_deck(header, netlist_path, netlist_text, pdk_root, codes, word, decode
     With column_load the wordlines, SAE, PCHB, WDE and DOUT carry 16 drawn columns
     (one extracted column with every device at m=16, as all 16 see the same
     voltages); without it, the selected wordline carries 16 bitcells and the
-    extracted wire, and SAE 16 sense amplifiers and output latches and the wire."""
+    extracted wire, and SAE 16 sense amplifiers and output latches and the wire.
+
+    extra_runs are (label, code, {'iref': scale, 'tripshift': volts}) for the
+    delay line's sensitivities: IREF scaled, or the trip inverter's input moved
+    above X by a source in series with its gates. Without them the delay line is
+    the netlist's own."""
     wire = net_capacitance(netlist_text, "gomra_column", [f"WL{word}", "SAE", "PCHB", "WDE"])
     core = core_wire_loads(["WLCUT", "CUT"])
     access = f"pwl(0 0 {CHAIN_START:.4g} 0 {CHAIN_START + EDGE_S:.4g} {{vdd}})"
@@ -727,12 +753,14 @@ def chain_deck(header, netlist_path, netlist_text, pdk_root, codes, word, decode
         lines += parallel_copy(netlist_text, "gomra_senseamp", COLUMNS)
         lines += parallel_copy(netlist_text, "gomra_outlatch", COLUMNS)
         lines += parallel_copy(netlist_text, "gomra_bitcell", COLUMNS // 2)
-    lines += [".param trim0=0 trim1=0 trim2=0", OPTIONS, "",
+    if extra_runs:
+        lines += shifted_dline(netlist_text)
+    lines += [".param trim0=0 trim1=0 trim2=0 irefscale=1 tripshift=0", OPTIONS, "",
               "* SUPPLIES",
               "vdd VDD 0 {vdd}",
               "vseq VDDSEQ 0 {vdd}",
               "vload VDDLOAD 0 {vdd}",
-              f"iiref VDD IREF {IREF_AMPS:g}",
+              f"iiref VDD IREF {{{IREF_AMPS:g}*irefscale}}",
               f"riref VDD IREF {IREF_SHUNT_OHMS:g}",
               "",
               "* SEQUENCER OUTPUTS AND PINS"]
@@ -754,7 +782,8 @@ def chain_deck(header, netlist_path, netlist_text, pdk_root, codes, word, decode
         lines.append(f"xdec A0 A1 A2 A3 WLEN WLCUT ENA {wls} VDD 0 gomra_decoder_ena")
     lines += ["xdwl ENA DWL VDD 0 gomra_dummywl",
               "xctl PCH_N DWL SAE CUT WDEN RST_N PCHB WDE WLCUT VDD 0 gomra_ctrl",
-              "xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE CUT VDD 0 gomra_dline",
+              "xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE CUT VDD 0 "
+              + ("gomra_dline_shifted tripshift={tripshift}" if extra_runs else "gomra_dline"),
               "", "* LOADS"]
     if column_load:
         pins = column_pins(netlist_text)
@@ -784,13 +813,15 @@ def chain_deck(header, netlist_path, netlist_text, pdk_root, codes, word, decode
                   f"cwde WDE 0 {COLUMNS * wire['WDE']:.6g}"]
     lines += [f"cwlcut WLCUT 0 {core['WLCUT']:.6g}", f"ccut CUT 0 {core['CUT']:.6g}"]
     lines += list(nodesets)
-    saved = (f"v(wl{word}) " if decoder else "") + "v(dwl) v(sae)"
+    saved = (f"v(wl{word}) " if decoder else "") + "v(dwl) v(sae)" + "".join(f" v({p})" for p in probes)
     lines += ["", ".control", f"save {saved}", "set wr_singlescale", "set wr_vecnames"]
-    for code in codes:
-        lines += [f"alterparam trim0={code & 1}", f"alterparam trim1={(code >> 1) & 1}",
-                  f"alterparam trim2={(code >> 2) & 1}", "reset",
-                  f"tran {CHAIN_STEP:.3g} {CHAIN_STOP:.4g}", f"wrdata {name}{code}.dat {saved}", "rusage totiter",
-                  "destroy all"]
+    runs = [(code, code, {}) for code in codes] + list(extra_runs)
+    for label, code, changes in runs:
+        settings = {"trim0": code & 1, "trim1": (code >> 1) & 1, "trim2": (code >> 2) & 1,
+                    "irefscale": changes.get("iref", 1), "tripshift": changes.get("tripshift", 0)}
+        lines += [f"alterparam {key}={value:.6g}" for key, value in settings.items()]
+        lines += ["reset", f"tran {CHAIN_STEP:.3g} {(stops or {}).get(label, CHAIN_STOP):.4g}",
+                  f"wrdata {name}{label}.dat {saved}", "rusage totiter", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -820,7 +851,7 @@ def chain_edges(folder, name, vdd, codes, word, decoder):
         time = column(table, "time")
         found = []
         for net in ((f"wl{word}",) if decoder else ()) + ("dwl", "sae"):
-            t = post.crossing(time, column(table, net), half, "rise", CHAIN_START, CHAIN_STOP)
+            t = post.crossing(time, column(table, net), half, "rise", CHAIN_START, time[-1])
             if t is None:
                 raise BlockError(f"{path}: {net.upper()} does not rise")
             found.append(t)
@@ -841,13 +872,32 @@ def window_params(header, netlist_path, netlist_text, vdd, folder, pdk_root):
     used += iterations(run_deck(full, folder, "path"))
     table, t_wl, t_dwl, t_sae = chain_edges(folder, "path", vdd, [0], word, True)[0]
 
-    line = chain_deck(header, netlist_path, netlist_text, pdk_root, range(CODES), word, False, False, "line")
-    nodesets, op_used = operating_nodesets(line, folder, "line_op")
+    extra = [(f"iref{code}", code, {"iref": 1 + IREF_STEP}) for code in SENSITIVITY_CODES]
+    extra += [(f"trip{code}", code, {"tripshift": TRIP_STEP_V}) for code in SENSITIVITY_CODES]
     line = chain_deck(header, netlist_path, netlist_text, pdk_root, range(CODES), word, False, False, "line",
-                      nodesets)
+                      extra_runs=extra)
+    nodesets, op_used = operating_nodesets(line, folder, "line_op")
+    # Each run ends soon after SAE, so a step of 0.6 code-0 windows per code covers the window
+    code0 = t_sae - t_wl
+    stops = {}
+    for label, code in [(c, c) for c in range(CODES)] + [(label, code) for label, code, _ in extra]:
+        stops[label] = CHAIN_START + LINE_STOP_MARGIN + code0 * (1 + LINE_STOP_STEP * code)
+    line = chain_deck(header, netlist_path, netlist_text, pdk_root, range(CODES), word, False, False, "line",
+                      nodesets, stops, extra_runs=extra)
     used += op_used + iterations(run_deck(line, folder, "line"))
-    delays = {code: t_s - t_d for code, (_, _, t_d, t_s) in
-              chain_edges(folder, "line", vdd, range(CODES), word, False).items()}
+    labels = list(range(CODES)) + [label for label, _, _ in extra]
+    delays = {label: t_s - t_d for label, (_, _, t_d, t_s) in
+              chain_edges(folder, "line", vdd, labels, word, False).items()}
+
+    # Window against the ramp current and the trip level, linear between the codes
+    per_current = {c: (delays[f"iref{c}"] - delays[c]) / math.log1p(IREF_STEP) for c in SENSITIVITY_CODES}
+    per_level = {c: -(delays[f"trip{c}"] - delays[c]) / TRIP_STEP_V for c in SENSITIVITY_CODES}
+    low, high = SENSITIVITY_CODES
+    ramp = []
+    for code in range(CODES):
+        share = (code - low) / (high - low)
+        ramp.append({"per_current": per_current[low] + share * (per_current[high] - per_current[low]),
+                     "per_level": per_level[low] + share * (per_level[high] - per_level[low])})
     windows = [(t_sae - t_wl) + delays[code] - delays[0] for code in range(CODES)]
     if any(later <= earlier for earlier, later in zip(windows, windows[1:])):
         raise BlockError("the window does not grow with the code")
@@ -856,13 +906,154 @@ def window_params(header, netlist_path, netlist_text, vdd, folder, pdk_root):
     wl = np.array(column(table, f"wl{word}"))
     sae = np.array(column(table, "sae"))
     keep = time <= t_sae
-    wordline = (np.append(time[keep] - t_wl, CHAIN_STOP), np.append(wl[keep], value_at(list(time), list(wl), t_sae)))
-    return {"windows": windows, "wl_dwl": t_dwl - t_wl, "wordline": wordline,
-            "sense_enable": (time - t_sae, sae), "word": word, "iterations": used}
+    wordline = (np.append(time[keep] - t_wl, 1.0), np.append(wl[keep], value_at(list(time), list(wl), t_sae)))
+    return {"windows": windows, "wl_dwl": t_dwl - t_wl, "wl_at": t_wl, "wordline": wordline,
+            "sense_enable": (time - t_sae, sae), "word": word, "ramp": ramp, "iterations": used}
+
+
+# WINDOW SPREAD
+RAMP_PROBE_V = 0.002
+TRIP_SWEEP_STEP = 0.002
+SKEW_SEEDS = range(1, 11)
+SKEW_MARGIN = 0.1e-9
+
+
+def ramp_devices(netlist_text):
+    """Devices of the delay line that set the ramp: the mirror (gate on IREF) and
+    the trip inverter (gate on X)."""
+    chosen = [d for d in mos_devices(netlist_text, "gomra_dline") if d["nodes"][1].upper() in ("IREF", "X")]
+    if not any(d["nodes"][1].upper() == "IREF" for d in chosen) or not any(d["nodes"][1].upper() == "X" for d in chosen):
+        raise BlockError("gomra_dline has no mirror on IREF or no trip inverter on X")
+    return chosen
+
+
+def dline_copies(header, netlist_path, netlist_text, models, variants, tail):
+    lines = [f"GOMRA model block: delay-line ramp sensitivity", header.rstrip(), f".include {netlist_path}"]
+    lines += mismatch_subckts(models) + [OPTIONS, "vdd VDD 0 {vdd}", "vdwl DWL 0 {vdd}", "vsen SEN 0 0",
+                                         "vrst RST_N 0 {vdd}", "vtrim TRIM 0 0", "vxs XS 0 {vdd}"]
+    dline = subckt_lines(netlist_text, "gomra_dline")
+    for k, (device, term, size) in enumerate(variants):
+        name = f"line{k}"
+        if device is None:
+            head = dline[0].split()
+            lines += [" ".join(head[:1] + [name] + head[2:])] + dline[1] + [".ends"]
+        else:
+            lines += perturbed(dline, name, device, term, size)
+        lines += [f"iref{k} VDD IREF{k} {IREF_AMPS:g}", f"rref{k} VDD IREF{k} {IREF_SHUNT_OHMS:g}",
+                  f"x{k} IREF{k} DWL SEN TRIM TRIM TRIM RST_N SAE{k} CUT{k} VDD 0 {name}",
+                  f"vx{k} XS x{k}.x 0"]
+    return lines + tail
+
+
+def ramp_sensitivity(header, netlist_path, netlist_text, vdd, folder):
+    """First-order change of the ramp current and of the trip level for one sigma
+    of each mismatch term of each ramp device, from operating points with X held
+    by a bench source. Returns {'names', 'current' (relative change at the middle
+    of the ramp), 'trip' (volts of trip level, up when the trip comes earlier)}."""
+    models = models_folder(header)
+    coefficients = mismatch_coefficients(models)
+
+    # Trip level of the nominal line: X where LINE crosses VDD/2
+    low, high = vdd / 4, vdd
+    deck = dline_copies(header, netlist_path, netlist_text, models, [(None, None, 0.0)], [
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"dc vxs {low:.6g} {high:.6g} {TRIP_SWEEP_STEP:g}", "wrdata trip.dat v(x0.line) i(vx0)",
+        "rusage totiter", "quit", ".endc", ".end"])
+    used = iterations(run_deck("\n".join(deck) + "\n", folder, "trip"))
+    table = read_columns(pathlib.Path(folder) / "trip.dat")
+    sweep, line = column(table, "v-sweep"), column(table, "v(x0.line)")
+    trip = post.crossing(sweep, line, vdd / 2, "fall", low, high)
+    if trip is None:
+        raise BlockError("LINE does not cross VDD/2 as X rises")
+    middle = (vdd + trip) / 2
+
+    variants = [(None, None, 0.0)]
+    names = []
+    for device in ramp_devices(netlist_text):
+        w, l = device_size(device)
+        kind = "nmos" if device["model"].endswith("nmos") else "pmos"
+        for term in MISMATCH_TERMS:
+            variants.append((device["name"], term, sigma_of(term, kind, w, l, coefficients)))
+            names.append(f"{device['name']}.{term}")
+    count = len(variants)
+    currents = " ".join(f"i(vx{k})" for k in range(count))
+    lines_out = " ".join(f"v(x{k}.line)" for k in range(count))
+    tail = [".control", "set wr_vecnames",
+            f"alter vxs dc={middle:.6g}", "op", f"wrdata ramp_current.dat {currents}", "rusage totiter",
+            f"alter vxs dc={trip:.6g}", "op", f"wrdata ramp_trip.dat {lines_out}", "rusage totiter",
+            f"alter vxs dc={trip + RAMP_PROBE_V:.6g}", "op", f"wrdata ramp_gain.dat {lines_out}", "rusage totiter",
+            "quit", ".endc", ".end"]
+    log = run_deck("\n".join(dline_copies(header, netlist_path, netlist_text, models, variants, tail)) + "\n",
+                   folder, "ramp")
+    used += last_iterations(log)
+    current = read_columns(pathlib.Path(folder) / "ramp_current.dat")
+    at_trip = read_columns(pathlib.Path(folder) / "ramp_trip.dat")
+    above = read_columns(pathlib.Path(folder) / "ramp_gain.dat")
+    nominal_current = column(current, "i(vx0)")[0]
+    if nominal_current <= 0:
+        raise BlockError("the delay line draws no ramp current from X")
+    gain = (column(above, "v(x0.line)")[0] - column(at_trip, "v(x0.line)")[0]) / RAMP_PROBE_V
+    if gain >= 0:
+        raise BlockError("LINE does not fall as X rises at the trip")
+    relative, shift = [], []
+    for k in range(1, count):
+        relative.append(column(current, f"i(vx{k})")[0] / nominal_current - 1)
+        shift.append((column(at_trip, f"v(x{k}.line)")[0] - column(at_trip, "v(x0.line)")[0]) / -gain)
+    return {"names": names, "current": relative, "trip": shift, "trip_level": trip, "iterations": used}
+
+
+def last_iterations(log):
+    """Iterations of a deck whose analyses run without reset, so that the count adds up."""
+    counts = [int(float(line.partition("=")[2])) for line in log.splitlines()
+              if line.partition("=")[0].strip() == "Total iterations"]
+    if not counts:
+        raise BlockError("the log holds no iteration count")
+    return counts[-1]
+
+
+def ramp_sigma(sensitivity, ramp):
+    """Spread of the delay line's window at each code (seconds): each mismatch term
+    moves the ramp current and the trip level, and the window follows by its slopes
+    against both."""
+    sigma = []
+    for slopes in ramp:
+        moves = [slopes["per_current"] * current + slopes["per_level"] * level
+                 for current, level in zip(sensitivity["current"], sensitivity["trip"])]
+        sigma.append(math.sqrt(sum(m * m for m in moves)))
+    return sigma
+
+
+def skew_spread(header, netlist_path, netlist_text, window, folder, pdk_root, seeds=SKEW_SEEDS):
+    """Spread of the wordline to DWL delay under mismatch (seconds), from a
+    fixed-seed sample set of the decoder and dummy wordline with their loads, run
+    through the kit's mismatch library until DWL has risen."""
+    word = window["word"]
+    vdd = float(re.search(r"^\.param vdd=(\S+)", header, re.M)[1])
+    stop = {0: window["wl_at"] + window["wl_dwl"] + SKEW_MARGIN + max(0.0, -window["wl_dwl"])}
+    deck = chain_deck(header, netlist_path, netlist_text, pdk_root, [0], word, True, False, "skew")
+    nodesets, used = operating_nodesets(deck, folder, "skew_op")
+    skews = []
+    for seed in seeds:
+        deck = chain_deck(mismatch_header(header, seed), netlist_path, netlist_text, pdk_root, [0], word,
+                          True, False, f"skew{seed}_", nodesets, stop)
+        used += iterations(run_deck(deck, folder, f"skew{seed}"))
+        skews.append(dwl_skew(pathlib.Path(folder) / f"skew{seed}_0.dat", vdd, word))
+    return {"sigma": float(np.std(skews, ddof=1)), "skews": skews, "seeds": list(seeds), "iterations": used}
+
+
+def dwl_skew(path, vdd, word):
+    table = read_table(path)
+    time = column(table, "time")
+    edges = [post.crossing(time, column(table, net), vdd / 2, "rise", CHAIN_START, time[-1])
+             for net in (f"wl{word}", "dwl")]
+    if None in edges:
+        raise BlockError(f"{path}: the wordline or DWL does not rise")
+    return edges[1] - edges[0]
 
 
 def point_params(header_text, netlist_path, netlist_text, vdd, temp, folder, pdk_root=None):
-    """Every block figure of the model at one supply and temperature point."""
+    """Every block figure of the model at one supply and temperature point, but the
+    wordline to DWL spread (skew_spread), which is sampled at one point only."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     folder = pathlib.Path(folder)
     header = point_header(header_text, vdd, temp)
@@ -870,5 +1061,7 @@ def point_params(header_text, netlist_path, netlist_text, vdd, temp, folder, pdk
     iso = isolation_table(header, netlist_path, netlist_text, vdd, folder)
     caps = column_caps(header, netlist_path, netlist_text, iso, folder, pdk_root)
     window = window_params(header, netlist_path, netlist_text, vdd, folder, pdk_root)
-    return {"vdd": vdd, "temp": temp, "cell": cell, "isolation": iso, "caps": caps, **window,
-            "iterations": cell["iterations"] + iso["iterations"] + caps["iterations"] + window["iterations"]}
+    ramp = ramp_sensitivity(header, netlist_path, netlist_text, vdd, folder)
+    used = sum(part["iterations"] for part in (cell, iso, caps, window, ramp))
+    return {"vdd": vdd, "temp": temp, "header": header, "cell": cell, "isolation": iso, "caps": caps, **window,
+            "ramp_sigma": ramp_sigma(ramp, window["ramp"]), "ramp_terms": ramp, "iterations": used}

@@ -179,8 +179,13 @@ def point_figures(params, step=STEP_S):
     for side in ("bl", "blb"):
         for shift in (0.0, -SLOPE_SHIFT_S, SLOPE_SHIFT_S):
             cases += [(side, 0, shift, code) for code in range(codes)]
-    # One mismatch term at a time on the reading cell
-    for variant in range(1, variants):
+    # One mismatch term at a time on the reading cell; terms that move neither
+    # current by a part in 10^4 add nothing and are left out
+    scale = np.max(np.abs(raw["low"][0]))
+    active = [v for v in range(1, variants)
+              if max(np.max(np.abs(raw["low"][v] - raw["low"][0])),
+                     np.max(np.abs(raw["high"][v] - raw["high"][0]))) > 1e-4 * scale]
+    for variant in active:
         cases += [("worse", variant, 0.0, code) for code in range(codes)]
 
     def run(selected, worse=None):
@@ -210,7 +215,7 @@ def point_figures(params, step=STEP_S):
     if mismatched:
         so_terms, _ = run(mismatched, worse)
         base = np.array([result[(worse, 0.0, c)][0] for c in range(codes)])
-        deltas = so_terms.reshape(variants - 1, codes) - base
+        deltas = so_terms.reshape(len(active), codes) - base
         sigma_cell = np.sqrt(np.sum(deltas ** 2, axis=0))
     else:
         sigma_cell = np.zeros(codes)
@@ -240,22 +245,44 @@ def trimmed_code(points, target=TARGET_MV):
     return NO_CODE
 
 
+def window_sigmas(params_by_point, netlist_path, netlist_text, workdir, pdk_root=None):
+    """Window spread at every code of every point (seconds): the delay line's own
+    from its sensitivities at that point, and the wordline to DWL spread sampled
+    at the lowest supply and temperature of the points and scaled to the others by
+    the path delay from the access edge to the wordline."""
+    reference = min(params_by_point, key=lambda p: (p["vdd"], p["temp"]))
+    skew = blocks.skew_spread(reference["header"], netlist_path, netlist_text, reference,
+                              pathlib.Path(workdir) / "skew", pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    start = blocks.CHAIN_START
+    for params in params_by_point:
+        scale = (params["wl_at"] - start) / (reference["wl_at"] - start)
+        params["skew_sigma"] = skew["sigma"] * scale
+        params["window_sigma"] = [math.hypot(line, params["skew_sigma"]) for line in params["ramp_sigma"]]
+    return skew
+
+
 def model_code(header_text, netlist_path, workdir, points=POINTS):
     """The model's trimmed code for one process from block runs at each supply and
     temperature point. header_text is the corner's sign-off header (its .temp and
     vdd lines are replaced for each point), netlist_path the sign-off netlist.
-    Returns {'code': 0..7 or 8, 'points': [{'vdd', 'temp', 'weakest_mv', 'mean_mv', ...}]}.
-    A failed simulation or an unparsed output raises blocks.BlockError or ModelError."""
+    Returns {'code': 0..7 or 8, 'points': [{'vdd', 'temp', 'weakest_mv', 'mean_mv', ...}],
+    'iterations': Newton iterations of every block run}. A failed simulation or an
+    unparsed output raises blocks.BlockError or ModelError."""
     workdir = pathlib.Path(workdir)
     netlist_text = pathlib.Path(netlist_path).read_text()
-    results = []
+    every = []
     for vdd, temp in points:
         folder = workdir / f"{vdd:.2f}v_{temp:g}c".replace("-", "m")
-        params = blocks.point_params(header_text, netlist_path, netlist_text, vdd, temp, folder)
+        every.append(blocks.point_params(header_text, netlist_path, netlist_text, vdd, temp, folder))
+    skew = window_sigmas(every, netlist_path, netlist_text, workdir)
+    results = []
+    for params in every:
         figures = point_figures(params)
         figures["iterations"] = params["iterations"]
+        figures["skew_sigma_ps"] = params["skew_sigma"] * 1e12
         results.append(figures)
-    return {"code": trimmed_code(results), "points": results}
+    used = sum(p["iterations"] for p in every) + skew["iterations"]
+    return {"code": trimmed_code(results), "points": results, "iterations": used}
 
 
 # COMMAND LINE
