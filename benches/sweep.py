@@ -113,16 +113,11 @@ def deck_text(spec, options, netlists, pdk_root, deck=DECK):
     """The read deck with the header that signoff writes: kit sections of the corner,
     the seed and the configuration's options, temperature, supply and the cell
     netlists. The trim code goes last, because the last .param of a name wins."""
-    lines = deck.read_text().splitlines()
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise SweepError(f"{deck}: does not end with .end")
     models = f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/models"
     process = spec["process"]
     mos = f"mos_{process}_mismatch" if spec["mismatch"] else f"mos_{process}"
     diode = f"dio_{process}" if process in ("tt", "ss", "ff") else "dio_tt"
-    code = spec["code"]
     header = [
-        f"{lines[0]} ({process}, {spec['vdd']} V, {spec['temp']} C, seed {spec['seed']})",
         f".lib {models}/cornerMOSlv.lib {mos}",
         f".lib {models}/cornerMOShv.lib mos_{process}",
         f".lib {models}/cornerRES.lib res_{spec['res']}",
@@ -133,10 +128,24 @@ def deck_text(spec, options, netlists, pdk_root, deck=DECK):
         f".option seed={spec['seed']} {options}".rstrip(),
         f".temp {spec['temp']}",
         f".param vdd={spec['vdd']}",
-    ] + [f".include {n}" for n in netlists]
-    body = expand(lines[1:-1], pdk_root)
+    ]
+    note = f"({process}, {spec['vdd']} V, {spec['temp']} C, seed {spec['seed']})"
+    return assemble(note, header, netlists, pdk_root, spec["code"], deck)
+
+
+def assemble(note, header, netlists, pdk_root, code, deck=DECK, dropped=()):
+    """A bench deck under a given header and cell netlists at a trim code: its title
+    line with the note, the header lines, an .include of each netlist, its body with
+    the project's includes inlined less any .include of a path in dropped, and the
+    trim code last."""
+    lines = deck.read_text().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise SweepError(f"{deck}: does not end with .end")
+    body = [line for line in expand(lines[1:-1], pdk_root)
+            if not (line.split()[:1] == [".include"] and line.split()[1:] and line.split()[1] in dropped)]
     trim = f".param trim0={code & 1} trim1={(code >> 1) & 1} trim2={(code >> 2) & 1}"
-    return "\n".join(header + body + [trim, ".end"]) + "\n"
+    return "\n".join([f"{lines[0]} {note}"] + list(header) + [f".include {n}" for n in netlists]
+                     + body + [trim, ".end"]) + "\n"
 
 
 def expand(lines, pdk_root, depth=0):
@@ -174,27 +183,34 @@ def simulate(folder):
 
 
 def run_point(spec, folder, options, netlists, pdk_root):
+    text = deck_text(spec, options, netlists, pdk_root)
+    return {**spec, **run_read(spec["name"], text, folder, spec["vdd"], pdk_root)}
+
+
+def run_read(name, text, folder, vdd, pdk_root):
+    """One read-bench run of a deck in its own folder: its figures (macro_post's
+    read_figures) and its cost. A failed run or an unread figure fails."""
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("read.dat", "run.log"):
         (folder / stale).unlink(missing_ok=True)
-    (folder / "run.sp").write_text(deck_text(spec, options, netlists, pdk_root))
+    (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(spiceinit(pdk_root))
     status = simulate(folder)
     if status != 0:
-        raise SweepError(f"{spec['name']}: ngspice exited with {status}, see {folder / 'run.log'}")
+        raise SweepError(f"{name}: ngspice exited with {status}, see {folder / 'run.log'}")
     log = (folder / "run.log").read_text(errors="replace")
     for line in log.splitlines():
         if line.lstrip().lower().startswith("error") or "simulation interrupted" in line.lower():
-            raise SweepError(f"{spec['name']}: {line.strip()}, see {folder / 'run.log'}")
+            raise SweepError(f"{name}: {line.strip()}, see {folder / 'run.log'}")
     try:
         table = post.read_table(folder / "read.dat")
         reads = post.seconds(plan.read_cycles(plan.READ_PLAN))
-        figures, problem = post.read_figures(table, spec["vdd"], reads, range(plan.BITS))
+        figures, problem = post.read_figures(table, vdd, reads, range(plan.BITS))
     except post.MeasureError as error:
-        raise SweepError(f"{spec['name']}: {error}") from None
+        raise SweepError(f"{name}: {error}") from None
     if problem:
-        raise SweepError(f"{spec['name']}: {problem}")
-    return {**spec, **figures, **run_cost(log)}
+        raise SweepError(f"{name}: {problem}")
+    return {**figures, **run_cost(log)}
 
 
 def run_cost(log):
