@@ -592,27 +592,35 @@ def column_caps(header, netlist_path, netlist_text, isolation, folder, pdk_root)
         if figures[side][0] <= 0:
             raise BlockError(f"column probe on {side}: the bitline does not fall")
 
-    current = COLUMN_PROBE_AMPS
+    caps = solve_caps(probes, COLUMN_PROBE_AMPS)
+    caps["iterations"] = used
+    return caps
+
+
+def solve_caps(probes, current):
+    """C_B, C_S of each side and C_X from the probe figures {probed side: {side:
+    (fall rate, sense-node lag, isolation conductance)}} (see column_caps)."""
     caps = {}
     rows, rhs = [], []
+    index = {"bl": 0, "blb": 1}
     for probed, other in (("bl", "blb"), ("blb", "bl")):
         s1, d1, g1 = probes[probed][probed]
         s2, d2, g2 = probes[probed][other]
         caps[probed] = (current - g1 * d1) / s1
-        # unknowns: C_S(bl), C_S(blb), C_X
-        index = {"bl": 0, "blb": 1}
+        # unknowns: C_S of BL, C_S of BLB, C_X
         row = [0.0, 0.0, s1 - s2]
         row[index[probed]] = s1
-        rows.append(row), rhs.append(g1 * d1)
+        rows.append(row)
+        rhs.append(g1 * d1)
         row = [0.0, 0.0, s2 - s1]
         row[index[other]] = s2
-        rows.append(row), rhs.append(g2 * d2)
+        rows.append(row)
+        rhs.append(g2 * d2)
     solution, *_ = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)
     caps["so_bl"], caps["so_blb"], caps["so_x"] = (float(v) for v in solution)
     if min(caps.values()) <= 0:
         raise BlockError(f"column probes give a capacitance of zero or less: {caps}")
     caps["residual"] = float(np.max(np.abs(np.array(rows) @ solution - np.array(rhs))) / current)
-    caps["iterations"] = used
     return caps
 
 
@@ -1065,3 +1073,147 @@ def point_params(header_text, netlist_path, netlist_text, vdd, temp, folder, pdk
     used = sum(part["iterations"] for part in (cell, iso, caps, window, ramp))
     return {"vdd": vdd, "temp": temp, "header": header, "cell": cell, "isolation": iso, "caps": caps, **window,
             "ramp_sigma": ramp_sigma(ramp, window["ramp"]), "ramp_terms": ramp, "iterations": used}
+
+
+# SENSE AMPLIFIER
+OFFSET_TERM_SHARE = 0.01      # each term is moved by a hundredth of its sigma, so the latch stays linear
+OFFSET_INPUT_V = 1e-4         # reference input split
+OFFSET_READ_V = 0.01          # latch split at which the copies are compared
+OFFSET_LINEARITY = 0.1        # twice the input must give twice the latch split within this share
+SA_RELEASE = 0.3e-9
+SA_SPLIT = (0.5e-9, 1.0e-9)
+SA_ENABLE = 1.1e-9
+SA_STOP = 2.0e-9
+
+
+def amplifier_deck(header, netlist_path, netlist_text, models, variants, caps, inputs):
+    """Copies of the sense amplifier with its output latch (the next stage) and the
+    drawn column's bitline capacitance, each with its own bitlines. Precharge is
+    released at 0.3 ns, a bench current pulse builds the input split from 0.5 to
+    1.0 ns, and SAE rises at 1.1 ns with a 100 ps edge through 1 kOhm, as in the
+    sense-amplifier offset bench."""
+    amplifier = subckt_lines(netlist_text, "gomra_senseamp")
+    # The header's gear integration at its tight tolerance: the latch's regeneration
+    # under trapezoidal integration at 2e-3 understates the offset by about a third
+    lines = ["GOMRA model block: sense-amplifier offset sensitivities", header.rstrip(),
+             f".include {netlist_path}"] + mismatch_subckts(models) + [
+        "vdd VDD 0 {vdd}",
+        f"vpchb PCHB_src 0 pwl(0 0 {SA_RELEASE:.4g} 0 {SA_RELEASE + EDGE_S:.4g} {{vdd}})",
+        f"vsae SAE_src 0 pwl(0 0 {SA_ENABLE:.4g} 0 {SA_ENABLE + EDGE_S:.4g} {{vdd}})",
+        "vrst RST_src 0 {vdd}"]
+    pulse_width = SA_SPLIT[1] - SA_SPLIT[0]
+    for k, (device, term, size) in enumerate(variants):
+        name = f"amp{k}"
+        if device is None:
+            head = amplifier[0].split()
+            lines += [" ".join(head[:1] + [name] + head[2:])] + amplifier[1] + [".ends"]
+        else:
+            lines += perturbed(amplifier, name, device, term, size)
+        split = inputs[k]
+        # The pulse draws the split from one bitline: its charge over the line's capacitance
+        amps = abs(split) * (caps["bl"] if caps else 30e-15) / pulse_width
+        line = "BL" if split > 0 else "BLB"
+        if caps is None:
+            lines += bench_bitline_load(k)
+        else:
+            lines += [f"cbl{k} BL{k} 0 {caps['bl']:.6g}", f"cblb{k} BLB{k} 0 {caps['blb']:.6g}"]
+        # Every copy has its own source resistors, so that each sees the same edges
+        lines += [f"rpchb{k} PCHB_src PCHB{k} {SOURCE_OHMS}", f"rsae{k} SAE_src SAE{k} {SOURCE_OHMS}",
+                  f"rrst{k} RST_src RST_N{k} {SOURCE_OHMS}",
+                  f"xsa{k} BL{k} BLB{k} SAE{k} PCHB{k} SO{k} SOB{k} VDD 0 {name}",
+                  f"xol{k} SO{k} SOB{k} SAE{k} RST_N{k} DOUT{k} VDD 0 gomra_outlatch",
+                  f"cdout{k} DOUT{k} 0 20f",
+                  f".ic v(BL{k})={{vdd}} v(BLB{k})={{vdd}}",
+                  f"rbl{k} VDD BL{k} 1e12", f"rblb{k} VDD BLB{k} 1e12"]
+        if split:
+            lines.append(f"isplit{k} {line}{k} 0 pwl(0 0 {SA_SPLIT[0]:.4g} 0 {SA_SPLIT[0] + 10e-12:.4g} {amps:.6g} "
+                         f"{SA_SPLIT[1]:.4g} {amps:.6g} {SA_SPLIT[1] + 10e-12:.4g} 0)")
+    saved = " ".join(f"v(so{k}) v(sob{k}) v(bl{k}) v(blb{k})" for k in range(len(variants)))
+    lines += [".control", f"save {saved}", "set wr_singlescale", "set wr_vecnames",
+              f"tran 5p {SA_STOP:.4g}", f"wrdata amplifier.dat {saved}", "rusage totiter",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bench_bitline_load(k):
+    """The bitline load of the sense-amplifier offset bench (benches/sa_offset.sp):
+    16 bitcells of alternating data, precharge, write driver and 10 fF a line."""
+    lines = [f"xpch{k} BL{k} BLB{k} PCHB{k} VDD gomra_precharge", f"xwd{k} BL{k} BLB{k} 0 0 VDD 0 gomra_wdriver",
+             f"cwire{k} BL{k} 0 10f", f"cwireb{k} BLB{k} 0 10f"]
+    for cell in range(WORDS):
+        lines += [f"xc{k}_{cell} BL{k} BLB{k} 0 VDD 0 gomra_bitcell",
+                  f".nodeset v(xc{k}_{cell}.q)={{vdd*{1 - cell % 2}}} v(xc{k}_{cell}.qb)={{vdd*{cell % 2}}}"]
+    return lines
+
+
+def offset_sigma(header, netlist_path, netlist_text, caps, folder):
+    """Input offset sigma of the sense amplifier (volts) from first-order
+    sensitivities. A symmetric amplifier with no input stays balanced, so every
+    copy starts from the same point: one copy gets a 1 mV input split, one 2 mV,
+    and each other one device moved by a tenth of a sigma in one mismatch term.
+    Where the 1 mV copy's latch split reaches 30 mV, still in the linear part of
+    the regeneration, each term's latch split over the 1 mV copy's gives its
+    input-referred offset. caps holds the bitline capacitance of the drawn column;
+    with None the copies carry the offset bench's schematic bitline load."""
+    models = models_folder(header)
+    coefficients = mismatch_coefficients(models)
+    variants = [(None, None, 0.0), (None, None, 0.0), (None, None, 0.0)]
+    inputs = [OFFSET_INPUT_V, 2 * OFFSET_INPUT_V, 0.0]
+    names = []
+    for device in mos_devices(netlist_text, "gomra_senseamp"):
+        w, l = device_size(device)
+        kind = "nmos" if device["model"].endswith("nmos") else "pmos"
+        for term in MISMATCH_TERMS:
+            variants.append((device["name"], term, OFFSET_TERM_SHARE * sigma_of(term, kind, w, l, coefficients)))
+            inputs.append(0.0)
+            names.append(f"{device['name']}.{term}")
+    deck = amplifier_deck(header, netlist_path, netlist_text, models, variants, caps, inputs)
+    used = iterations(run_deck(deck, folder, "amplifier"))
+    table = read_table(pathlib.Path(folder) / "amplifier.dat")
+    time = column(table, "time")
+    latch = [np.array(column(table, f"so{k}")) - np.array(column(table, f"sob{k}")) for k in range(len(variants))]
+    split = [value_at(time, column(table, f"bl{k}"), SA_ENABLE) - value_at(time, column(table, f"blb{k}"), SA_ENABLE)
+             for k in range(2)]
+    if not all(abs(s) > 0 for s in split):
+        raise BlockError("the reference copies build no input split")
+
+    # The output latch loads SO and SOB unequally, so the copy with no input is the zero
+    zero = latch[2]
+    reference = np.abs(latch[0] - zero)
+    crossing = post.crossing(time, list(reference), OFFSET_READ_V, "rise", SA_ENABLE, SA_STOP)
+    if crossing is None:
+        raise BlockError("the reference copy's latch does not reach 10 mV")
+    at = lambda k: value_at(time, list(latch[k] - zero), crossing)  # noqa: E731
+    gain = at(0) / split[0]
+    if abs(at(1) / split[1] / gain - 1) > OFFSET_LINEARITY:
+        raise BlockError(f"the latch is not linear at 10 mV: gains {gain:.4g} and {at(1) / split[1]:.4g}")
+    largest = max(abs(value_at(time, list(latch[k]), crossing)) for k in range(len(variants)))
+    if largest > 6 * OFFSET_READ_V:
+        raise BlockError(f"a copy's latch split is {largest * 1e3:.0f} mV, past its linear part")
+    offsets = [-at(k) / gain / OFFSET_TERM_SHARE for k in range(3, len(variants))]
+    return {"sigma": math.sqrt(sum(o * o for o in offsets)), "names": names, "offsets": offsets,
+            "systematic": -value_at(time, list(zero), crossing) / gain, "read_at": crossing, "iterations": used}
+
+
+def noise_sigma(header, netlist_path, netlist_text, caps, vdd, folder):
+    """Sense-node noise estimate (volts rms) from .noise of the sense amplifier with
+    its output latch, isolation devices on and tail off, the bitlines holding the
+    drawn column's capacitance at VDD through 1 GOhm: the noise of the SO - SOB
+    difference from 1 MHz to 100 GHz, which is what the latch samples when SAE
+    opens the isolation devices. ngspice has no periodic noise analysis and its
+    devices are silent in transient, so the regeneration's own noise is not in it."""
+    lines = ["GOMRA model block: sense-node noise", header.rstrip(), f".include {netlist_path}", OPTIONS,
+             "vdd VDD 0 {vdd}", "vpchb PCHB 0 {vdd}", "vsae SAE 0 0", "vrst RST_N 0 {vdd}",
+             "vlevel LEVEL 0 {vdd} ac 1",
+             "rbl LEVEL BL 1e9", "rblb VDD BLB 1e9",
+             f"cbl BL 0 {caps['bl']:.6g}", f"cblb BLB 0 {caps['blb']:.6g}",
+             "xsa BL BLB SAE PCHB SO SOB VDD 0 gomra_senseamp",
+             "xol SO SOB SAE RST_N DOUT VDD 0 gomra_outlatch", "cdout DOUT 0 20f",
+             ".control", "noise v(so,sob) vlevel dec 20 1e6 1e11", "setplot noise2",
+             "set wr_vecnames", "wrdata noise.dat onoise_total", "rusage totiter", "quit", ".endc", ".end"]
+    used = iterations(run_deck("\n".join(lines) + "\n", folder, "noise"))
+    values = read_columns(pathlib.Path(folder) / "noise.dat")
+    total = column(values, "onoise_total")[-1]
+    if not total > 0:
+        raise BlockError("the noise analysis gives no output noise")
+    return {"sigma": float(total), "iterations": used}

@@ -245,7 +245,7 @@ def trimmed_code(points, target=TARGET_MV):
     return NO_CODE
 
 
-def window_sigmas(params_by_point, netlist_path, netlist_text, workdir, pdk_root=None):
+def window_sigmas(params_by_point, netlist_path, netlist_text, workdir, pdk_root=None, others=()):
     """Window spread at every code of every point (seconds): the delay line's own
     from its sensitivities at that point, and the wordline to DWL spread sampled
     at the lowest supply and temperature of the points and scaled to the others by
@@ -254,11 +254,31 @@ def window_sigmas(params_by_point, netlist_path, netlist_text, workdir, pdk_root
     skew = blocks.skew_spread(reference["header"], netlist_path, netlist_text, reference,
                               pathlib.Path(workdir) / "skew", pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
     start = blocks.CHAIN_START
-    for params in params_by_point:
+    for params in list(params_by_point) + list(others):
         scale = (params["wl_at"] - start) / (reference["wl_at"] - start)
         params["skew_sigma"] = skew["sigma"] * scale
         params["window_sigma"] = [math.hypot(line, params["skew_sigma"]) for line in params["ramp_sigma"]]
     return skew
+
+
+def evaluate(header_text, netlist_path, workdir, points=POINTS, extra=()):
+    """Block runs and model figures at each point; the extra points take part in
+    neither the window spread's reference nor the code. Returns (figures by point,
+    block parameters by point, the wordline to DWL sample set), points first."""
+    workdir = pathlib.Path(workdir)
+    netlist_text = pathlib.Path(netlist_path).read_text()
+    every = []
+    for vdd, temp in list(points) + list(extra):
+        folder = workdir / f"{vdd:.2f}v_{temp:g}c".replace("-", "m")
+        every.append(blocks.point_params(header_text, netlist_path, netlist_text, vdd, temp, folder))
+    skew = window_sigmas(every[:len(points)], netlist_path, netlist_text, workdir, others=every[len(points):])
+    figures = []
+    for params in every:
+        point = point_figures(params)
+        point["iterations"] = params["iterations"]
+        point["skew_sigma_ps"] = params["skew_sigma"] * 1e12
+        figures.append(point)
+    return figures, every, skew
 
 
 def model_code(header_text, netlist_path, workdir, points=POINTS):
@@ -268,21 +288,9 @@ def model_code(header_text, netlist_path, workdir, points=POINTS):
     Returns {'code': 0..7 or 8, 'points': [{'vdd', 'temp', 'weakest_mv', 'mean_mv', ...}],
     'iterations': Newton iterations of every block run}. A failed simulation or an
     unparsed output raises blocks.BlockError or ModelError."""
-    workdir = pathlib.Path(workdir)
-    netlist_text = pathlib.Path(netlist_path).read_text()
-    every = []
-    for vdd, temp in points:
-        folder = workdir / f"{vdd:.2f}v_{temp:g}c".replace("-", "m")
-        every.append(blocks.point_params(header_text, netlist_path, netlist_text, vdd, temp, folder))
-    skew = window_sigmas(every, netlist_path, netlist_text, workdir)
-    results = []
-    for params in every:
-        figures = point_figures(params)
-        figures["iterations"] = params["iterations"]
-        figures["skew_sigma_ps"] = params["skew_sigma"] * 1e12
-        results.append(figures)
+    figures, every, skew = evaluate(header_text, netlist_path, workdir, points)
     used = sum(p["iterations"] for p in every) + skew["iterations"]
-    return {"code": trimmed_code(results), "points": results, "iterations": used}
+    return {"code": trimmed_code(figures), "points": figures, "iterations": used}
 
 
 # COMMAND LINE
