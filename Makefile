@@ -44,6 +44,7 @@ build/rtl/gomra_seq_cosim.so: $(SEQ_SOURCES)
 
 include layout/layout.mk
 include benches/sweeps.mk
+include model/model.mk
 
 # TESTS AND SIGN-OFF
 test: build pytest signoff

@@ -113,11 +113,18 @@ def deck_text(spec, options, netlists, pdk_root, deck=DECK):
     """The read deck with the header that signoff writes: kit sections of the corner,
     the seed and the configuration's options, temperature, supply and the cell
     netlists. The trim code goes last, because the last .param of a name wins."""
+    note = f"({spec['process']}, {spec['vdd']} V, {spec['temp']} C, seed {spec['seed']})"
+    return assemble(note, header_lines(spec, options, pdk_root), netlists, pdk_root, spec["code"], deck)
+
+
+def header_lines(spec, options, pdk_root):
+    """The header that signoff writes for a point: kit sections of its process, the
+    seed and the configuration's options, temperature and supply."""
     models = f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/models"
     process = spec["process"]
     mos = f"mos_{process}_mismatch" if spec["mismatch"] else f"mos_{process}"
     diode = f"dio_{process}" if process in ("tt", "ss", "ff") else "dio_tt"
-    header = [
+    return [
         f".lib {models}/cornerMOSlv.lib {mos}",
         f".lib {models}/cornerMOShv.lib mos_{process}",
         f".lib {models}/cornerRES.lib res_{spec['res']}",
@@ -129,8 +136,6 @@ def deck_text(spec, options, netlists, pdk_root, deck=DECK):
         f".temp {spec['temp']}",
         f".param vdd={spec['vdd']}",
     ]
-    note = f"({process}, {spec['vdd']} V, {spec['temp']} C, seed {spec['seed']})"
-    return assemble(note, header, netlists, pdk_root, spec["code"], deck)
 
 
 def assemble(note, header, netlists, pdk_root, code, deck=DECK, dropped=()):

@@ -1,5 +1,3 @@
-"""Block runs behind the split model, each through the corner's header and the
-sign-off netlist, with their parsers."""
 import math
 import os
 import pathlib
@@ -22,6 +20,8 @@ IREF_SHUNT_OHMS = 10e6
 SOURCE_OHMS = 1000
 EDGE_S = 100e-12
 MISMATCH_TERMS = ("delvto", "factuo", "dw", "dl")
+# Transients run at the read bench's integration, which keeps its timing within 2% of
+# the header's gear at 1e-4; DC tables and the offset keep the header's own.
 OPTIONS = ".option method=trap reltol=2e-3"
 
 
@@ -370,14 +370,12 @@ CELL_WL_STEP = 0.025
 CELL_BL_STEP = 0.025
 CELL_TERM_WL_STEP = 0.1
 CELL_TERM_BL_STEP = 0.05
-CELL_BL_SPAN = 0.7            # below VDD, beyond the bitline's fall at the longest window
 CELL_MARGIN = 0.05            # beyond the rails, for the wordline edge's kick
 
 
 def cell_deck(header, netlist_path, models, variant_lines, count, wl_grid, bl_grid, name):
     lines = [f"GOMRA model block: bitcell read current, {name}", header.rstrip(),
              f".include {netlist_path}"] + mismatch_subckts(models) + variant_lines + [
-        OPTIONS,
         "vdd VDD 0 {vdd}",
         "vwl WL 0 0",
         "vbl BLS 0 {vdd}"]
@@ -404,9 +402,10 @@ def cell_tables(header, netlist_path, netlist_text, vdd, folder):
     cell = subckt_lines(netlist_text, "gomra_bitcell")
     devices = mos_devices(netlist_text, "gomra_bitcell")
     wl_fine = sweep_grid(-CELL_MARGIN, vdd + CELL_MARGIN, CELL_WL_STEP)
-    bl_fine = sweep_grid(vdd - CELL_BL_SPAN, vdd + CELL_MARGIN, CELL_BL_STEP)
+    # A strong cell at code 7 can take the bitline most of the way down
+    bl_fine = sweep_grid(-CELL_MARGIN, vdd + CELL_MARGIN, CELL_BL_STEP)
     wl_coarse = sweep_grid(-CELL_MARGIN, vdd + CELL_MARGIN, CELL_TERM_WL_STEP)
-    bl_coarse = sweep_grid(vdd - CELL_BL_SPAN, vdd + CELL_MARGIN, CELL_TERM_BL_STEP)
+    bl_coarse = sweep_grid(-CELL_MARGIN, vdd + CELL_MARGIN, CELL_TERM_BL_STEP)
 
     # Nominal cell, and the first device through the mismatch form with no shift,
     # which must read the same current
@@ -479,8 +478,8 @@ def isolation_table(header, netlist_path, netlist_text, vdd, folder):
     device = isolation_device(netlist_text)
     params = " ".join(f"{key}={value}" for key, value in device["params"].items())
     gate = sweep_grid(-CELL_MARGIN, vdd + CELL_MARGIN, ISO_GATE_STEP)
-    level = sweep_grid(vdd - CELL_BL_SPAN, vdd + CELL_MARGIN, ISO_LEVEL_STEP)
-    lines = ["GOMRA model block: isolation device conductance", header.rstrip(), OPTIONS,
+    level = sweep_grid(-CELL_MARGIN, vdd + CELL_MARGIN, ISO_LEVEL_STEP)
+    lines = ["GOMRA model block: isolation device conductance", header.rstrip(),
              "vdd VDD 0 {vdd}", "vgate G 0 0", "vlevel MID 0 {vdd}",
              f"vplus S MID {ISO_PROBE_V:g}", f"vminus MID D {ISO_PROBE_V:g}",
              f"xiso D G S VDD sg13_lv_pmos {params}",
@@ -572,7 +571,7 @@ def column_caps(header, netlist_path, netlist_text, isolation, folder, pdk_root)
     sense-node equations give C_S, C_S' and C_X by least squares."""
     used = iterations(run_deck(column_deck(header, netlist_path, netlist_text, pdk_root), folder, "column"))
     gate = np.asarray(isolation["gate"])
-    closed_gate = isolation["conductance"][np.argmin(np.abs(gate))]
+    gate_low = isolation["conductance"][np.argmin(np.abs(gate))]
     probes = {}
     for side in ("bl", "blb"):
         table = read_table(pathlib.Path(folder) / f"column_{side}.dat")
@@ -587,7 +586,7 @@ def column_caps(header, netlist_path, netlist_text, isolation, folder, pdk_root)
             samples = np.linspace(t0, t1, 7)
             lag = np.mean([value_at(time, sense, t) - value_at(time, line, t) for t in samples])
             level = np.mean([value_at(time, line, t) for t in samples])
-            figures[node] = (rate, lag, float(np.interp(level, isolation["level"], closed_gate)))
+            figures[node] = (rate, lag, float(np.interp(level, isolation["level"], gate_low)))
         probes[side] = figures
         if figures[side][0] <= 0:
             raise BlockError(f"column probe on {side}: the bitline does not fall")
@@ -937,7 +936,7 @@ def ramp_devices(netlist_text):
 
 def dline_copies(header, netlist_path, netlist_text, models, variants, tail):
     lines = [f"GOMRA model block: delay-line ramp sensitivity", header.rstrip(), f".include {netlist_path}"]
-    lines += mismatch_subckts(models) + [OPTIONS, "vdd VDD 0 {vdd}", "vdwl DWL 0 {vdd}", "vsen SEN 0 0",
+    lines += mismatch_subckts(models) + ["vdd VDD 0 {vdd}", "vdwl DWL 0 {vdd}", "vsen SEN 0 0",
                                          "vrst RST_N 0 {vdd}", "vtrim TRIM 0 0", "vxs XS 0 {vdd}"]
     dline = subckt_lines(netlist_text, "gomra_dline")
     for k, (device, term, size) in enumerate(variants):
@@ -1148,13 +1147,14 @@ def bench_bitline_load(k):
 
 def offset_sigma(header, netlist_path, netlist_text, caps, folder):
     """Input offset sigma of the sense amplifier (volts) from first-order
-    sensitivities. A symmetric amplifier with no input stays balanced, so every
-    copy starts from the same point: one copy gets a 1 mV input split, one 2 mV,
-    and each other one device moved by a tenth of a sigma in one mismatch term.
-    Where the 1 mV copy's latch split reaches 30 mV, still in the linear part of
-    the regeneration, each term's latch split over the 1 mV copy's gives its
-    input-referred offset. caps holds the bitline capacitance of the drawn column;
-    with None the copies carry the offset bench's schematic bitline load."""
+    sensitivities. Every copy follows the same large-signal path through SAE, and
+    they differ only in small ones: one copy gets a 0.1 mV input split, one 0.2 mV,
+    one none, and each other one device moved by a hundredth of a sigma in one
+    mismatch term. Where the 0.1 mV copy's latch split, less that of the copy with
+    no input, reaches 10 mV, still in the linear part of the regeneration, each
+    term's latch split over the 0.1 mV copy's gives its input-referred offset.
+    caps holds the bitline capacitance of the drawn column; with None the copies
+    carry the offset bench's schematic bitline load."""
     models = models_folder(header)
     coefficients = mismatch_coefficients(models)
     variants = [(None, None, 0.0), (None, None, 0.0), (None, None, 0.0)]
@@ -1202,7 +1202,7 @@ def noise_sigma(header, netlist_path, netlist_text, caps, vdd, folder):
     difference from 1 MHz to 100 GHz, which is what the latch samples when SAE
     opens the isolation devices. ngspice has no periodic noise analysis and its
     devices are silent in transient, so the regeneration's own noise is not in it."""
-    lines = ["GOMRA model block: sense-node noise", header.rstrip(), f".include {netlist_path}", OPTIONS,
+    lines = ["GOMRA model block: sense-node noise", header.rstrip(), f".include {netlist_path}",
              "vdd VDD 0 {vdd}", "vpchb PCHB 0 {vdd}", "vsae SAE 0 0", "vrst RST_N 0 {vdd}",
              "vlevel LEVEL 0 {vdd} ac 1",
              "rbl LEVEL BL 1e9", "rblb VDD BLB 1e9",

@@ -32,7 +32,7 @@ def constant_cell(amps, high_amps=0.0, variants=1):
     """A cell that draws a fixed current from the low bitline once the wordline is
     past half of VDD."""
     wl = np.linspace(-0.05, VDD + 0.05, 27)
-    bl = np.linspace(VDD - 0.7, VDD + 0.05, 31)
+    bl = np.linspace(VDD - 0.7, VDD + 0.05, 31)  # a shorter span than the model's, for the range test
     on = (wl >= VDD / 2)[:, None] * np.ones(len(bl))
     low = np.array([amps * (1 + 0.01 * k) * on for k in range(variants)])
     high = np.array([high_amps * on for _ in range(variants)])
