@@ -113,29 +113,9 @@ def deck_text(spec, options, netlists, pdk_root, deck=DECK):
     """The read deck with the header that signoff writes: kit sections of the corner,
     the seed and the configuration's options, temperature, supply and the cell
     netlists. The trim code goes last, because the last .param of a name wins."""
-    note = f"({spec['process']}, {spec['vdd']} V, {spec['temp']} C, seed {spec['seed']})"
-    return assemble(note, header_lines(spec, options, pdk_root), netlists, pdk_root, spec["code"], deck)
-
-
-def header_lines(spec, options, pdk_root):
-    """The header that signoff writes for a point: kit sections of its process, the
-    seed and the configuration's options, temperature and supply."""
     models = f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/models"
-    process = spec["process"]
-    mos = f"mos_{process}_mismatch" if spec["mismatch"] else f"mos_{process}"
-    diode = f"dio_{process}" if process in ("tt", "ss", "ff") else "dio_tt"
-    return [
-        f".lib {models}/cornerMOSlv.lib {mos}",
-        f".lib {models}/cornerMOShv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_{spec['res']}",
-        f".lib {models}/cornerCAP.lib cap_{spec['cap']}",
-        f".lib {models}/cornerHBT.lib hbt_{spec['hbt']}",
-        f".lib {models}/cornerDIO.lib {diode}",
-        f".include {models}/sg13g2_bondpad.lib",
-        f".option seed={spec['seed']} {options}".rstrip(),
-        f".temp {spec['temp']}",
-        f".param vdd={spec['vdd']}",
-    ]
+    note = f"({spec['process']}, {spec['vdd']} V, {spec['temp']} C, seed {spec['seed']})"
+    return assemble(note, header_lines(spec, options, models), netlists, pdk_root, spec["code"], deck)
 
 
 def assemble(note, header, netlists, pdk_root, code, deck=DECK, dropped=()):
@@ -151,6 +131,26 @@ def assemble(note, header, netlists, pdk_root, code, deck=DECK, dropped=()):
     trim = f".param trim0={code & 1} trim1={(code >> 1) & 1} trim2={(code >> 2) & 1}"
     return "\n".join([f"{lines[0]} {note}"] + list(header) + [f".include {n}" for n in netlists]
                      + body + [trim, ".end"]) + "\n"
+
+
+def header_lines(spec, options, models):
+    """Kit sections of the corner, seed, options, temperature and supply, as signoff
+    writes them in a bench's header."""
+    process = spec["process"]
+    mos = f"mos_{process}_mismatch" if spec["mismatch"] else f"mos_{process}"
+    diode = f"dio_{process}" if process in ("tt", "ss", "ff") else "dio_tt"
+    return [
+        f".lib {models}/cornerMOSlv.lib {mos}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{spec['res']}",
+        f".lib {models}/cornerCAP.lib cap_{spec['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{spec['hbt']}",
+        f".lib {models}/cornerDIO.lib {diode}",
+        f".include {models}/sg13g2_bondpad.lib",
+        f".option seed={spec['seed']} {options}".rstrip(),
+        f".temp {spec['temp']}",
+        f".param vdd={spec['vdd']}",
+    ]
 
 
 def expand(lines, pdk_root, depth=0):

@@ -25,8 +25,12 @@ MISMATCH_TERMS = ("delvto", "factuo", "dw", "dl")
 OPTIONS = ".option method=trap reltol=2e-3"
 
 
-class BlockError(Exception):
+class ModelError(Exception):
     pass
+
+
+class BlockError(ModelError):
+    """A block run that failed or gave output that could not be read."""
 
 
 # HEADER
@@ -407,11 +411,13 @@ def cell_tables(header, netlist_path, netlist_text, vdd, folder):
     wl_coarse = sweep_grid(-CELL_MARGIN, vdd + CELL_MARGIN, CELL_TERM_WL_STEP)
     bl_coarse = sweep_grid(-CELL_MARGIN, vdd + CELL_MARGIN, CELL_TERM_BL_STEP)
 
-    # Nominal cell, and the first device through the mismatch form with no shift,
-    # which must read the same current
-    first = devices[0]["name"]
+    # Nominal cell, and the cell with its BL access device in the mismatch form and
+    # no shift, which must draw the same current
+    access = [d["name"] for d in devices if "BL" in (d["nodes"][0].upper(), d["nodes"][2].upper())]
+    if not access:
+        raise BlockError("gomra_bitcell has no device on BL")
     nominal = [" ".join(cell[0].split()[:1] + ["cell0"] + cell[0].split()[2:])] + cell[1] + [".ends"]
-    check = perturbed(cell, "cell1", first, "none", 0.0)
+    check = perturbed(cell, "cell1", access[0], "none", 0.0)
     deck = cell_deck(header, netlist_path, models, nominal + check, 2, wl_fine, bl_fine, "cell")
     iterations_used = iterations(run_deck(deck, folder, "cell"))
     fine = dc_table(pathlib.Path(folder) / "cell.dat", wl_fine, bl_fine,
@@ -467,7 +473,8 @@ def isolation_device(netlist_text):
     """The sense amplifier's isolation PMOS between BL and SO, gated by SAE."""
     for device in mos_devices(netlist_text, "gomra_senseamp"):
         drain, gate, source, _ = device["nodes"]
-        if device["model"] == "sg13_lv_pmos" and gate.upper() == "SAE" and {drain.upper(), source.upper()} == {"SO", "BL"}:
+        if (device["model"] == "sg13_lv_pmos" and gate.upper() == "SAE"
+                and {drain.upper(), source.upper()} == {"SO", "BL"}):
             return device
     raise BlockError("gomra_senseamp has no PMOS from BL to SO gated by SAE")
 
@@ -484,7 +491,8 @@ def isolation_table(header, netlist_path, netlist_text, vdd, folder):
              f"vplus S MID {ISO_PROBE_V:g}", f"vminus MID D {ISO_PROBE_V:g}",
              f"xiso D G S VDD sg13_lv_pmos {params}",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"dc vgate {gate[0]:.6g} {gate[-1]:.6g} {ISO_GATE_STEP:g} vlevel {level[0]:.6g} {level[-1]:.6g} {ISO_LEVEL_STEP:g}",
+             f"dc vgate {gate[0]:.6g} {gate[-1]:.6g} {ISO_GATE_STEP:g} "
+             f"vlevel {level[0]:.6g} {level[-1]:.6g} {ISO_LEVEL_STEP:g}",
              "wrdata iso.dat i(vplus)", "rusage totiter", "quit", ".endc", ".end"]
     used = iterations(run_deck("\n".join(lines) + "\n", folder, "iso"))
     table = dc_table(pathlib.Path(folder) / "iso.dat", gate, level, ["i(vplus)"])
@@ -929,13 +937,14 @@ def ramp_devices(netlist_text):
     """Devices of the delay line that set the ramp: the mirror (gate on IREF) and
     the trip inverter (gate on X)."""
     chosen = [d for d in mos_devices(netlist_text, "gomra_dline") if d["nodes"][1].upper() in ("IREF", "X")]
-    if not any(d["nodes"][1].upper() == "IREF" for d in chosen) or not any(d["nodes"][1].upper() == "X" for d in chosen):
+    gates = {d["nodes"][1].upper() for d in chosen}
+    if gates != {"IREF", "X"}:
         raise BlockError("gomra_dline has no mirror on IREF or no trip inverter on X")
     return chosen
 
 
 def dline_copies(header, netlist_path, netlist_text, models, variants, tail):
-    lines = [f"GOMRA model block: delay-line ramp sensitivity", header.rstrip(), f".include {netlist_path}"]
+    lines = ["GOMRA model block: delay-line ramp sensitivity", header.rstrip(), f".include {netlist_path}"]
     lines += mismatch_subckts(models) + ["vdd VDD 0 {vdd}", "vdwl DWL 0 {vdd}", "vsen SEN 0 0",
                                          "vrst RST_N 0 {vdd}", "vtrim TRIM 0 0", "vxs XS 0 {vdd}"]
     dline = subckt_lines(netlist_text, "gomra_dline")

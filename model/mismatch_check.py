@@ -34,8 +34,8 @@ def corner_header(name, seed=1, mismatch=False):
     c = corners[name]
     spec = sweep.point(name, c["process"], c["vdd"], c["temp"],
                        {key: c.get(key, "typ") for key in ("res", "cap", "hbt")}, seed=seed, mismatch=mismatch)
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return "\n".join([f"* {name}"] + sweep.header_lines(spec, options, pdk_root)) + "\n", c
+    models = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/ngspice/models"
+    return "\n".join([f"* {name}"] + sweep.header_lines(spec, options, models)) + "\n", c
 
 
 def sign_off_netlist(folder):

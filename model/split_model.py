@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import functools
 import math
 import os
 import pathlib
@@ -18,8 +19,7 @@ STEP_S = 2e-12               # integration step
 SLOPE_SHIFT_S = 5e-12        # window shift for the split's slope against time
 
 
-class ModelError(Exception):
-    pass
+ModelError = blocks.ModelError  # also raised, as blocks.BlockError, by a failed block run
 
 
 # STATISTICS
@@ -27,6 +27,7 @@ def normal_cdf(x):
     return 0.5 * math.erfc(-x / math.sqrt(2))
 
 
+@functools.lru_cache(maxsize=None)
 def expected_maximum(n):
     """Expected largest of n independent standard normal draws, so that the
     expected weakest of n cells lies this many sigma below the mean."""
@@ -108,8 +109,8 @@ def sense_split(vdd, wordline, sense_enable, cell, isolation, windows, variants,
     second about SAE's, which each case places at its window. cell holds the tables
     'low' and 'high' (amperes over V_WL and V_BL of the low side, one variant per
     mismatch term); isolation is the conductance over V_SAE and the channel level.
-    low_caps and high_caps are (C_B, C_S) per case, coupling C_X. Returns (sense-node splits,
-    bitline splits) in volts, at the windows or at the times `at` if given."""
+    low_caps and high_caps are (C_B, C_S) per case and coupling is C_X. Returns the
+    sense-node and bitline splits in volts, at the windows or at the times `at`."""
     windows = np.asarray(windows, float)
     variants = np.asarray(variants, int)
     n = len(windows)
@@ -207,6 +208,7 @@ def point_figures(params, step=STEP_S):
         result[(side, shift, code)] = (so_split, bl_split)
     mean = np.array([min(result[("bl", 0.0, c)][0], result[("blb", 0.0, c)][0]) for c in range(codes)])
     bitline = np.array([min(result[("bl", 0.0, c)][1], result[("blb", 0.0, c)][1]) for c in range(codes)])
+    # The mismatch terms and the slope are taken on the side that reads the lower split
     worse = "bl" if result[("bl", 0.0, codes - 1)][0] <= result[("blb", 0.0, codes - 1)][0] else "blb"
     slope = np.array([(result[(worse, SLOPE_SHIFT_S, c)][0] - result[(worse, -SLOPE_SHIFT_S, c)][0])
                       / (2 * SLOPE_SHIFT_S) for c in range(codes)])
