@@ -46,9 +46,10 @@ in signoff/pending.
    * - R4
      - A linear I t / C split model predicts more than VDD at ff, code 0.
      - serious
-     - The delay line starts from DWL; the model will integrate
-       C dV/dt = -I_cell(V_BL).
-     - dline figure window_code0_ps; model bench pending
+     - The delay line starts from DWL; the model integrates
+       C dV/dt = -I_cell(V_WL, V_BL) to the sense nodes.
+     - dline figure window_code0_ps; model bench (model_agreement, 1.6 to 3.4%
+       at the five corners, Split model, "Model bench")
    * - R5
      - A trim sweep from code 0 plus a rerun chains past the 30 minute bench limit
        and CI's time.
@@ -97,7 +98,8 @@ in signoff/pending.
      - A cell-current spread from threshold mismatch alone misses about 4%.
      - minor
      - The model takes all four mismatch terms.
-     - pending (model bench)
+     - model bench figure sigma_cell_mv; ``make model-mismatch`` against 30
+       seeded cells (Split model, "Against seeded runs")
    * - S1
      - At a rising edge the enables follow CLK through one gate while A_Q and D_Q
        follow a flop, so a write could hit the previous word with stale data.
@@ -192,7 +194,8 @@ in signoff/pending.
        amplifiers and output latches and the drawn SAE wire.
      - read bench figure wl_dwl_ps, project row dwl_skew (at most 40 ps either
        way at every corner); ``make split-mismatch`` gives its spread under
-       mismatch, up to 49 ps at ss, listed on signoff/pending for the model
+       mismatch, up to 49 ps at ss, which the model carries from the wordline
+       (model bench figures window_ps and skew_sigma_ps)
    * - D8
      - The array's share of retention leakage was booked as periphery, because
        the bitline leakage into stored zeros enters through the precharge supply.

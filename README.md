@@ -118,7 +118,7 @@ everything that failed is on the pending list.
 | spice/ | column, array, row decoder and analog core as SPICE subcircuits |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks and the Python that reads their output |
-| model/ | bitcell sizing from the read-upset and write equations |
+| model/ | bitcell sizing from the read-upset and write equations, and the split model with its bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the column's Magic script, its rule checks and the make rules for its GDS |
 | doc/ | design review table, design failures, run times, sweeps, column layout |
