@@ -735,7 +735,7 @@ def shifted_dline(netlist_text):
 
 
 def chain_deck(header, netlist_path, netlist_text, pdk_root, codes, word, decoder, column_load, name,
-               nodesets=(), stops=None, probes=(), extra_runs=()):
+               nodesets=(), stops=None, extra_runs=()):
     """The sense-enable path through one access for each code, from its operating
     point: PCH_N, SEN and WLEN rise together from the sequencer's kit buffers at
     CHAIN_START, as at a read clock edge, with precharge on, every wordline low,
@@ -828,7 +828,7 @@ def chain_deck(header, netlist_path, netlist_text, pdk_root, codes, word, decode
                   f"cwde WDE 0 {COLUMNS * wire['WDE']:.6g}"]
     lines += [f"cwlcut WLCUT 0 {core['WLCUT']:.6g}", f"ccut CUT 0 {core['CUT']:.6g}"]
     lines += list(nodesets)
-    saved = (f"v(wl{word}) " if decoder else "") + "v(dwl) v(sae)" + "".join(f" v({p})" for p in probes)
+    saved = (f"v(wl{word}) " if decoder else "") + "v(dwl) v(sae)"
     lines += ["", ".control", f"save {saved}", "set wr_singlescale", "set wr_vecnames"]
     runs = [(code, code, {}) for code in codes] + list(extra_runs)
     for label, code, changes in runs:
@@ -1101,8 +1101,6 @@ def amplifier_deck(header, netlist_path, netlist_text, models, variants, caps, i
     1.0 ns, and SAE rises at 1.1 ns with a 100 ps edge through 1 kOhm, as in the
     sense-amplifier offset bench."""
     amplifier = subckt_lines(netlist_text, "gomra_senseamp")
-    # The header's gear integration at its tight tolerance: the latch's regeneration
-    # under trapezoidal integration at 2e-3 understates the offset by about a third
     lines = ["GOMRA model block: sense-amplifier offset sensitivities", header.rstrip(),
              f".include {netlist_path}"] + mismatch_subckts(models) + [
         "vdd VDD 0 {vdd}",
@@ -1119,12 +1117,9 @@ def amplifier_deck(header, netlist_path, netlist_text, models, variants, caps, i
             lines += perturbed(amplifier, name, device, term, size)
         split = inputs[k]
         # The pulse draws the split from one bitline: its charge over the line's capacitance
-        amps = abs(split) * (caps["bl"] if caps else 30e-15) / pulse_width
+        amps = abs(split) * caps["bl"] / pulse_width
         line = "BL" if split > 0 else "BLB"
-        if caps is None:
-            lines += bench_bitline_load(k)
-        else:
-            lines += [f"cbl{k} BL{k} 0 {caps['bl']:.6g}", f"cblb{k} BLB{k} 0 {caps['blb']:.6g}"]
+        lines += [f"cbl{k} BL{k} 0 {caps['bl']:.6g}", f"cblb{k} BLB{k} 0 {caps['blb']:.6g}"]
         # Every copy has its own source resistors, so that each sees the same edges
         lines += [f"rpchb{k} PCHB_src PCHB{k} {SOURCE_OHMS}", f"rsae{k} SAE_src SAE{k} {SOURCE_OHMS}",
                   f"rrst{k} RST_src RST_N{k} {SOURCE_OHMS}",
@@ -1143,17 +1138,6 @@ def amplifier_deck(header, netlist_path, netlist_text, models, variants, caps, i
     return "\n".join(lines) + "\n"
 
 
-def bench_bitline_load(k):
-    """The bitline load of the sense-amplifier offset bench (benches/sa_offset.sp):
-    16 bitcells of alternating data, precharge, write driver and 10 fF a line."""
-    lines = [f"xpch{k} BL{k} BLB{k} PCHB{k} VDD gomra_precharge", f"xwd{k} BL{k} BLB{k} 0 0 VDD 0 gomra_wdriver",
-             f"cwire{k} BL{k} 0 10f", f"cwireb{k} BLB{k} 0 10f"]
-    for cell in range(WORDS):
-        lines += [f"xc{k}_{cell} BL{k} BLB{k} 0 VDD 0 gomra_bitcell",
-                  f".nodeset v(xc{k}_{cell}.q)={{vdd*{1 - cell % 2}}} v(xc{k}_{cell}.qb)={{vdd*{cell % 2}}}"]
-    return lines
-
-
 def offset_sigma(header, netlist_path, netlist_text, caps, folder):
     """Input offset sigma of the sense amplifier (volts) from first-order
     sensitivities. Every copy follows the same large-signal path through SAE, and
@@ -1162,8 +1146,7 @@ def offset_sigma(header, netlist_path, netlist_text, caps, folder):
     mismatch term. Where the 0.1 mV copy's latch split, less that of the copy with
     no input, reaches 10 mV, still in the linear part of the regeneration, each
     term's latch split over the 0.1 mV copy's gives its input-referred offset.
-    caps holds the bitline capacitance of the drawn column; with None the copies
-    carry the offset bench's schematic bitline load."""
+    caps holds the bitline capacitance of the drawn column."""
     models = models_folder(header)
     coefficients = mismatch_coefficients(models)
     variants = [(None, None, 0.0), (None, None, 0.0), (None, None, 0.0)]

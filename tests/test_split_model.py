@@ -293,3 +293,18 @@ def test_iterations_add_up_over_resets():
     assert blocks.iterations("Total iterations = 10\nx\nTotal iterations = 32\n") == 42
     with pytest.raises(blocks.BlockError):
         blocks.iterations("Total iterations = many\n")
+
+
+# MODEL BENCH
+def test_bench_without_its_environment_fails(monkeypatch):
+    import model_bench
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.setenv(name, "1.2")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(model_bench.BenchError, match="SIGNOFF_NETLIST"):
+        model_bench.environment()
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.environment()
+    assert model_bench.main() == 1
