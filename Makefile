@@ -77,6 +77,7 @@ addr-race-routed: netlists
 
 include layout/layout.mk
 include benches/sweeps.mk
+include model/model.mk
 
 # TESTS AND SIGN-OFF
 test: build pytest signoff

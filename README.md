@@ -124,7 +124,7 @@ everything that failed is on the pending list.
 | rtl/ | the sequencer, its d_cosim wrapper and the behavioural model of the macro for integrators |
 | flow/ | configuration, constraints and timing scripts of the sequencer's OpenROAD flow |
 | benches/ | ngspice decks and the Python that reads their output |
-| model/ | bitcell sizing from the read-upset and write equations |
+| model/ | bitcell sizing from the read-upset and write equations, and the split model with its bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the column's Magic script, its rule checks and the make rules for its GDS |
 | doc/ | design review table, design failures, run times, sweeps, column layout |
