@@ -142,12 +142,14 @@ def main():
             return runs[code]
 
         code, figures = step_up(start, run)
+        weakest = min(point["weakest_mv"][min(code, max(CODES))] for point in model["points"])
         print(f"code = {code}")
+        print(f"model_weakest_mv = {weakest:.6g}")
         for name in FIGURES:
             print(f"{name} = {figures[name]:.6g}")
         print(f"pattern_runs = {len(runs)}")
         print(f"iterations = {sum(r.get('iterations', 0) for r in runs.values())}")
-    except (TrimError, post.MeasureError, sweep.SweepError, split_model.ModelError) as error:
+    except (TrimError, post.MeasureError, sweep.SweepError, split_model.ModelError, OSError) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -57,9 +57,9 @@ def corner_header(corner, options, pdk_root):
 
 
 def joined_netlist(netlists, path):
-    """One file that includes every cell netlist, as signoff's $SIGNOFF_NETLIST holds them."""
+    """Every cell netlist in one file, as signoff's $SIGNOFF_NETLIST holds them."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(f".include {n}\n" for n in netlists))
+    path.write_text("".join(pathlib.Path(n).read_text().rstrip("\n") + "\n" for n in netlists))
     return str(path)
 
 

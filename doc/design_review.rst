@@ -56,7 +56,9 @@ in signoff/pending.
      - serious
      - The trim bench computes the model code first and runs the pattern there,
        stepping up on a failure; the full sweep is a make target.
-     - pending (trim bench)
+     - trim bench (rows rw_trimmed, read_access, bl_split), one pattern run a
+       corner when the model's code passes; ``make trim-sweep`` (doc/sweeps.rst,
+       "Trim procedure"); CI time in doc/runtimes.rst
    * - R6
      - A leakage run held in reset from the start measures an unwritten array
        whose cells can sit at their trip point.
@@ -121,10 +123,12 @@ in signoff/pending.
      - A code trimmed at one supply and temperature is kept over the whole range,
        where the split can fall below 90 mV.
      - serious
-     - The trim procedure must choose one code per part from the lowest model split
-       over supply and temperature, and the trim bench must run that code at the
-       extremes.
-     - pending (trim and model benches)
+     - The model's code of a process is the lowest code whose weakest-cell split
+       reaches 90 mV at 1.08 and 1.32 V and at -40 and 85 C, so one static code
+       holds over the range. The trim bench runs the pattern at that code at every
+       corner and at both temperature ends of ss.
+     - trim bench (model_code and the code it runs), read_access at ss -40 and 85 C;
+       ``make trim-sweep``
    * - S3
      - RST_N falling while CLK is high in a write, then released with CLK high,
        could write word 0 with zeros.
