@@ -272,63 +272,19 @@ Trim
 The delay line has eight codes, and a longer code gives a larger split at SAE.
 The trim procedure sweeps the codes with the write and read pattern and takes the
 lowest passing code. It then adds codes until the model's weakest-cell split
-(mean less 3 sigma over the 256 cells) reaches 90 mV at the lowest point over
-supply and temperature. Each process gets one static code, and the trim bench
-runs the pattern at that code at the supply and temperature extremes.
+(the mean less 2.83 sigma, the expected weakest of the 256 cells) reaches 90 mV
+at 1.08 and 1.32 V and at -40 and 85 C. Each process gets one static code, and
+the trim bench runs the pattern at that code at the five sign-off corners and at
+ss, 1.08 V and 85 C.
 
-.. list-table:: Trim table, one static code per process
-   :header-rows: 1
+.. include:: trim_table.rst
 
-   * - Process
-     - Lowest passing code, pattern sweep
-     - Model code, weakest-cell split 90 mV
-     - Static code
-     - Weakest-cell split at the code, mV (model)
-     - Bit errors at the extremes (trim bench)
-     - Read access at the code, ns
-   * - tt
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-   * - ss
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-   * - ff
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-   * - sf
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-   * - fs
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-
-Until the trim and model benches exist, the read-bench sweep shows how the split
-grows with the code. At the five sign-off corners the sense-node split at SAE is
-50 to 53 mV at code 0 and rises by 23 to 32 mV a code. Every corner reaches
-150 mV at code 5 or below, and no run of the sweep had a bit error. At sf,
-1.08 V and 85 C the sense-node split at code 5 is 133.4 mV, so such a part will
-need a higher code (Read-bench sweeps, sections "Split against trim code" and
-"Crossings").
+The pattern reads without error at code 0 at every corner, so the trimmed code
+is the model's. The model's weakest-cell split is lowest at 1.08 V and 85 C in
+every process, and that point sets the code. The trim bench repeats the
+procedure in every sign-off run (rows rw_trimmed, read_access and bl_split in
+the rows table), and ``make trim-sweep`` ran it in full once, with its results
+in the read-bench sweeps notes (section "Trim procedure").
 
 .. figure:: split_sweep.png
 
