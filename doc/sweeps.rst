@@ -277,8 +277,8 @@ The wordline to DWL delay spreads from -22.5 to 49.0 ps over the seeds, against
 27.9 ps without mismatch, and passes the 40 ps of the dwl_skew row at seeds 10
 and 18. The dummy wordline and the selected wordline each come from a single
 small driver, so their mismatch moves the start of the window against the start
-of the split. This is listed on signoff/pending (dwl_skew_mismatch) for the
-model, whose window must run from the wordline with this spread.
+of the split. The split model runs its window from the wordline and carries this
+spread in its window sigma (Split model, "Inputs").
 
 Every operating point converged by Newton alone, 17 of them in 43 to 54
 iterations and seeds 4, 10 and 14 in 327 to 329. The 20 runs took 1,769
@@ -286,3 +286,82 @@ iterations in their operating points, 56,923 in their transients and 14,660
 timepoints (724 to 747 a run). Before the reset state was added (commit
 e0f023e), the run at seed 1 needed source stepping and seeds 2 to 5 failed
 (doc/failures.rst, "Operating point with mismatch at ss").
+
+Trim procedure
+--------------
+
+``make trim-sweep`` runs the trim procedure in full at the five sign-off corners
+with benches/trim_sweep.py. Its first stage runs the pattern of benches/trim.sp
+(the macro level, gomra_macro, writing and reading the checkerboard and its
+inverse) from code 0 upward at each corner and keeps the lowest code that reads
+without error. Its second stage takes the model's code of each process from
+model_code, the lowest code whose weakest-cell split reaches 90 mV at 1.08 and
+1.32 V and at -40 and 85 C, takes the higher of the two codes, and runs the
+pattern again at that code. It writes doc/trim_table.rst, which the datasheet
+includes. Both stages ran on the extracted column with the schematics of the
+other blocks and no mismatch.
+
+The first stage ran at commit a93850c. The pattern read all 16 words in both
+polarities without error at code 0 at every corner, so no higher code was run
+there.
+
+.. list-table:: Pattern at code 0, trim sweep, commit a93850c
+   :header-rows: 1
+
+   * - Corner
+     - Bit errors
+     - Access, ns
+     - Bitline split, mV
+     - Sense-node split, mV
+     - Iterations
+   * - tt_1v20_27
+     - 0
+     - 2.18
+     - 81.0
+     - 52.9
+     - 43,131
+   * - ss_1v08_m40
+     - 0
+     - 3.45
+     - 76.9
+     - 49.9
+     - 44,414
+   * - ff_1v32_85
+     - 0
+     - 1.59
+     - 78.7
+     - 52.8
+     - 39,099
+   * - sf_1v08_m40
+     - 0
+     - 2.67
+     - 73.2
+     - 50.2
+     - 42,626
+   * - fs_1v08_85
+     - 0
+     - 2.78
+     - 78.7
+     - 49.1
+     - 39,846
+
+The second stage ran with the code of commit e05a39e (commit f3e84ec, which the
+table names with "+changes", and the change of e05a39e that joins the cell
+netlists into one file for the model). The model's code is 3 for tt, ss, ff and
+fs and 4 for sf, and at those codes the pattern again read without error. The
+table below is the generated one.
+
+.. include:: trim_table.rst
+
+Note what the sweep can and cannot show. Without mismatch the sense amplifier
+resolves even the 49 to 53 mV that code 0 gives, so the pattern passes at every
+code and the lowest passing code is 0 at every corner. The failing edge of the
+pattern, and so the claim that pass and fail rise with code, is not shown by
+this sweep. The code comes from the model, whose 90 mV target covers the
+weakest of the 256 cells and the window's spread. At every process the lowest
+weakest-cell split over the four supply and temperature points is at 1.08 V and
+85 C. At fs, code 2 misses 90 mV there by less than 0.05 mV (model bench notes),
+so a small change in the circuit can move fs between codes 2 and 3.
+
+The five runs at the trimmed codes took 39,899 to 45,276 iterations each, and
+the whole sweep ten pattern runs and five calls of model_code.
