@@ -360,7 +360,7 @@ pattern, and so the claim that pass and fail rise with code, is not shown by
 this sweep. The code comes from the model, whose 90 mV target covers the
 weakest of the 256 cells and the window's spread. At every process the lowest
 weakest-cell split over the four supply and temperature points is at 1.08 V and
-85 C. At fs, code 2 misses 90 mV there by less than 0.05 mV (model bench notes),
+85 C. At fs, code 2 misses 90 mV there by less than 0.05 mV (Split model, "Model bench"),
 so a small change in the circuit can move fs between codes 2 and 3.
 
 The five runs at the trimmed codes took 39,899 to 45,276 iterations each, and
