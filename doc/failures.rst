@@ -386,3 +386,22 @@ moved by no more than 1.3% (extracted column, code 5):
 
 Only the fall after SAE moved beyond 0.03%, up by 0.9 to 1.3%. The operating
 point now takes about a tenth of its former iterations.
+
+Gated clock delayed by the sequencer's clock tree
+-------------------------------------------------
+
+The first run of the sequencer through the stock OpenROAD flow had no check on
+the AND gates where the phase latches meet the clock, because OpenSTA infers
+clock-gating checks only where the gated clock reaches registers and here it
+reaches output ports. Clock-tree synthesis then balanced the gated clock against
+the latch clocks with three delay buffers, so the clock at those gates fell
+about 0.4 ns after the latches had opened. At a write followed by a read, SEN
+would pulse for up to about 0.3 ns at the end of the write, the hazard that the
+latch clock gates are there to avoid. Hold checks put on that routed netlist
+afterwards read -0.41 ns at the slow corner and -0.23 ns at the fast one.
+
+flow/timing.tcl now puts a setup and a hold check on each latch's input to its
+AND gate, and the flow's hold repair inserts buffers until they pass (Sequencer,
+"Flow"). Their slack is among the endpoints of the setup and hold slacks that
+the seq_flow bench prints, so the rows seq_hold_slow and seq_hold_fast hold it
+(0.24 ns at the fast corner, seq_flow at commit ab05f05).
