@@ -191,8 +191,10 @@ in signoff/pending.
        and which no bench measured.
      - serious
      - The read bench saves SO and SOB and prints so_split_mv beside split_mv; D2
-       is judged on the sense-node split.
-     - read bench, tests/test_read_post.py
+       is judged on the sense-node split, and the split model integrates to the
+       sense nodes through the isolation devices.
+     - read bench, tests/test_read_post.py; model bench (model_agreement on the
+       sense-node split at the trimmed code)
    * - D7
      - The sense window starts at DWL while the split starts at WL, and the dummy
        wordline was no replica (32 gates of 0.3 um); WL led DWL by 45 ps at tt.

@@ -107,7 +107,10 @@ sequencer's benches, and OpenROAD-flow-scripts in `FLOW_HOME` (default
 make        # builds everything and runs the whole macro through its pattern at tt
 make test   # builds, runs the Python tests and signoff run on every configuration
 make split-sweep crossings split-mismatch   # read-bench sweeps, recorded in doc/sweeps.rst
+make trim-sweep                             # the trim procedure at every corner, doc/trim_table.rst
+make model-mismatch                         # the model's spreads against seeded runs, doc/model.rst
 make seq-bench seq-reset seq-flow           # the sequencer's benches and flow, doc/sequencer.rst
+make addr-race-routed                       # the routed sequencer driving the decoder, doc/sequencer.rst
 ```
 
 `make test` is what `.ci/run` calls. It prints signoff/pending, the list of rows
@@ -120,12 +123,12 @@ everything that failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | cells/ | xschem schematics and symbols of the leaf cells, with the reason for each size beside its device |
-| spice/ | column, array, row decoder and analog core as SPICE subcircuits |
+| spice/ | column, array, row decoder, analog core and the macro level (gomra_macro) as SPICE subcircuits |
 | rtl/ | the sequencer, its d_cosim wrapper and the behavioural model of the macro for integrators |
 | flow/ | configuration, constraints and timing scripts of the sequencer's OpenROAD flow |
 | benches/ | ngspice decks and the Python that reads their output |
 | model/ | bitcell sizing from the read-upset and write equations, and the split model with its bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the column's Magic script, its rule checks and the make rules for its GDS |
-| doc/ | design review table, design failures, run times, sweeps, column layout |
+| doc/ | datasheet, design review table, design failures, run times, sweeps, split model, sequencer, column layout |
 | tests/ | tests of every measurement script, with their inputs in tests/cases/ |
