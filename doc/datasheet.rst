@@ -195,23 +195,13 @@ code is still open (see Specification rows).
      - 0.80
      - 0.78
      - pattern
-   * - Setup of ADDR, DIN, EN and WE to the rising edge of CLK
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - sequencer flow
-   * - Hold of ADDR, DIN, EN and WE after the rising edge of CLK
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - sequencer flow
 
-The setup and hold times will come from the sequencer's OpenROAD flow, with its
-slow and fast Liberty corners named beside them. Over the crossings of supply
+The inputs are timed in the sequencer's OpenROAD flow as arriving 4 ns after the
+rising edge of CLK (a fifth of the 20 ns cycle), with a 5% derate. With that
+the least setup slack is 5.49 ns at the slow Liberty view and 5.81 ns at the
+fast one, and the least hold slack 0.43 and 0.18 ns (seq_flow bench, commit
+50f50df). The benches change every input at the falling edge of CLK. Setup and
+hold times of the pins themselves were not derived. Over the crossings of supply
 and temperature at code 5, the longest read access was 3.96 ns (ss, 1.08 V,
 85 C, read bench on the extracted column at commit dfcfd93, Read-bench sweeps,
 section "Crossings").
@@ -369,9 +359,9 @@ mirror diode.
    * - VDD and IREF pins
      - 1.902
      - 0.093
-   * - Sequencer, from the kit's Liberty
-     - not yet measured
-     - not yet measured
+   * - Sequencer, from the kit's Liberty (not added)
+     - 0.118 (fast_1p32V_m40C)
+     - 0.198 (slow_1p08V_125C)
 
 The specification's limit is 2 uA at ff, 1.32 V and 85 C, for array and
 periphery together. The array takes 0.352 uA and the periphery 1.550 uA,
@@ -447,21 +437,27 @@ side. doc/area.py makes the estimate, at commit 5608243.
      - 229.6, of which MIM 135.5
      - 828
      - estimate
-   * - Sequencer
+   * - Sequencer, placed and routed
+     - 2,653 um2 of cells
      -
-     -
-     - not yet measured
-     - OpenROAD flow
+     - 5,988
+     - OpenROAD flow (core at 44% utilisation)
    * - Macro without the sequencer
      -
      -
      - 17,100
      - estimate
+   * - Macro with the sequencer
+     -
+     -
+     - 23,100
+     - estimate
 
 Placed as a rectangle, with the wordline drivers beside the array rows and the
 other blocks beside the column periphery, the decoder strip is the wider at
 37.0 um, so the outline is about 123.8 by 149.35 um, 18,500 um2, before the
-sequencer. The estimate leaves out the wiring between blocks and the supply
+sequencer, and about 24,500 um2 with the sequencer's routed core (seq_flow bench,
+commit 50f50df) beside it. The estimate leaves out the wiring between blocks and the supply
 rings, and fitting the wordline drivers to the 4.05 um row pitch may need more
 room than the column's utilisation allows.
 
@@ -474,20 +470,17 @@ Limits and open items
   in every output latch, and the bitline restore. Meeting the limit needs a
   change of architecture (Design failures, section "Read energy above its
   limit"). The row stands on signoff/pending with its best figure.
-- Trimmed code. The rows at the trimmed code (pattern, read access, bitline
-  split), the trim table and the stretch row on the largest code wait for the
-  trim bench.
-- Model. The model's agreement with the transistors and its bit-error
-  probability wait for the model bench. With mismatch at ss the wordline to DWL
-  delay spreads from -22.5 to 49.0 ps over 20 seeds, past the 40 ps of the
-  dwl_skew row at two of them, and the model must carry that spread (Read-bench
-  sweeps, section "Split with mismatch").
-- Sequencer. Its cocotb bench, reset test, OpenROAD flow, setup and hold, area
-  and Liberty leakage are not yet measured, nor the address race against the
-  routed sequencer's delays.
-- Macro level. The sign-off run at commit 8f31ad2 simulated the analog core
-  with the sequencer's bench fixture around it, not a gomra_macro level with the
-  pins above. Runs at that level stand open on signoff/pending (gomra_macro).
+- Sequencer leakage. The kit's Liberty has no view at ff and 85 C, so the
+  sequencer's leakage in reset is given at the views that exist (118 nW at
+  fast_1p32V_m40C, 198 nW at slow_1p08V_125C, seq_flow bench) and is not added
+  to the retention figure. The sum of its cells in kit SPICE at ff and 85 C was
+  not run.
+- Address race with the routed sequencer. The flow's timing gives WLEN at least
+  0.149 ns after the last A_Q bit and WDEN 0.142 ns after D_Q at the fast
+  Liberty view (0.351 and 0.334 ns at slow). ``make addr-race-routed`` ran the
+  routed netlist in kit cells against the decoder and 16 drawn columns at
+  ff_1v32_85 (0.89 mV on the unselected wordlines), but its run at ss_1v08_m40
+  did not finish, so that corner stands on signoff/pending.
 - Schematic blocks. The decoder, dummy wordline, phase control and delay line are
   schematics with estimated wire loads, and the read static noise margin and
   sense-amplifier offset come from schematic mismatch.
