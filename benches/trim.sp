@@ -1,7 +1,10 @@
 GOMRA trim pattern: the macro level writes and reads the checkerboard and its inverse at one trim code
 * The pattern of benches/pattern.sp on gomra_macro. benches/trim_bench.py sets the code
 * with a .param line after this deck's own.
-.option method=trap reltol=2e-3
+* xtrtol=2 takes a sixth to a fifth of the pattern's iterations away. Against the default at
+* tt, ss and fs it read the same bits, access up to 2.3% long, the sense-node split up to
+* 2.2% short and the bitline split up to 3.6% high (doc/runtimes.rst).
+.option method=trap reltol=2e-3 xtrtol=2
 .param trim0=0 trim1=0 trim2=0
 .include $ROOT/benches/include/gomra_macro_pins.sp
 .include $ROOT/benches/include/pattern_stim.sp

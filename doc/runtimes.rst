@@ -349,6 +349,71 @@ analysis, beside its ss_1v08_m40 run and three runs of another sweep, from
 commit f9fd241 on the extracted column. The routed sequencer adds about 190
 kit cells to the load of the addr_race bench and runs 210 ns in place of 170 ns.
 
+Trim and model benches
+----------------------
+
+The trim bench runs benches/trim.sp, the pattern on the macro level
+(gomra_macro), once at the model's code of each corner's process. signoff runs
+it at the five corners and again at ss_1v08_m40 for each temperature end of the
+read_access row, -40 C included, so it makes seven pattern runs. Before each it
+calls model_code, whose block runs at four supply and temperature points took
+about 86 s of one thread alone at ss (Split model, "Cost"). The model
+bench runs the block runs of its corner, the sense amplifier's offset and noise
+and the read bench at the model's code, 2.4 to 2.9 minutes of one thread alone.
+
+In the first CI run with both benches (commit 50f50df) the trim pattern took
+39,899 to 45,276 iterations a corner and the whole ``make test`` 3,923 s, past
+the 60 minutes that we allow. Two benches were made cheaper:
+
+- The dline bench had run its eight codes with a 2 ps step cap, about 3.3
+  minutes a corner, and the planted fault on its trim units reruns it at every
+  corner at the end of the run, two at a time. A 10 ps cap moved no window by
+  more than 0.6 ps and step_error_pct by at most 0.21 points (tt, ss and ff
+  against the CI run), in about a third of the time.
+- The trim pattern now sets ``xtrtol=2``. The runs below are the trim sweep's
+  runs at the trimmed code (commit e05a39e) and copies of their decks with the
+  option added.
+
+.. list-table:: Trim pattern at the trimmed code, default trtol against xtrtol=2
+   :header-rows: 1
+
+   * - Corner, code
+     - Iterations
+     - Bit errors
+     - access_ns
+     - split_mv
+     - so_split_mv
+     - clk_wl_ns
+   * - tt_1v20_27, 3
+     - 43,802 / 34,655
+     - 0 / 0
+     - 2.375 / 2.418
+     - 180.1 / 179.6
+     - 144.4 / 141.4
+     - 0.797 / 0.832
+   * - ss_1v08_m40, 3
+     - 45,276 / 36,070
+     - 0 / 0
+     - 3.715 / 3.773
+     - 170.0 / 176.1
+     - 135.6 / 132.6
+     - 1.119 / 1.169
+   * - fs_1v08_85, 3
+     - 39,899 / 33,251
+     - 0 / 0
+     - 2.968 / 3.036
+     - 159.6 / 160.7
+     - 122.1 / 119.7
+     - 0.990 / 1.037
+
+xtrtol=2 took 17 to 21% of the iterations away. It read access up to 2.3% long,
+the sense-node split up to 2.2% short, the bitline split up to 3.6% high and
+CLK to wordline up to 4.7% long, against margins of half or more to the rows
+that the trim bench holds (8 ns, 90 mV). The pattern bench keeps the default,
+because its clock_to_wordline row has less margin and its figures are compared
+with earlier runs. An xtrtol of 7 had lost the reads of the pattern (Pattern,
+above).
+
 CPU time of a sign-off run
 --------------------------
 
