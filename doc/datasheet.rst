@@ -120,6 +120,34 @@ The integrator must keep these rules:
 - DOUT drives 20 fF of routing and one kit inverter (sg13g2_inv_1) in every bench.
   A larger load has not been simulated.
 
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - Use
+   * - Macro level, SPICE
+     - spice/gomra_macro.sp
+     - The analog core (spice/gomra_core.sp and the cells below it) with the
+       sequencer, on the pins above. The sequencer runs as its RTL in ngspice's
+       d_cosim behind kit buffers, so VSS must be node 0. The trim bench
+       simulates the macro at this level.
+   * - Sequencer RTL
+     - rtl/gomra_seq.sv
+     - Synthesisable SystemVerilog, taken through the kit's stock OpenROAD flow
+       by benches/seq_flow.py (doc/sequencer.rst)
+   * - Behavioural model
+     - rtl/gomra_macro_model.sv
+     - The real sequencer with a behavioural array and output latches, for the
+       integrator's logic simulation, under the cocotb testbench
+   * - Column layout
+     - layout/gomra_column.tcl
+     - One column drawn in Magic, DRC and LVS clean, extracted for the
+       whole-macro benches
+
 Operation
 ---------
 
@@ -372,11 +400,13 @@ cannot take back current from a macro in retention, so these two figures hold
 the averaging error of the transient, whose size was not measured. They stay in
 the total as printed.
 
-The sequencer's leakage is reported apart and not added. It will come from the
-kit's Liberty with its corner named. The kit has no Liberty view at ff and 85 C
-(its views are slow_1p08V_125C, typ_1p20V_25C and fast_1p32V_m40C), so the
-figure will be given at one of these, beside the sum of the sequencer's cells
-in kit SPICE at ff, 85 C in reset.
+The sequencer's leakage is reported apart and not added. It comes from the kit's
+Liberty through OpenSTA's power report of the routed sequencer with every input
+low, so RST_N holds it in reset (seq_flow bench, commit 50f50df). The kit has no
+Liberty view at ff and 85 C, so the table gives the fast view (1.32 V, -40 C) in
+the ff column and the slow view (1.08 V, 125 C) in the ss column, and the
+typical view gives 79 nW. The sum of the sequencer's cells in kit SPICE at ff,
+85 C in reset was not run.
 
 Area
 ----
