@@ -279,14 +279,17 @@ waveforms at half VDD.
      -
      -
      -
-     - stopped after 24 minutes of analysis
+     - stopped twice: after 24 minutes, and after 51 minutes (commit 50f50df's
+       tree, of which the operating point took 13)
 
 At ff the address and the data settle at the decoder and the write drivers
 about 0.2 ns before their enables rise, and change again only a half cycle
 after the enables fall (9.9 ns for A_Q). No unselected wordline reaches 1 mV,
 against the project's limit of 100 mV for the stand-in bench, so we see no
 stray wordline and no write of old data at ff. The ss run did not finish in
-the time that it was given, so the slow corner rests on the STA margins above
+either attempt. The second printed its operating point after 13 minutes and no
+more in the next 38, where the ff run took about 10 minutes in all, and why
+was not found. The slow corner therefore rests on the STA margins above
 (0.35 ns for the address and 0.33 ns for the data at the slow Liberty view). The run is a make target
 and not a sign-off bench, because it needs the flow's results and costs about
 ten CPU minutes a corner.
