@@ -369,7 +369,11 @@ the 60 minutes that we allow. Two benches were made cheaper:
   minutes a corner, and the planted fault on its trim units reruns it at every
   corner at the end of the run, two at a time. A 10 ps cap moved no window by
   more than 0.6 ps and step_error_pct by at most 0.21 points (tt, ss and ff
-  against the CI run), in about a third of the time.
+  against the CI run), in about a third of the time. The same cap in the
+  sa_offset bench left its latch undecided at the fourth step of one of 30
+  samples at ss_1v08_m40 (sample 13, split -4.85 mV), a step that the 2 ps cap
+  resolves, so that bench keeps 2 ps. Its 150 samples cost about 25 s each with
+  the machine full.
 - The trim pattern now sets ``xtrtol=2``. The runs below are the trim sweep's
   runs at the trimmed code (commit e05a39e) and copies of their decks with the
   option added.
