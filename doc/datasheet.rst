@@ -179,11 +179,54 @@ away from its rail in retention (sign-off run at commit 8f31ad2).
 Timing
 ------
 
+A part runs at the trimmed code of its process (Trim, below). The trim bench
+runs the pattern on the macro level at that code, and its figures are the
+datasheet's timing. It integrates with xtrtol=2, which reads access up to 2.3%
+long against the pattern bench's setting (Run times, "Trim and model benches").
+
+.. list-table:: Timing at the trimmed code, macro level, extracted column, trim bench, sign-off run at commit 0511890
+   :header-rows: 1
+
+   * - Parameter
+     - tt_1v20_27
+     - ss_1v08_m40
+     - ss, 1.08 V, 85 C
+     - ff_1v32_85
+     - sf_1v08_m40
+     - fs_1v08_85
+   * - Trimmed code
+     - 3
+     - 3
+     - 3
+     - 3
+     - 4
+     - 3
+   * - Read access, CLK 50% to DOUT 50%, slowest bit of any read, ns
+     - 2.42
+     - 3.77
+     - 3.84
+     - 1.76
+     - 3.02
+     - 3.04
+   * - CLK 50% to the selected wordline 50%, ns
+     - 0.83
+     - 1.17
+     - 1.24
+     - 0.65
+     - 0.99
+     - 1.04
+   * - Selected wordline 50% to SAE 50%, ns
+     - 0.51
+     - 0.77
+     - 0.73
+     - 0.37
+     - 0.69
+     - 0.59
+
 The figures below are at trim code 5 on the extracted column, from the sign-off
-run at commit 8f31ad2. Read access and CLK to wordline come from the pattern
-bench, which reads every word twice, and CLK to SAE from the read bench. The
-trimmed code is not known yet, so the specification's read access at the trimmed
-code is still open (see Specification rows).
+run at commit 8f31ad2, whose circuit is that of the run above. Read access and
+CLK to wordline come from the pattern bench, which reads every word twice, and
+CLK to SAE from the read bench.
 
 .. list-table:: Timing at trim code 5, extracted column, sign-off run at commit 8f31ad2
    :header-rows: 1
@@ -234,8 +277,8 @@ and temperature at code 5, the longest read access was 3.96 ns (ss, 1.08 V,
 85 C, read bench on the extracted column at commit dfcfd93, Read-bench sweeps,
 section "Crossings").
 
-A read, not to scale. At tt the wordline rises 0.80 ns, SAE 1.50 ns and the
-slowest DOUT 2.54 ns after the rising edge of CLK. The read wordline falls soon
+A read at code 5, not to scale. At tt the wordline rises 0.80 ns, SAE 1.50 ns
+and the slowest DOUT 2.54 ns after the rising edge of CLK. The read wordline falls soon
 after SAE, while DWL and SAE stay high until CLK falls::
 
                     setup hold
