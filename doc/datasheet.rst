@@ -170,8 +170,8 @@ precharges the bitlines and sense nodes.
 
 In reset every wordline, DWL, SAE and the write enable are low, the output
 latches hold 0, the wordline supply is at ground and the delay-line mirror legs
-are cut. The stored words are kept. The leakage bench writes the checkerboard,
-asserts RST_N 3 ns into a write (which carries the word's own data), stops CLK
+are cut. The stored words are kept. The leakage bench starts from the
+checkerboard, asserts RST_N 3 ns into a write (which carries the word's own data), stops CLK
 high, releases reset with CLK high and reads all 16 words back. No bit was lost
 at ff_1v32_85 and ss_1v08_m40, and no storage node sat more than 10% of VDD
 away from its rail in retention (sign-off run at commit 8f31ad2).

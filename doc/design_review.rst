@@ -63,8 +63,10 @@ in signoff/pending.
      - A leakage run held in reset from the start measures an unwritten array
        whose cells can sit at their trip point.
      - serious
-     - The leakage bench writes the checkerboard, resets, counts storage nodes
-       away from their rails, releases reset and reads all words back.
+     - The leakage bench starts from the checkerboard held by ``.ic`` (written
+       and read at every corner by the pattern), resets 3 ns into a write,
+       counts storage nodes away from their rails, releases reset and reads all
+       words back.
      - leakage bench, project rows mid_rail_nodes and retention_errors
    * - R7
      - IREF kept sinking 10 uA in retention while only VDD was counted.

@@ -483,27 +483,66 @@ the exception, because an iteration on its extracted columns costs about 2.4
 times as much. Its 30 minutes are five times its slowest run alone (ss, 5.5
 minutes), which leaves room for a loaded two-core machine.
 
+Since commit 0511890 the leakage bench no longer writes the checkerboard. The
+cells start in it, held by ``.ic`` as in the read bench, and the bench writes only
+word 9, whose write the reset interrupts; the pattern shows every word written
+and read at every corner. The reset, release and read-back are as before, 320 ns
+earlier.
+
+.. list-table:: Leakage bench, 16 writes against the checkerboard from .ic
+   :header-rows: 1
+
+   * - Corner
+     - Iterations
+     - i_vdd_ua
+     - retention_errors, mid_rail_nodes
+   * - ff_1v32_85
+     - 23,617 / 15,041
+     - 1.9021 / 1.9039
+     - 0, 0 / 0, 0
+   * - ss_1v08_m40
+     - 26,471 / 16,479
+     - 0.093 / 0.094
+     - 0, 0 / 0, 0
+
+The first figure of each pair is the CI run at 0511890, the second the bench of
+the next change, run alone with ``signoff sim`` on the same extracted column.
+Every block group's current at ff moved by less than 1.6%. This shortens the
+run that ended last in the CI run at 0511890, but no whole CI run has been made
+with it yet.
+
 Whole CI run
 ------------
 
-``bash .ci/run`` in a clean clone of commit 8f31ad2, with an empty HOME, passed
-on this 8-core machine with nothing else running: ``make test`` took 2026 s (34
-minutes), of which the macro's ``signoff run`` spent 1928 s in its benches. The
-column ended SIGNOFF PASS and the macro SIGNOFF OPEN, with every failing row on
-signoff/pending. The run before, at commit 626bdb9, took 3136 s with four runs of
-the read-bench sweeps beside it.
+``bash .ci/run`` in a clean clone with an empty HOME, on this 8-core machine with
+nothing else running, passed at commit 50f50df in 3,924 s and at commit 0511890
+in 3,650 s (60.8 minutes), against the 60 minutes that we allow. Both ended
+SIGNOFF PASS for the column and SIGNOFF OPEN for the macro, with only the read
+energy failing. At 0511890 the macro's spec check took 3,347 s and its faults
+199 s (590 s at 50f50df, before the dline bench's step cap). The run at commit
+8f31ad2, before the trim, model and sequencer benches, took 2,026 s.
+
+signoff starts the runs in the order of the rows in the limits: the pattern,
+then the trim bench, then the 150 offset and 150 SNM samples, and only then
+the leakage bench, whose ss run (26,471 iterations, about 15 minutes with the
+machine full) is last to end before the faults. In the run at 0511890 the
+pattern and the first trim runs ended 15 to 24 minutes in, the second trim wave
+and the samples about 40 minutes in, and the leakage run at ss 56 minutes in.
 
 The whole-macro benches and the address race ran on 16 extracted columns:
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench (extracted column, commit 8f31ad2)
+   * - Bench (extracted column, commit 0511890)
      - Iterations
      - Timepoints
    * - pattern tt_1v20_27, ss_1v08_m40, ff_1v32_85, sf_1v08_m40, fs_1v08_85
      - 44,617, 46,881, 41,062, 44,037, 40,816
      - 11,546, 11,731, 10,727, 11,189, 10,605
+   * - trim, the same five corners and ss at 85 C (ss at -40 C twice)
+     - 34,655, 36,070, 35,707, 34,730, 33,251, 34,222
+     -
    * - read, the same five corners
      - 2,714, 2,781, 2,515, 2,698, 2,522
      - 739, 733, 686, 723, 686
@@ -514,7 +553,5 @@ The whole-macro benches and the address race ran on 16 extracted columns:
      - 5,601, 5,814, 5,488
      - 1,539, 1,543, 1,496
 
-The pattern at tt stays under its budget of 60,000 iterations. The longer sense
-window of the re-centred delay line (doc/failures.rst) added about 1% to the
-pattern's iterations. The 40 runs of ``make split-sweep`` took 105,213
-iterations.
+The pattern at tt stays under its budget of 60,000 iterations. The 40 runs of
+``make split-sweep`` took 105,213 iterations.

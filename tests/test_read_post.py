@@ -254,7 +254,7 @@ def test_inputs_move_with_the_falling_clock(name):
                 edges += 1
                 assert (t - plan.FIRST_RISE_NS) % plan.PERIOD_NS == plan.PERIOD_NS / 2
                 assert t in falls or any(start < t < end for start, end in held), f"{source} moves at {t} ns"
-    assert edges > 100
+    assert edges > 40
 
 
 def test_inputs_never_change_before_reset_release():
