@@ -309,10 +309,12 @@ Specification rows
 Every row of the specification and every row of the project's own is listed
 below with its worst figure over the corners that the row names. The source is
 that of the bench in the sign-off configuration. The whole-macro benches
-(pattern, read, leakage, energy, addr_race) simulate the extracted column with
-the schematics of the other blocks, and the block benches (snm, sa_offset,
-dline) simulate schematics. A row marked open stands on signoff/pending with
-the reason given there, and a row with no figure is not yet measured.
+(pattern, trim, read, leakage, energy, addr_race) simulate the extracted column
+with the schematics of the other blocks, and the block benches (snm, sa_offset,
+dline) simulate schematics. The model bench compares the split model, fed by
+its own block runs, with a read on the extracted column. The sequencer's rows
+come from its RTL, its synthesised gates and its routed netlist. A row marked
+open stands on signoff/pending with the reason given there.
 
 .. include:: spec_rows.rst
 
