@@ -138,7 +138,8 @@ adds no breakpoints of its own and no bias settling.
 Other whole-macro benches
 -------------------------
 
-The leakage bench writes the checkerboard, resets the macro 3 ns into a write
+The leakage bench (until commit 0511890, which the section "Whole CI run" below
+follows) writes the checkerboard, resets the macro 3 ns into a write
 with CLK stopped high and IREF off, averages the supply current from 300 ns
 after the reset to 10 ns before the release, and reads every word back after
 the bias has settled again. Its rows are at ff_1v32_85 (retention current,
