@@ -138,9 +138,9 @@ adds no breakpoints of its own and no bias settling.
 Other whole-macro benches
 -------------------------
 
-The leakage bench (until commit 0511890, which the section "Whole CI run" below
-follows) writes the checkerboard, resets the macro 3 ns into a write
-with CLK stopped high and IREF off, averages the supply current from 300 ns
+Up to commit 0511890 the leakage bench writes the checkerboard (its change
+after that commit is described before "Whole CI run" below), resets the macro
+3 ns into a write with CLK stopped high and IREF off, averages the supply current from 300 ns
 after the reset to 10 ns before the release, and reads every word back after
 the bias has settled again. Its rows are at ff_1v32_85 (retention current,
 storage nodes off their rail, read-back errors) and ss_1v08_m40 (read-back
