@@ -133,8 +133,13 @@ Views
      - spice/gomra_macro.sp
      - The analog core (spice/gomra_core.sp and the cells below it) with the
        sequencer, on the pins above. The sequencer runs as its RTL in ngspice's
-       d_cosim behind kit buffers, so VSS must be node 0. The trim bench
-       simulates the macro at this level.
+       d_cosim behind kit buffers, so VSS must be node 0. The sequencer is
+       gomra_seq_drive in benches/include/gomra_seq_harness.sp, which names its
+       d_cosim library as ``$ROOT/build/rtl/gomra_seq_cosim.so``. ngspice does
+       not expand ``$ROOT``, so it must be replaced by the checkout's root, with
+       the library built by ``make rtl``, before ngspice reads the file. The
+       project's benches do this before each run. The trim bench simulates the
+       macro at this level.
    * - Sequencer RTL
      - rtl/gomra_seq.sv
      - Synthesisable SystemVerilog, taken through the kit's stock OpenROAD flow
@@ -317,6 +322,10 @@ come from its RTL, its synthesised gates and its routed netlist. A row marked
 open stands on signoff/pending with the reason given there.
 
 .. include:: spec_rows.rst
+
+The bl_split figure is the least over the five sign-off corners. The trim bench
+also runs the pattern at ss, 1.08 V and 85 C for the read_access row, and the
+bitline split is lower there.
 
 The read static noise margin is the mean less 3 sigma of 30 mismatch samples of
 the schematic bitcell. The nominal butterfly at tt gives 269.60 mV in read and

@@ -60,8 +60,9 @@ through SEN loads an access time after CLK rises.
      - 1
      - a ``$display`` line for every misuse
 
-In normal use DOUT is 0 in reset, unknown from CLK rise to the access time of a
-read, then holds the word until the next read. The array keeps its words through
+DOUT is unknown from time 0 until RST_N first changes. In normal use it is then
+0 in reset, unknown from CLK rise to the access time of a read, and holds the
+word until the next read. The array keeps its words through
 reset. The model makes DOUT or words unknown when the integrator:
 
 - accesses the macro within SETTLE_NS of RST_N or IREF rising, or while IREF is

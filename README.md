@@ -49,7 +49,7 @@ project's own; the others are the specification's.
 | Trimmed code, one static code per process | 3 at tt, ss, ff and fs, 4 at sf | at most 5 (stretch) | trim, model |
 | Bit errors of the pattern at the trimmed code, macro level | 0 at tt, ss, ff, sf and fs | 0 | trim, extracted column |
 | CLK to data valid at the trimmed code, ss 1.08 V | 3.77 ns at -40 C, 3.84 ns at 85 C | at most 8 ns | trim, extracted column |
-| Bitline split at SAE at the trimmed code | 160.7 (fs) to 184.4 mV (sf) | at least 90 mV | trim, extracted column |
+| Bitline split at SAE at the trimmed code, over the five sign-off corners | 160.7 (fs) to 184.4 mV (sf); lower at ss, 1.08 V and 85 C, where the trim bench runs for read access | at least 90 mV | trim, extracted column |
 | Model against transistors, sense-node split at the trimmed code | 1.6 (ss) to 3.3% (ff) | at most 15% | model, model and extracted column |
 | Read failure probability per bit at the trimmed code | at most 2.1e-22 (fs) | at most 1e-6 (stretch) | model |
 | Bit errors of the pattern, code 5 | 0 at tt, ss, ff, sf and fs | 0 | pattern, extracted column |
