@@ -263,11 +263,11 @@ def pattern_figures(table, vdd, reads, accesses, columns=COLUMNS):
 
 
 def readback_errors(table, vdd, reads):
+    """Wrong DOUT bits of reads given as (sample time, word, expected data)."""
     time = vector(table, "time")
     dout = [vector(table, f"dout{bit}") for bit in range(plan.BITS)]
     errors = 0
-    for rise, word, data in reads:
-        sample = rise + 0.95 * plan.PERIOD_NS * 1e-9
+    for sample, word, data in reads:
         for bit in range(plan.BITS):
             got = 1 if value_at(time, dout[bit], sample) > vdd / 2 else 0
             errors += got != (data >> bit) & 1
@@ -332,11 +332,11 @@ def main(argv):
             reads = seconds(plan.read_cycles(plan.READ_PLAN))
             figures, problem = read_figures(table, vdd, reads, range(plan.BITS))
         else:
-            reads = seconds(plan.LEAKAGE.read_cycles(plan.readback(), offset=plan.LEAK_READ))
-            errors = readback_errors(read_table(folder / "readback.dat"), vdd, reads)
-            t_window = plan.LEAK_WINDOW_NS[1] * 1e-9
-            count, total = mid_rail_nodes(read_table(folder / "nodes.dat"), vdd, t_window)
-            figures = {"retention_errors": errors, "mid_rail_nodes": count, "storage_nodes": total}
+            errors = readback_errors(read_table(folder / "readback.dat"), vdd, seconds(plan.leakage_reads()))
+            nodes = read_table(folder / "nodes.dat")
+            counts = [mid_rail_nodes(nodes, vdd, end * 1e-9) for end in plan.LEAK_CASES.values()]
+            figures = {"retention_errors": errors, "mid_rail_nodes": max(count for count, _ in counts),
+                       "storage_nodes": counts[0][1]}
             problem = None
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

@@ -138,3 +138,55 @@ def test_command_fails_without_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert post.main(["macro_post.py", "pattern"]) == 1
     assert post.main(["macro_post.py", "nonsense"]) == 2
+
+
+def dout_table(times, words):
+    """DOUT held at each word from its time on."""
+    table = {"time": []}
+    for bit in range(plan.BITS):
+        table[f"v(dout{bit})"] = []
+    for t, word in zip(times, words):
+        for edge in (t, t + 1e-10):
+            table["time"].append(edge)
+            for bit in range(plan.BITS):
+                table[f"v(dout{bit})"].append(VDD if (word >> bit) & 1 else 0.0)
+    table["time"][0] = 0.0
+    return table
+
+
+def test_readback_counts_wrong_bits_at_the_sample_time():
+    table = dout_table([0.0, 10e-9, 20e-9, 30e-9], [0x5555, 0xAAAA, 0x0000, 0x0000])
+    assert post.readback_errors(table, VDD, [(5e-9, 0, 0x5555), (15e-9, 1, 0xAAAA)]) == 0
+    # the same sample late, after DOUT has been cleared
+    assert post.readback_errors(table, VDD, [(25e-9, 1, 0xAAAA)]) == 8
+    # one swapped pair of bits
+    assert post.readback_errors(table, VDD, [(5e-9, 0, 0x5556)]) == 2
+
+
+def test_readback_missing_dout_fails():
+    table = dout_table([0.0, 10e-9], [0x5555, 0xAAAA])
+    del table["v(dout7)"]
+    with pytest.raises(post.MeasureError):
+        post.readback_errors(table, VDD, [(5e-9, 0, 0x5555)])
+
+
+def test_leakage_reads_sample_before_each_reset():
+    reads = plan.leakage_reads()
+    first, word, data = reads[0]
+    assert word == 15 and data == 0xAAAA
+    # the opposed read is sampled after the access time and before RST_N falls
+    assert plan.FAST.rise_ns(plan.LEAK_OPPOSED_READ) + 4.5 < first < plan.LEAK_OPPOSED_RESET_NS
+    assert [w for _, w, _ in reads[1:]] == list(range(plan.WORDS))
+    assert all(t > plan.LEAK_RELEASE_NS + 200 for t, _, _ in reads[1:])
+    assert [d for _, _, d in reads[1:]] == plan.CHECKER
+
+
+def test_leakage_words_oppose_one_word_in_every_column():
+    for bit in range(plan.BITS):
+        column = [(word >> bit) & 1 for word in plan.OPPOSED]
+        assert column.count(column[15]) == 1
+    # the writes and the stored odd-one-out word give the checkerboard
+    words = list(plan.OPPOSED)
+    for _, word, data in plan.LEAK_WRITE_PLAN:
+        words[word] = data
+    assert words == plan.CHECKER

@@ -212,11 +212,29 @@ def test_energy_windows_follow_the_plan():
 
 def test_leakage_windows_follow_the_plan():
     deck = (ROOT / "benches" / "leakage.sp").read_text()
-    start, stop = plan.LEAK_WINDOW_NS
-    assert deck.count(f"from={start:g}n to={stop:g}n") == 9
-    assert "from=" not in deck.replace(f"from={start:g}n to={stop:g}n", "")
-    assert f".tran 1n {plan.LEAKAGE_STOP_NS:g}n" in deck
-    assert plan.LEAK_RESET_NS + 250 < start < stop < plan.LEAK_RELEASE_NS
+    assert "from=" not in deck and "leakage_meas.sp" in deck
+    assert deck.index("gomra_macro_tb.sp") < deck.index("leakage_ic.sp")
+    assert f".tran 20n {plan.LEAKAGE_STOP_NS:g}n" in deck
+    measures = plan.leakage_measures()
+    resets = {"opposed": (plan.LEAK_OPPOSED_RESET_NS, plan.LEAK_OPPOSED_RELEASE_NS),
+              "checker": (plan.LEAK_RESET_NS, plan.LEAK_RELEASE_NS)}
+    for case, end in plan.LEAK_CASES.items():
+        reset, release = resets[case]
+        start = end - plan.LEAK_WINDOW_NS
+        # the window ends before the release and opens at least 2 us into the reset
+        assert reset + 2000 < start < end < release
+        assert f".meas tran supply_{case} avg i(vdd) from={start:.1f}n to={end:.1f}n" in measures
+        assert measures.count(f"_{case} avg i(") == 9
+    assert "i_vdd_ua param='max(i_vdd_opposed_ua,i_vdd_checker_ua)'" in measures
+
+
+def test_leakage_clock_stops_low_then_high():
+    clock = pwl_points(plan.includes()["leakage_stim.sp"], "vclk")
+    low = [(t, u) for (t, a), (u, b) in zip(clock, clock[1:]) if a == b == "0" and u - t > plan.PERIOD_NS]
+    high = [(t, u) for (t, a), (u, b) in zip(clock, clock[1:]) if a == b == "{vdd}" and u - t > plan.PERIOD_NS]
+    assert len(low) == 1 and len(high) == 1
+    assert low[0][0] < plan.LEAK_OPPOSED_RESET_NS + 10 and low[0][1] > plan.LEAK_OPPOSED_RELEASE_NS
+    assert high[0][0] < plan.LEAK_RESET_NS and high[0][1] > plan.LEAK_RELEASE_NS
 
 
 def pwl_points(text, name):
@@ -233,8 +251,9 @@ def test_leakage_iref_is_off_only_in_reset():
     assert on == pytest.approx(plan.IREF_AMPS)
     falls = [t for (t, a), (_, b) in zip(iref, iref[1:]) if float(a) > 0 and float(b) == 0]
     rises = [t for (t, a), (_, b) in zip(iref, iref[1:]) if float(a) == 0 and float(b) > 0]
-    assert falls == [pytest.approx(plan.LEAK_RESET_NS - plan.EDGE_NS)]
-    assert rises == [pytest.approx(plan.LEAK_RELEASE_NS)]
+    assert falls == [pytest.approx(plan.LEAK_OPPOSED_RESET_NS - plan.EDGE_NS),
+                     pytest.approx(plan.LEAK_RESET_NS - plan.EDGE_NS)]
+    assert rises == [pytest.approx(plan.LEAK_OPPOSED_RELEASE_NS), pytest.approx(plan.LEAK_RELEASE_NS)]
 
 
 @pytest.mark.parametrize("name", ["pattern_stim.sp", "leakage_stim.sp"])
