@@ -100,37 +100,37 @@ xdec A0 A1 A2 A3 WLEN 0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 vrst RST_N_src 0 pwl(0 0 5n 0 5.1n {vdd})
 rrst RST_N_src RST_N 1k
 xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT0 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT0 VDD VDD VDD VDD 0 gomra_column
 xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT1 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT1 VDD VDD VDD VDD 0 gomra_column
 xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT2 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT2 VDD VDD VDD VDD 0 gomra_column
 xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT3 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT3 VDD VDD VDD VDD 0 gomra_column
 xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT4 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT4 VDD VDD VDD VDD 0 gomra_column
 xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT5 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT5 VDD VDD VDD VDD 0 gomra_column
 xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT6 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT6 VDD VDD VDD VDD 0 gomra_column
 xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT7 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT7 VDD VDD VDD VDD 0 gomra_column
 xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT8 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT8 VDD VDD VDD VDD 0 gomra_column
 xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT9 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT9 VDD VDD VDD VDD 0 gomra_column
 xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT10 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT10 VDD VDD VDD VDD 0 gomra_column
 xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT11 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT11 VDD VDD VDD VDD 0 gomra_column
 xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT12 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT12 VDD VDD VDD VDD 0 gomra_column
 xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT13 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT13 VDD VDD VDD VDD 0 gomra_column
 xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT14 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT14 VDD VDD VDD VDD 0 gomra_column
 xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ 0 0 0 0 RST_N DOUT15 VDD VDD VDD VDD 0 gomra_column
++ 0 0 0 0 0 RST_N DOUT15 VDD VDD VDD VDD 0 gomra_column
 .include $ROOT/benches/include/race_ic.sp
 
 .save v(vdd) v(clk) v(wlen) v(wden) v(a0) v(a1) v(a2) v(a3) v(dq0) v(dq15)

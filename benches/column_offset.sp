@@ -41,8 +41,9 @@ vwl14 WL14 0 0
 vwl15 WL15 0 0
 
 * DEVICE UNDER TEST
+* ISO follows SAE out of reset, so the isolation gates take the SAE source too
 xcol WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WDE SAE D RST_N DOUT VDDAR VDDPCH VDDOUT VDD 0 gomra_column
++ PCHB WDE SAE SAE D RST_N DOUT VDDAR VDDPCH VDDOUT VDD 0 gomra_column
 cout DOUT 0 5f
 
 * Cell 0 holds Q low (pulls BL), cell 1 Q high (pulls BLB), the others alternate.

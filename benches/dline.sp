@@ -36,32 +36,33 @@ rtrim2 TRIM2_src TRIM2 1k
 
 * DEVICE UNDER TEST
 xdwl ENA DWL VDD 0 gomra_dummywl
-xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE CUT VDDLINE 0 gomra_dline
+xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE CUT ISO VDDLINE 0 gomra_dline
 
-* SAE LOAD
+* SAE AND ISO LOAD
 * The macro's: sixteen sense amplifiers and output latches with their outputs loaded, the
-* phase control, and the SAE wire of 16 extracted columns (3.3 fF each)
+* phase control, and the SAE and ISO wire of 16 extracted columns (3.15 and 1.27 fF each)
 xctl PCH_N DWL SAE CUT WDEN RST_N PCHB WDE WLCUT VDD 0 gomra_ctrl
 cpchb PCHB 0 40f
 cwde WDE 0 30f
 cwlcut WLCUT 0 10f
-csae SAE 0 53f
-xsa0 VDD VDD SAE PCHB SO0 SOB0 VDD 0 gomra_senseamp
-xsa1 VDD VDD SAE PCHB SO1 SOB1 VDD 0 gomra_senseamp
-xsa2 VDD VDD SAE PCHB SO2 SOB2 VDD 0 gomra_senseamp
-xsa3 VDD VDD SAE PCHB SO3 SOB3 VDD 0 gomra_senseamp
-xsa4 VDD VDD SAE PCHB SO4 SOB4 VDD 0 gomra_senseamp
-xsa5 VDD VDD SAE PCHB SO5 SOB5 VDD 0 gomra_senseamp
-xsa6 VDD VDD SAE PCHB SO6 SOB6 VDD 0 gomra_senseamp
-xsa7 VDD VDD SAE PCHB SO7 SOB7 VDD 0 gomra_senseamp
-xsa8 VDD VDD SAE PCHB SO8 SOB8 VDD 0 gomra_senseamp
-xsa9 VDD VDD SAE PCHB SO9 SOB9 VDD 0 gomra_senseamp
-xsa10 VDD VDD SAE PCHB SO10 SOB10 VDD 0 gomra_senseamp
-xsa11 VDD VDD SAE PCHB SO11 SOB11 VDD 0 gomra_senseamp
-xsa12 VDD VDD SAE PCHB SO12 SOB12 VDD 0 gomra_senseamp
-xsa13 VDD VDD SAE PCHB SO13 SOB13 VDD 0 gomra_senseamp
-xsa14 VDD VDD SAE PCHB SO14 SOB14 VDD 0 gomra_senseamp
-xsa15 VDD VDD SAE PCHB SO15 SOB15 VDD 0 gomra_senseamp
+csae SAE 0 50f
+ciso ISO 0 20f
+xsa0 VDD VDD SAE ISO PCHB SO0 SOB0 VDD 0 gomra_senseamp
+xsa1 VDD VDD SAE ISO PCHB SO1 SOB1 VDD 0 gomra_senseamp
+xsa2 VDD VDD SAE ISO PCHB SO2 SOB2 VDD 0 gomra_senseamp
+xsa3 VDD VDD SAE ISO PCHB SO3 SOB3 VDD 0 gomra_senseamp
+xsa4 VDD VDD SAE ISO PCHB SO4 SOB4 VDD 0 gomra_senseamp
+xsa5 VDD VDD SAE ISO PCHB SO5 SOB5 VDD 0 gomra_senseamp
+xsa6 VDD VDD SAE ISO PCHB SO6 SOB6 VDD 0 gomra_senseamp
+xsa7 VDD VDD SAE ISO PCHB SO7 SOB7 VDD 0 gomra_senseamp
+xsa8 VDD VDD SAE ISO PCHB SO8 SOB8 VDD 0 gomra_senseamp
+xsa9 VDD VDD SAE ISO PCHB SO9 SOB9 VDD 0 gomra_senseamp
+xsa10 VDD VDD SAE ISO PCHB SO10 SOB10 VDD 0 gomra_senseamp
+xsa11 VDD VDD SAE ISO PCHB SO11 SOB11 VDD 0 gomra_senseamp
+xsa12 VDD VDD SAE ISO PCHB SO12 SOB12 VDD 0 gomra_senseamp
+xsa13 VDD VDD SAE ISO PCHB SO13 SOB13 VDD 0 gomra_senseamp
+xsa14 VDD VDD SAE ISO PCHB SO14 SOB14 VDD 0 gomra_senseamp
+xsa15 VDD VDD SAE ISO PCHB SO15 SOB15 VDD 0 gomra_senseamp
 xol0 SO0 SOB0 SAE RST_N DOUT0 VDD 0 gomra_outlatch
 xol1 SO1 SOB1 SAE RST_N DOUT1 VDD 0 gomra_outlatch
 xol2 SO2 SOB2 SAE RST_N DOUT2 VDD 0 gomra_outlatch

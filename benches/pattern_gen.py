@@ -234,16 +234,18 @@ def checkerboard_ic(prefix="xcore.xarr.", words=CHECKER, title="Checkerboard"):
     return "\n".join(lines) + "\n"
 
 
-def leakage_measures():
+def leakage_measures(cases=None):
     """Average currents of each retention state over its window, and the two halves
-    of each window for the settling check."""
+    of each window for the settling check. cases maps each state's name to the end
+    of its window in ns, LEAK_CASES by default."""
+    cases = LEAK_CASES if cases is None else cases
     groups = (("supply", "vdd"), ("array", "varray"), ("iref", "viref"), ("bitline", "vpch"),
               ("sense", "vsense"), ("outputs", "vout"), ("decoder", "vdec"), ("control", "vctl"),
               ("dline", "vdl"))
     lines = ["* Retention current of each state, averaged over its window", GENERATED,
              "* Source currents are negative when they deliver, so the supply currents are negated.",
              "* Every block ammeter runs from VDD to its group, so its current is positive when it feeds the group."]
-    for case, end in LEAK_CASES.items():
+    for case, end in cases.items():
         start = end - LEAK_WINDOW_NS
         middle = end - LEAK_WINDOW_NS / 2
         for group, source in groups:
@@ -261,17 +263,21 @@ def leakage_measures():
             f"/(pins_{case}_late+pins_{case}_early)*2'"]
         for group in ("bitline", "sense", "outputs", "decoder", "control", "dline"):
             lines.append(f".meas tran i_{group}_{case}_ua param='{group}_{case}*1e6'")
-    names = list(LEAK_CASES)
-    lines.append(f".meas tran i_vdd_ua param='max(i_vdd_{names[0]}_ua,i_vdd_{names[1]}_ua)'")
-    lines.append(f".meas tran settle_pct param='max(settle_{names[0]}_pct,settle_{names[1]}_pct)'")
+    worst = {"i_vdd_ua": "i_vdd_{}_ua", "settle_pct": "settle_{}_pct"}
+    for figure, each in worst.items():
+        names = [each.format(case) for case in cases]
+        expression = names[0]
+        for name in names[1:]:
+            expression = f"max({expression},{name})"
+        lines.append(f".meas tran {figure} param='{expression}'")
     return "\n".join(lines) + "\n"
 
 
 def reset_state():
     """Node levels of the macro in reset at t=0, by node name, as 0 or 1 (VDD).
     The sequencer drives every output low, the phase control holds PCHB high and
-    WLCUT high, the delay line and dummy wordline are idle, and the decoder sees
-    address 0 with WLEN low."""
+    WLCUT high, the delay line holds ISO high and is otherwise idle, as is the dummy
+    wordline, and the decoder sees address 0 with WLEN low."""
     level = {}
     for bit in range(4):
         level[f"a_q{bit}"] = 0
@@ -282,8 +288,8 @@ def reset_state():
     level.update({"pch_n": 0, "wlen": 0, "wden": 0, "sen": 0})
 
     # CORE NETS
-    level.update({"xcore.pchb": 1, "xcore.wde": 0, "xcore.sae": 0, "xcore.cut": 0, "xcore.wlcut": 1,
-                  "xcore.dwl": 0, "xcore.ena": 0})
+    level.update({"xcore.pchb": 1, "xcore.wde": 0, "xcore.sae": 0, "xcore.iso": 1, "xcore.cut": 0,
+                  "xcore.wlcut": 1, "xcore.dwl": 0, "xcore.ena": 0})
     for word in range(WORDS):
         level[f"xcore.wl{word}"] = 0
 
@@ -320,10 +326,11 @@ def reset_state():
 
 
 def reset_ic(prefix="xcore.xarr."):
-    """Start of the read bench's operating point. In reset the precharge is off and
-    each column's bitlines and sense nodes form a leakage latch with a metastable
-    DC solution, which mismatch splits, so gmin and source stepping failed. The .ic
-    puts them at VDD, where the last precharge left them. The nodesets let Newton
+    """Start of the read bench's operating point. In reset the precharge is off, the
+    bitlines float and each column's sense nodes form a leakage latch with a
+    metastable DC solution, which mismatch splits, so gmin and source stepping
+    failed. The .ic puts bitlines and sense nodes at VDD, where the last precharge
+    left them. The nodesets let Newton
     converge without stepping (doc/failures.rst)."""
     lines = ["* Reset state of the read bench for its operating point", GENERATED]
     for col in range(BITS):

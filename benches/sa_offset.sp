@@ -71,7 +71,8 @@ ibl BL 0 PULSE(0 {ibl_amp} 0.5n 100p 100p 300p 10n)
 iblb BLB 0 PULSE(0 {iblb_amp} 0.5n 100p 100p 300p 10n)
 
 * DEVICE UNDER TEST
-xsa BL BLB SAE PCHB SO SOB VDD 0 gomra_senseamp
+* ISO follows SAE out of reset, so the isolation gates take the SAE source too
+xsa BL BLB SAE SAE PCHB SO SOB VDD 0 gomra_senseamp
 xol SO SOB SAE RST_N DOUT VDD 0 gomra_outlatch
 cout DOUT 0 20f
 xinv LOAD DOUT VDDLOAD 0 sg13g2_inv_1

@@ -19,3 +19,14 @@ TRIM_FLAGS ?=
 trim-sweep: netlists rtl
 	$(PYTHON) benches/trim_sweep.py lowest $(TRIM_FLAGS)
 	$(PYTHON) benches/trim_sweep.py table $(TRIM_FLAGS)
+
+# RETENTION CASES
+# Four stored patterns, each reset in the high phase of a read after SAE and before it,
+# in the high phase of a write and in the low phase, at ff_1v32_85; results go to
+# build/leakage_cases/summary.txt and are recorded in doc/sweeps.rst.
+LEAKAGE_FLAGS ?=
+
+.PHONY: leakage-cases
+
+leakage-cases: netlists rtl layout
+	$(PYTHON) benches/leakage_cases.py $(LEAKAGE_FLAGS)

@@ -15,6 +15,7 @@ C {opin.sym} -1000 -390 0 0 {name=p8 lab=SAE}
 C {iopin.sym} -1000 -360 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -1000 -330 0 0 {name=p10 lab=VSS}
 C {opin.sym} -1000 -300 0 0 {name=p11 lab=CUT}
+C {opin.sym} -1000 -270 0 0 {name=p12 lab=ISO}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 400 0 0 {name=MNDIO l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 370 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} -820 400 0 0 {name=l2 lab=IREF}
@@ -157,18 +158,42 @@ C {lab_pin.sym} 1320 170 0 1 {name=l103 lab=NSEN}
 C {lab_pin.sym} 1280 200 0 0 {name=l104 lab=SEN}
 C {lab_pin.sym} 1320 230 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 1320 200 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MPSAE l=0.13u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MPSAE l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 1780 -200 0 0 {name=l108 lab=SAEB}
 C {lab_pin.sym} 1820 -170 0 1 {name=l109 lab=SAE}
 C {lab_pin.sym} 1820 -200 0 1 {name=l110 lab=VDD}
-T {SAE carries 16 sense amplifiers and output latches, the phase control and the wire. The SAE edge is most of the window at code 0, so the PMOS is 14 um} 1840 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNSAE l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {SAE carries 16 tails and output latches, the phase control and the wire, about 80 fF. The SAE edge is most of the window at code 0, so the PMOS is 8 um} 1840 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNSAE l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l111 lab=SAE}
 C {lab_pin.sym} 1780 0 0 0 {name=l112 lab=SAEB}
 C {lab_pin.sym} 1820 30 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l114 lab=VSS}
-T {half the pmos. SAE falls while precharge waits on it, so its edge is not critical} 1840 40 0 0 0.2 0.2 {}
+T {under a third of the pmos. SAE falls while precharge waits on it, so its edge is not critical} 1840 40 0 0 0.2 0.2 {}
+T {ISOLATION ENABLE} 1800 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MPISO l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 1 {name=l131 lab=VDD}
+C {lab_pin.sym} 1780 400 0 0 {name=l132 lab=SAEB}
+C {lab_pin.sym} 1820 430 0 1 {name=l133 lab=ISO}
+C {lab_pin.sym} 1820 400 0 1 {name=l134 lab=VDD}
+T {ISO = SAE OR reset, one stage from SAEB beside the SAE driver, so the isolation devices turn off with the tails. ISO carries the 32 isolation gates and the wire, about 70 fF, so the PMOS is as wide as SAE's} 1840 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=MPISORST l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 2080 400 0 0 {name=l136 lab=RST_N}
+C {lab_pin.sym} 2120 430 0 1 {name=l137 lab=ISO}
+C {lab_pin.sym} 2120 400 0 1 {name=l138 lab=VDD}
+T {holds the isolation off in reset, so the bitlines float and no sense amplifier holds one up into the cells. Slow is fine} 2140 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MNISO l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 570 0 1 {name=l139 lab=ISO}
+C {lab_pin.sym} 1780 600 0 0 {name=l140 lab=SAEB}
+C {lab_pin.sym} 1820 630 0 1 {name=l141 lab=NISO}
+C {lab_pin.sym} 1820 600 0 1 {name=l142 lab=VSS}
+T {two in series, each wider than MNSAE. ISO falls with SAE while precharge waits on SAE, so its edge is not critical either} 1840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MNISORST l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 1 {name=l143 lab=NISO}
+C {lab_pin.sym} 1780 800 0 0 {name=l144 lab=RST_N}
+C {lab_pin.sym} 1820 830 0 1 {name=l145 lab=VSS}
+C {lab_pin.sym} 1820 800 0 1 {name=l146 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=MPCUT l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -230 0 1 {name=l123 lab=VDD}
 C {lab_pin.sym} 2180 -200 0 0 {name=l124 lab=SAEB}

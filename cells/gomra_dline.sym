@@ -38,6 +38,9 @@ T {SAE} 75 -85 0 1 0.15 0.15 {}
 L 4 100 -60 80 -60 {}
 B 5 97.5 -62.5 102.5 -57.5 {name=CUT dir=out}
 T {CUT} 75 -65 0 1 0.15 0.15 {}
+L 4 100 -40 80 -40 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=ISO dir=out}
+T {ISO} 75 -45 0 1 0.15 0.15 {}
 L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=VDD dir=inout}
 T {VDD} -75 55 0 0 0.15 0.15 {}

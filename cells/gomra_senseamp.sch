@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -600 -500 0 0 {name=p1 lab=BL}
 C {iopin.sym} -600 -470 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -600 -440 0 0 {name=p3 lab=SAE}
+C {ipin.sym} -600 -260 0 0 {name=p9 lab=ISO}
 C {ipin.sym} -600 -410 0 0 {name=p4 lab=PCHB}
 C {opin.sym} -600 -380 0 0 {name=p5 lab=SO}
 C {opin.sym} -600 -350 0 0 {name=p6 lab=SOB}
@@ -44,13 +45,13 @@ C {lab_pin.sym} 20 300 0 1 {name=l20 lab=VSS}
 T {W1.0: near the pair's width, so it does not limit gm at the start of regeneration. Sixteen of these load SAE, so it is no wider} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -100 0 0 {name=MPISO l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 -130 0 1 {name=l21 lab=BL}
-C {lab_pin.sym} -520 -100 0 0 {name=l22 lab=SAE}
+C {lab_pin.sym} -520 -100 0 0 {name=l22 lab=ISO}
 C {lab_pin.sym} -480 -70 0 1 {name=l23 lab=SO}
 C {lab_pin.sym} -480 -100 0 1 {name=l24 lab=VDD}
-T {W1.2: isolation, passes the bitline split to SO while SAE is low and cuts the bitline load when SAE rises. SO trails BL by its on-resistance times the drawn sense node (about 24 fF of wire), which at W0.6 cost a third of the split at SAE. Two of these on every column load SAE} -560 -40 0 0 0.2 0.2 {}
+T {W1.2: isolation, passes the bitline split to SO while ISO is low and cuts the bitline load when ISO rises with SAE. SO trails BL by its on-resistance times the drawn sense node (about 24 fF of wire), which at W0.6 cost a third of the split at SAE. ISO is also high in reset, so the latch cannot hold a bitline up into the cells that store 0 on its side} -560 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MPISOB l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=l25 lab=BLB}
-C {lab_pin.sym} 480 -100 0 0 {name=l26 lab=SAE}
+C {lab_pin.sym} 480 -100 0 0 {name=l26 lab=ISO}
 C {lab_pin.sym} 520 -70 0 1 {name=l27 lab=SOB}
 C {lab_pin.sym} 520 -100 0 1 {name=l28 lab=VDD}
 T {as MPISO} 540 -60 0 0 0.2 0.2 {}

@@ -5,7 +5,8 @@ The plan was reviewed twice before circuit work, by reading it against the
 specification and the locked limits. The table keeps each failing case that held,
 how severe it was, what the design does about it, and the run or test that covers
 it. Findings R1 to R12 come from the first review and S1 to S4 from the second.
-D1 to D8 come from a review of the first cut's simulations.
+D1 to D8 come from a review of the first cut's simulations, and D10 from a
+review of the built design.
 "Pending" means that the covering part is not built yet; every such part is listed
 in signoff/pending.
 
@@ -216,3 +217,9 @@ in signoff/pending.
      - The leakage bench meters the precharge supply on its own and prints the
        bitline share apart (i_bitline_ua).
      - leakage bench
+   * - D10
+     - Reset after a read opposing every column left each sense amplifier
+       holding a bitline at VDD: 2.29 uA at ff.
+     - serious
+     - ISO, SAE or reset, gates the isolation devices.
+     - leakage bench; ``make leakage-cases``

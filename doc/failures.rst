@@ -405,3 +405,26 @@ AND gate, and the flow's hold repair inserts buffers until they pass (Sequencer,
 "Flow"). Their slack is among the endpoints of the setup and hold slacks that
 the seq_flow bench prints, so the rows seq_hold_slow and seq_hold_fast hold it
 (0.24 ns at the fast corner, seq_flow at commit ab05f05).
+
+Retention current held up by the sense amplifiers
+-------------------------------------------------
+
+The isolation devices were gated by SAE alone, so in reset, with SAE low and the
+precharge off, they joined each column's bitlines to its sense nodes. The
+latch's cross-coupled PMOS pair then held one bitline at VDD, and that bitline
+fed about 5.5 nA into every cell that stored a 0 on its side. Which bitline it
+held was set by the last access, not by the stored data. The leakage bench
+stored only the checkerboard, which puts eight zeros on each side, and entered
+reset in a write of the word's own data, so it never showed the worst state. A
+read of word 15 with words 0 to 14 opposing it in every column, followed by
+RST_N 6 ns after the edge, gave 2.29 uA at ff_1v32_85 with the sense group at
+1.58 uA (leakage bench of commit f374be5, extracted column), against 1.93 uA
+for the checkerboard.
+
+The isolation devices now have their own enable ISO, the NAND of SAEB and RST_N
+beside the SAE driver in the delay line, so ISO follows SAE out of reset and is
+high in reset. The bitlines float, and the opposed state gives 0.92 uA and the
+checkerboard, now the worst, 1.34 uA at ff_1v32_85 (sense group 0.13 uA). SAE's
+driver went from 14 to 8 um, since the isolation gates left its load, and the
+window at code 0 moved by 3 to 6 ps (dline bench). The drawn column carries ISO
+on a track of its own, which made it 0.42 um taller.

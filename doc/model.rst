@@ -20,13 +20,13 @@ wordline's 50% crossing (t = 0) to SAE's:
 
    C_B dV_B/dt = -I_cell(V_WL(t), V_B) - I_iso
    C_S dV_S/dt + C_X d(V_S - V_S')/dt = I_iso
-   I_iso = g_iso(V_SAE(t), (V_B + V_S)/2) (V_B - V_S)
+   I_iso = g_iso(V_ISO(t), (V_B + V_S)/2) (V_B - V_S)
 
 The low side carries the reading cell's current, the high side the current that
 the same cell draws on its stored 1, which is nearly nil. The split is V_S' - V_S
 at SAE 50%, the lower of BL reading and BLB reading. The isolation conductance
-follows SAE's own edge, so the sense nodes stop following the bitlines as SAE
-closes the isolation devices. Integration is fourth-order Runge-Kutta at 2 ps
+follows the edge of ISO, which rises with SAE from a driver of its own, so the
+sense nodes stop following the bitlines as ISO closes the isolation devices. Integration is fourth-order Runge-Kutta at 2 ps
 steps.
 
 The spread of the split has three parts:
@@ -66,7 +66,7 @@ Inputs
        factuo, w and l opened to parameters, as the mismatch library draws them,
        and is checked against the kit's device with no shift.
      - gomra_bitcell
-   * - g_iso(V_SAE, level)
+   * - g_iso(V_ISO, level)
      - DC sweep of the isolation PMOS with a 10 mV probe across it, body at VDD
      - gomra_senseamp's device between BL and SO
    * - C_B, C_S of each side, C_X
@@ -74,7 +74,7 @@ Inputs
        30 uA drawn from BL, then from BLB. Each side's fall rate and each sense
        node's lag behind its bitline give the capacitances by least squares.
      - gomra_column, extracted
-   * - Window WL 50% to SAE 50% at codes 0 to 7, V_WL(t), V_SAE(t)
+   * - Window WL 50% to SAE 50% at codes 0 to 7, V_WL(t), V_ISO(t)
      - The sense-enable path at code 0: sequencer buffers, decoder, dummy
        wordline, control and delay line, loaded by 16 drawn columns (one
        extracted column with its devices at m=16, since all 16 see the same

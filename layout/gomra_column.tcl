@@ -55,7 +55,7 @@ set EDGE_NETS {SAE}   ;# short trunks that take the spare slot before a mirrored
 # neighbours
 set SLOT_MIRROR [dict create Q QN QN Q]
 set SUPPLY_NETS {VDDPCH VDDOUT VDD VSS}
-set GLOBAL_NETS [concat {PCHB WDE SAE RST_N} $SUPPLY_NETS]
+set GLOBAL_NETS [concat {PCHB WDE SAE ISO RST_N} $SUPPLY_NETS]
 
 cellname rename (UNNAMED) gomra_column
 drc off
@@ -265,8 +265,8 @@ set ROWS [list \
       [list nmos $OL_SAEBN_W $OL_L 1 {SAEB VSS} {SAE}] \
       [list nmos [expr {$SA_TAIL_W / 2.0}] $SA_TAIL_L 1 {VSS TAIL} {SAE}] {ptap VSS}]] \
   [list IS p VDD [list \
-      [list pmos $SA_ISO_W $SA_L 1 {BL SO} {SAE}] {ntap VDD} \
-      [list pmos $SA_ISO_W $SA_L 1 {SOB BLB} {SAE}]] {flip 1}] \
+      [list pmos $SA_ISO_W $SA_L 1 {BL SO} {ISO}] {ntap VDD} \
+      [list pmos $SA_ISO_W $SA_L 1 {SOB BLB} {ISO}]] {flip 1}] \
   [list S2 n {} [list \
       [list nmos [expr {$SA_N_W / 4.0}] $SA_N_L 6 {TAIL TAIL SO TAIL SOB TAIL TAIL} {TAIL SOB SOB SO SO TAIL}]]] \
   [list S3 n {} [list \
@@ -286,7 +286,7 @@ set ROWS [list \
   [list N1 n {} [list [list nmos $WD_INVN_W $WD_L 1 {DB VSS} {D}] {ptap VSS}]] \
   [list S7 p VDD [list {ntap VDD} [list pmos $WD_INVP_W $WD_L 1 {DB VDD} {D}] {ntap VDD}]] \
 ]
-set PORT_NETS {PCHB WDE SAE D RST_N DOUT VDDPCH VDDOUT VDD VSS}
+set PORT_NETS {PCHB WDE SAE ISO D RST_N DOUT VDDPCH VDDOUT VDD VSS}
 
 # Generate the devices and measure each row: width, lowest and highest contact offsets
 set GAP 0.25

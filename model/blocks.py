@@ -470,13 +470,13 @@ ISO_PROBE_V = 0.005
 
 
 def isolation_device(netlist_text):
-    """The sense amplifier's isolation PMOS between BL and SO, gated by SAE."""
+    """The sense amplifier's isolation PMOS between BL and SO, gated by ISO."""
     for device in mos_devices(netlist_text, "gomra_senseamp"):
         drain, gate, source, _ = device["nodes"]
-        if (device["model"] == "sg13_lv_pmos" and gate.upper() == "SAE"
+        if (device["model"] == "sg13_lv_pmos" and gate.upper() == "ISO"
                 and {drain.upper(), source.upper()} == {"SO", "BL"}):
             return device
-    raise BlockError("gomra_senseamp has no PMOS from BL to SO gated by SAE")
+    raise BlockError("gomra_senseamp has no PMOS from BL to SO gated by ISO")
 
 
 def isolation_table(header, netlist_path, netlist_text, vdd, folder):
@@ -521,14 +521,14 @@ def column_deck(header, netlist_path, netlist_text, pdk_root):
     the side's whole capacitance and the sense node's lag behind the bitline gives
     its share."""
     pins = column_pins(netlist_text)
-    expected = {f"WL{w}" for w in range(WORDS)} | {"PCHB", "WDE", "SAE", "D", "RST_N", "DOUT", "VDDAR",
+    expected = {f"WL{w}" for w in range(WORDS)} | {"PCHB", "WDE", "SAE", "ISO", "D", "RST_N", "DOUT", "VDDAR",
                                                   "VDDPCH", "VDDOUT", "VDD", "VSS"}
     if set(pins) != expected:
         raise BlockError(f"gomra_column pins {' '.join(pins)} are not the expected ones")
     nets = {pin: pin for pin in pins}
     for w in range(WORDS):
         nets[f"WL{w}"] = "WLOFF"
-    nets.update(VDDAR="VDD", VDDPCH="VDD", VDDOUT="VDD", VSS="0")
+    nets.update(VDDAR="VDD", VDDPCH="VDD", VDDOUT="VDD", VSS="0", ISO="SAE")
     release = 0.1e-9
     lines = ["GOMRA model block: bitline and sense-node capacitance of the drawn column", header.rstrip(),
              f".include {netlist_path}"] + stdcell_include(netlist_text, pdk_root) + [
@@ -747,13 +747,14 @@ def chain_deck(header, netlist_path, netlist_text, pdk_root, codes, word, decode
     With column_load the wordlines, SAE, PCHB, WDE and DOUT carry 16 drawn columns
     (one extracted column with every device at m=16, as all 16 see the same
     voltages); without it, the selected wordline carries 16 bitcells and the
-    extracted wire, and SAE 16 sense amplifiers and output latches and the wire.
+    extracted wire, SAE 16 sense amplifiers and output latches and the wire, and
+    ISO the 16 sense amplifiers' isolation devices and the wire.
 
     extra_runs are (label, code, {'iref': scale, 'tripshift': volts}) for the
     delay line's sensitivities: IREF scaled, or the trip inverter's input moved
     above X by a source in series with its gates. Without them the delay line is
     the netlist's own."""
-    wire = net_capacitance(netlist_text, "gomra_column", [f"WL{word}", "SAE", "PCHB", "WDE"])
+    wire = net_capacitance(netlist_text, "gomra_column", [f"WL{word}", "SAE", "ISO", "PCHB", "WDE"])
     core = core_wire_loads(["WLCUT", "CUT"])
     access = f"pwl(0 0 {CHAIN_START:.4g} 0 {CHAIN_START + EDGE_S:.4g} {{vdd}})"
     lines = [f"GOMRA model block: sense-enable window, {name}", header.rstrip(),
@@ -797,7 +798,7 @@ def chain_deck(header, netlist_path, netlist_text, pdk_root, codes, word, decode
         lines.append(f"xdec A0 A1 A2 A3 WLEN WLCUT ENA {wls} VDD 0 gomra_decoder_ena")
     lines += ["xdwl ENA DWL VDD 0 gomra_dummywl",
               "xctl PCH_N DWL SAE CUT WDEN RST_N PCHB WDE WLCUT VDD 0 gomra_ctrl",
-              "xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE CUT VDD 0 "
+              "xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE CUT ISO VDD 0 "
               + ("gomra_dline_shifted tripshift={tripshift}" if extra_runs else "gomra_dline"),
               "", "* LOADS"]
     if column_load:
@@ -820,15 +821,16 @@ def chain_deck(header, netlist_path, netlist_text, pdk_root, codes, word, decode
                       f"xwl1 VDD VDD WL{word} VDD 0 gomra_bitcell_x{COLUMNS // 2}",
                       f"cwl WL{word} 0 {COLUMNS * wire[f'WL{word}']:.6g}",
                       ".ic v(xwl0.q)=0 v(xwl0.qb)={vdd} v(xwl1.q)={vdd} v(xwl1.qb)=0"]
-        lines += [f"xsa VDD VDD SAE PCHB SO SOB VDD 0 gomra_senseamp_x{COLUMNS}",
+        lines += [f"xsa VDD VDD SAE ISO PCHB SO SOB VDD 0 gomra_senseamp_x{COLUMNS}",
                   f"xol SO SOB SAE RST_N DOUT VDD 0 gomra_outlatch_x{COLUMNS}",
                   f"cdout DOUT 0 {COLUMNS * 20e-15:.6g}",
                   f"csae SAE 0 {COLUMNS * wire['SAE']:.6g}",
+                  f"ciso ISO 0 {COLUMNS * wire['ISO']:.6g}",
                   f"cpchb PCHB 0 {COLUMNS * wire['PCHB']:.6g}",
                   f"cwde WDE 0 {COLUMNS * wire['WDE']:.6g}"]
     lines += [f"cwlcut WLCUT 0 {core['WLCUT']:.6g}", f"ccut CUT 0 {core['CUT']:.6g}"]
     lines += list(nodesets)
-    saved = (f"v(wl{word}) " if decoder else "") + "v(dwl) v(sae)"
+    saved = (f"v(wl{word}) " if decoder else "") + "v(dwl) v(sae) v(iso)"
     lines += ["", ".control", f"save {saved}", "set wr_singlescale", "set wr_vecnames"]
     runs = [(code, code, {}) for code in codes] + list(extra_runs)
     for label, code, changes in runs:
@@ -875,7 +877,7 @@ def chain_edges(folder, name, vdd, codes, word, decoder):
 
 
 def window_params(header, netlist_path, netlist_text, vdd, folder, pdk_root):
-    """Wordline to SAE window at every code, and the wordline and SAE waveforms.
+    """Wordline to SAE window at every code, and the wordline and ISO waveforms.
 
     The whole path with the drawn column's loads runs at code 0; the delay line
     alone runs at every code, and its change from code 0 is added. The wordline
@@ -919,11 +921,11 @@ def window_params(header, netlist_path, netlist_text, vdd, folder, pdk_root):
 
     time = np.array(column(table, "time"))
     wl = np.array(column(table, f"wl{word}"))
-    sae = np.array(column(table, "sae"))
+    iso = np.array(column(table, "iso"))
     keep = time <= t_sae
     wordline = (np.append(time[keep] - t_wl, 1.0), np.append(wl[keep], value_at(list(time), list(wl), t_sae)))
     return {"windows": windows, "wl_dwl": t_dwl - t_wl, "wl_at": t_wl, "wordline": wordline,
-            "sense_enable": (time - t_sae, sae), "word": word, "ramp": ramp, "iterations": used}
+            "isolation_gate": (time - t_sae, iso), "word": word, "ramp": ramp, "iterations": used}
 
 
 # WINDOW SPREAD
@@ -956,7 +958,7 @@ def dline_copies(header, netlist_path, netlist_text, models, variants, tail):
         else:
             lines += perturbed(dline, name, device, term, size)
         lines += [f"iref{k} VDD IREF{k} {IREF_AMPS:g}", f"rref{k} VDD IREF{k} {IREF_SHUNT_OHMS:g}",
-                  f"x{k} IREF{k} DWL SEN TRIM TRIM TRIM RST_N SAE{k} CUT{k} VDD 0 {name}",
+                  f"x{k} IREF{k} DWL SEN TRIM TRIM TRIM RST_N SAE{k} CUT{k} ISO{k} VDD 0 {name}",
                   f"vx{k} XS x{k}.x 0"]
     return lines + tail
 
@@ -1099,7 +1101,7 @@ def amplifier_deck(header, netlist_path, netlist_text, models, variants, caps, i
     drawn column's bitline capacitance, each with its own bitlines. Precharge is
     released at 0.3 ns, a bench current pulse builds the input split from 0.5 to
     1.0 ns, and SAE rises at 1.1 ns with a 100 ps edge through 1 kOhm, as in the
-    sense-amplifier offset bench."""
+    sense-amplifier offset bench. ISO follows SAE out of reset, so it takes SAE's source."""
     amplifier = subckt_lines(netlist_text, "gomra_senseamp")
     lines = ["GOMRA model block: sense-amplifier offset sensitivities", header.rstrip(),
              f".include {netlist_path}"] + mismatch_subckts(models) + [
@@ -1123,7 +1125,7 @@ def amplifier_deck(header, netlist_path, netlist_text, models, variants, caps, i
         # Every copy has its own source resistors, so that each sees the same edges
         lines += [f"rpchb{k} PCHB_src PCHB{k} {SOURCE_OHMS}", f"rsae{k} SAE_src SAE{k} {SOURCE_OHMS}",
                   f"rrst{k} RST_src RST_N{k} {SOURCE_OHMS}",
-                  f"xsa{k} BL{k} BLB{k} SAE{k} PCHB{k} SO{k} SOB{k} VDD 0 {name}",
+                  f"xsa{k} BL{k} BLB{k} SAE{k} SAE{k} PCHB{k} SO{k} SOB{k} VDD 0 {name}",
                   f"xol{k} SO{k} SOB{k} SAE{k} RST_N{k} DOUT{k} VDD 0 gomra_outlatch",
                   f"cdout{k} DOUT{k} 0 20f",
                   f".ic v(BL{k})={{vdd}} v(BLB{k})={{vdd}}",
@@ -1191,7 +1193,7 @@ def noise_sigma(header, netlist_path, netlist_text, caps, vdd, folder):
     """Sense-node noise estimate (volts rms) from .noise of the sense amplifier with
     its output latch, isolation devices on and tail off, the bitlines holding the
     drawn column's capacitance at VDD through 1 GOhm: the noise of the SO - SOB
-    difference from 1 MHz to 100 GHz, which is what the latch samples when SAE
+    difference from 1 MHz to 100 GHz, which is what the latch samples when ISO
     opens the isolation devices. ngspice has no periodic noise analysis and its
     devices are silent in transient, so the regeneration's own noise is not in it."""
     lines = ["GOMRA model block: sense-node noise", header.rstrip(), f".include {netlist_path}",
@@ -1199,7 +1201,7 @@ def noise_sigma(header, netlist_path, netlist_text, caps, vdd, folder):
              "vlevel LEVEL 0 {vdd} ac 1",
              "rbl LEVEL BL 1e9", "rblb VDD BLB 1e9",
              f"cbl BL 0 {caps['bl']:.6g}", f"cblb BLB 0 {caps['blb']:.6g}",
-             "xsa BL BLB SAE PCHB SO SOB VDD 0 gomra_senseamp",
+             "xsa BL BLB SAE SAE PCHB SO SOB VDD 0 gomra_senseamp",
              "xol SO SOB SAE RST_N DOUT VDD 0 gomra_outlatch", "cdout DOUT 0 20f",
              ".control", "noise v(so,sob) vlevel dec 20 1e6 1e11", "setplot noise2",
              "set wr_vecnames", "wrdata noise.dat onoise_total", "rusage totiter", "quit", ".endc", ".end"]

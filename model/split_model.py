@@ -91,7 +91,7 @@ class Table2:
 
 
 # SPLIT
-def sense_split(vdd, wordline, sense_enable, cell, isolation, windows, variants, low_caps, high_caps,
+def sense_split(vdd, wordline, isolation_gate, cell, isolation, windows, variants, low_caps, high_caps,
                 coupling, step=STEP_S, at=None):
     """Bitline and sense-node splits at SAE 50% for each case.
 
@@ -102,13 +102,13 @@ def sense_split(vdd, wordline, sense_enable, cell, isolation, windows, variants,
 
         C_B dV_B/dt = -I_cell(V_WL(t), V_B) - I_iso
         C_S dV_S/dt + C_X d(V_S - V_S')/dt = I_iso
-        I_iso = g_iso(V_SAE(t), (V_B + V_S)/2) (V_B - V_S)
+        I_iso = g_iso(V_ISO(t), (V_B + V_S)/2) (V_B - V_S)
 
-    Time runs from the wordline's 50% crossing. wordline and sense_enable are
+    Time runs from the wordline's 50% crossing. wordline and isolation_gate are
     (time, volts) waveforms, the first about the wordline's 50% crossing and the
-    second about SAE's, which each case places at its window. cell holds the tables
+    second, the isolation gate ISO, about SAE's, which each case places at its window. cell holds the tables
     'low' and 'high' (amperes over V_WL and V_BL of the low side, one variant per
-    mismatch term); isolation is the conductance over V_SAE and the channel level.
+    mismatch term); isolation is the conductance over V_ISO and the channel level.
     low_caps and high_caps are (C_B, C_S) per case and coupling is C_X. Returns the
     sense-node and bitline splits in volts, at the windows or at the times `at`."""
     windows = np.asarray(windows, float)
@@ -117,7 +117,7 @@ def sense_split(vdd, wordline, sense_enable, cell, isolation, windows, variants,
     cb_low, cs_low = (np.broadcast_to(np.asarray(c, float), (n,)) for c in low_caps)
     cb_high, cs_high = (np.broadcast_to(np.asarray(c, float), (n,)) for c in high_caps)
     wl_time, wl_volts = (np.asarray(a, float) for a in wordline)
-    sae_time, sae_volts = (np.asarray(a, float) for a in sense_enable)
+    iso_time, iso_volts = (np.asarray(a, float) for a in isolation_gate)
 
     quiet = np.nonzero((wl_time < 0) & (wl_volts < 0.01 * vdd))[0]
     if not len(quiet):
@@ -132,11 +132,11 @@ def sense_split(vdd, wordline, sense_enable, cell, isolation, windows, variants,
 
     def slope(t, y):
         v_wl = np.interp(t, wl_time, wl_volts)
-        v_sae = np.interp(t - windows, sae_time, sae_volts)
+        v_iso = np.interp(t - windows, iso_time, iso_volts)
         i_low = cell["low"](variants, v_wl, y[0])
         i_high = cell["high"](variants, v_wl, y[0])
-        iso_low = isolation(np.zeros(n, int), v_sae, 0.5 * (y[0] + y[1])) * (y[0] - y[1])
-        iso_high = isolation(np.zeros(n, int), v_sae, 0.5 * (y[2] + y[3])) * (y[2] - y[3])
+        iso_low = isolation(np.zeros(n, int), v_iso, 0.5 * (y[0] + y[1])) * (y[0] - y[1])
+        iso_high = isolation(np.zeros(n, int), v_iso, 0.5 * (y[2] + y[3])) * (y[2] - y[3])
         so_low = ((cs_high + coupling) * iso_low + coupling * iso_high) / determinant
         so_high = (coupling * iso_low + (cs_low + coupling) * iso_high) / determinant
         return np.array([(-i_low - iso_low) / cb_low, so_low, (-i_high - iso_high) / cb_high, so_high])
@@ -197,7 +197,7 @@ def point_figures(params, step=STEP_S):
             low.append((caps[side], caps[f"so_{side}"]))
             high.append((caps[other], caps[f"so_{other}"]))
         low, high = np.array(low).T, np.array(high).T
-        return sense_split(params["vdd"], params["wordline"], params["sense_enable"], cell,
+        return sense_split(params["vdd"], params["wordline"], params["isolation_gate"], cell,
                            isolation, [windows[c] + s for _, _, s, c in selected],
                            [v for _, v, _, _ in selected], low, high, caps["so_x"], step)
 

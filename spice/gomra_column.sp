@@ -2,7 +2,7 @@
 * Precharge and output latch have supply pins of their own, joined to VDD at the macro,
 * so that benches can meter the bitline restore and the outputs apart.
 .subckt gomra_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WDE SAE D RST_N DOUT VDDAR VDDPCH VDDOUT VDD VSS
++ PCHB WDE SAE ISO D RST_N DOUT VDDAR VDDPCH VDDOUT VDD VSS
 xpch BL BLB PCHB VDDPCH gomra_precharge
 xload BL BLB VSS gomra_blload
 xc0 BL BLB WL0 VDDAR VSS gomra_bitcell
@@ -22,7 +22,7 @@ xc13 BL BLB WL13 VDDAR VSS gomra_bitcell
 xc14 BL BLB WL14 VDDAR VSS gomra_bitcell
 xc15 BL BLB WL15 VDDAR VSS gomra_bitcell
 xwd BL BLB D WDE VDD VSS gomra_wdriver
-xsa BL BLB SAE PCHB SO SOB VDD VSS gomra_senseamp
+xsa BL BLB SAE ISO PCHB SO SOB VDD VSS gomra_senseamp
 xol SO SOB SAE RST_N DOUT VDDOUT VSS gomra_outlatch
 
 .ends gomra_column

@@ -11,9 +11,9 @@ xdec A0 A1 A2 A3 WLEN WLCUT ENA WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL1
 + VDDDEC VSS gomra_decoder_ena
 xdwl ENA DWL VDDDEC VSS gomra_dummywl
 xctl PCH_N DWL SAE CUT WDEN RST_N PCHB WDE WLCUT VDDCTL VSS gomra_ctrl
-xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE CUT VDDDL VSS gomra_dline
+xdl IREF DWL SEN TRIM0 TRIM1 TRIM2 RST_N SAE CUT ISO VDDDL VSS gomra_dline
 xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WDE SAE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ PCHB WDE SAE ISO D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + RST_N DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + VDDAR VDDPCH VDDOUT VDD VSS gomra_array
 

@@ -22,8 +22,8 @@ def step_wordline():
     return (np.array([-200 * PS, -1 * PS, 0.0, 1.0]), np.array([0.0, 0.0, VDD, VDD]))
 
 
-def late_sense_enable():
-    """SAE that stays low until well after its nominal 50% point, so the isolation
+def late_isolation_gate():
+    """ISO that stays low until well after SAE's nominal 50% point, so the isolation
     devices stay on through every window."""
     return (np.array([-1.0, 1.0]), np.array([0.0, 0.0]))
 
@@ -54,7 +54,7 @@ def tables(cell, iso):
 def synthetic_params(caps, amps=30e-6, variants=1, window_sigma=None):
     windows = [(200 + 100 * code) * PS for code in range(8)]
     params = {"vdd": VDD, "temp": 27, "windows": windows, "wordline": step_wordline(),
-              "sense_enable": late_sense_enable(), "cell": constant_cell(amps, variants=variants),
+              "isolation_gate": late_isolation_gate(), "cell": constant_cell(amps, variants=variants),
               "isolation": isolation(1e-2), "caps": caps}
     if window_sigma is not None:
         params["window_sigma"] = window_sigma
@@ -64,7 +64,7 @@ def synthetic_params(caps, amps=30e-6, variants=1, window_sigma=None):
 # SPLIT: KNOWN ANSWERS
 def test_constant_current_on_a_known_capacitance():
     cell, iso = tables(constant_cell(30e-6), isolation(1e-3))
-    so, bl = model.sense_split(VDD, step_wordline(), late_sense_enable(), cell, iso, [500 * PS], [0],
+    so, bl = model.sense_split(VDD, step_wordline(), late_isolation_gate(), cell, iso, [500 * PS], [0],
                                ([40 * FF], [10 * FF]), ([40 * FF], [10 * FF]), 0.0)
     # 30 uA for 500 ps leaves C_B and C_S, the high side untouched
     assert 40 * FF * bl[0] + 10 * FF * so[0] == pytest.approx(30e-6 * 500 * PS, rel=0.002)
@@ -73,7 +73,7 @@ def test_constant_current_on_a_known_capacitance():
 
 def test_sense_node_lags_by_r_c_s_times_the_slope():
     cell, iso = tables(constant_cell(30e-6), isolation(1 / 2000))
-    so, bl = model.sense_split(VDD, step_wordline(), late_sense_enable(), cell, iso, [500 * PS], [0],
+    so, bl = model.sense_split(VDD, step_wordline(), late_isolation_gate(), cell, iso, [500 * PS], [0],
                                ([40 * FF], [10 * FF]), ([40 * FF], [10 * FF]), 0.0)
     # Steady lag R C_S dV/dt = 2 kOhm x 10 fF x 0.6 mV/ps = 12 mV
     assert bl[0] - so[0] == pytest.approx(0.012, rel=0.03)
@@ -82,7 +82,7 @@ def test_sense_node_lags_by_r_c_s_times_the_slope():
 
 def test_coupled_sense_nodes_share_the_fall():
     cell, iso = tables(constant_cell(30e-6), isolation(1e-2))
-    so, _ = model.sense_split(VDD, step_wordline(), late_sense_enable(), cell, iso, [500 * PS], [0],
+    so, _ = model.sense_split(VDD, step_wordline(), late_isolation_gate(), cell, iso, [500 * PS], [0],
                               ([40 * FF], [10 * FF]), ([40 * FF], [10 * FF]), 20 * FF, step=0.5 * PS)
     # Both sides 50 fF with 20 fF between them: the split grows at I / (50 fF + 2 x 20 fF)
     assert so[0] == pytest.approx(30e-6 * 500 * PS / (90 * FF), rel=0.01)
@@ -90,7 +90,7 @@ def test_coupled_sense_nodes_share_the_fall():
 
 def test_the_high_cell_current_takes_from_the_split():
     cell, iso = tables(constant_cell(30e-6, high_amps=10e-6), isolation(1e-2))
-    so, _ = model.sense_split(VDD, step_wordline(), late_sense_enable(), cell, iso, [400 * PS], [0],
+    so, _ = model.sense_split(VDD, step_wordline(), late_isolation_gate(), cell, iso, [400 * PS], [0],
                               ([40 * FF], [10 * FF]), ([40 * FF], [10 * FF]), 0.0, step=0.5 * PS)
     assert so[0] == pytest.approx(20e-6 * 400 * PS / (50 * FF), rel=0.01)
 
@@ -98,14 +98,14 @@ def test_the_high_cell_current_takes_from_the_split():
 def test_a_window_before_the_wordline_fails():
     cell, iso = tables(constant_cell(30e-6), isolation(1e-3))
     with pytest.raises(model.ModelError):
-        model.sense_split(VDD, step_wordline(), late_sense_enable(), cell, iso, [-300 * PS], [0],
+        model.sense_split(VDD, step_wordline(), late_isolation_gate(), cell, iso, [-300 * PS], [0],
                           ([40 * FF], [10 * FF]), ([40 * FF], [10 * FF]), 0.0)
 
 
 def test_a_bitline_beyond_its_table_fails():
     cell, iso = tables(constant_cell(300e-6), isolation(1e-3))
     with pytest.raises(model.ModelError):
-        model.sense_split(VDD, step_wordline(), late_sense_enable(), cell, iso, [900 * PS], [0],
+        model.sense_split(VDD, step_wordline(), late_isolation_gate(), cell, iso, [900 * PS], [0],
                           ([40 * FF], [10 * FF]), ([40 * FF], [10 * FF]), 0.0)
 
 
