@@ -365,3 +365,132 @@ so a small change in the circuit can move fs between codes 2 and 3.
 
 The five runs at the trimmed codes took 39,899 to 45,276 iterations each, and
 the whole sweep ten pattern runs and five calls of model_code.
+
+Retention cases
+---------------
+
+``make leakage-cases`` (benches/leakage_cases.py) holds the whole macro in reset at
+ff_1v32_85 for 4 us with IREF off and averages the VDD and IREF pin current over
+the last microsecond, as the leakage bench does. Each run starts from a stored
+pattern held by ``.ic``, makes one access of word 15 and drops RST_N at a set time
+after its rising edge: 6 ns into a read, after SAE has fired (read_high), 0.5 ns
+into a read, before SAE (read_early), 6 ns into a write of the inverse of word 0
+(write_high), and 16 ns after the edge, in the low phase with precharge under way
+(low_phase). The opposed pattern holds 0x5555 in words 0 to 14 and 0xAAAA in word
+15. The 16 runs used the extracted column at commit 6e2ca09.
+
+.. list-table:: Retention current in uA at ff_1v32_85, and the change between the halves of the window
+   :header-rows: 1
+
+   * - Pattern, reset
+     - VDD and IREF pins
+     - Array (VDDAR)
+     - Periphery
+     - Sense amplifiers and write drivers
+     - Change (%)
+   * - checker, read_high
+     - 1.338
+     - 0.688
+     - 0.650
+     - 0.131
+     - 0.161
+   * - checker, read_early
+     - 1.317
+     - 0.700
+     - 0.616
+     - 0.099
+     - 0.007
+   * - checker, write_high
+     - 1.338
+     - 0.689
+     - 0.649
+     - 0.130
+     - 0.050
+   * - checker, low_phase
+     - 1.310
+     - 0.709
+     - 0.601
+     - 0.084
+     - 0.017
+   * - opposed, read_high
+     - 0.918
+     - 0.265
+     - 0.653
+     - 0.136
+     - 0.248
+   * - opposed, read_early
+     - 0.864
+     - 0.270
+     - 0.594
+     - 0.080
+     - 0.080
+   * - opposed, write_high
+     - 0.957
+     - 0.307
+     - 0.650
+     - 0.131
+     - 0.068
+   * - opposed, low_phase
+     - 0.863
+     - 0.270
+     - 0.593
+     - 0.079
+     - 0.014
+   * - zeros, read_high
+     - 0.788
+     - 0.186
+     - 0.602
+     - 0.088
+     - 0.306
+   * - zeros, read_early
+     - 0.770
+     - 0.186
+     - 0.584
+     - 0.071
+     - 0.044
+   * - zeros, write_high
+     - 0.963
+     - 0.307
+     - 0.657
+     - 0.138
+     - 0.066
+   * - zeros, low_phase
+     - 0.770
+     - 0.186
+     - 0.584
+     - 0.071
+     - 0.042
+   * - ones, read_high
+     - 0.789
+     - 0.186
+     - 0.602
+     - 0.090
+     - 0.319
+   * - ones, read_early
+     - 0.772
+     - 0.187
+     - 0.585
+     - 0.073
+     - 0.044
+   * - ones, write_high
+     - 0.950
+     - 0.307
+     - 0.643
+     - 0.124
+     - 0.067
+   * - ones, low_phase
+     - 0.770
+     - 0.187
+     - 0.584
+     - 0.072
+     - 0.053
+
+The checkerboard is the worst pattern at every reset time (1.338 uA), because with
+the isolation devices off in reset the bitlines float, and a floating bitline
+carries the most current between the cells when its column holds as many ones as
+zeros. With words of one value each bitline faces cells that store the same value
+on its side, and the array draws 0.19 uA. Reset in a write gives 0.95 to 0.96 uA
+for the opposed and uniform patterns, the most of their four reset times. The
+reset time moves the figure by at most 0.19 uA, and no case comes within 0.6 uA of
+the 2 uA limit. The runs took
+1,161 to 1,574 Newton iterations each.
