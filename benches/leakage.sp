@@ -6,6 +6,7 @@ GOMRA retention leakage: reset after a read that opposes every column, then the 
 .param trim0=1 trim1=0 trim2=1
 .include $ROOT/benches/include/gomra_macro_tb.sp
 .include $ROOT/benches/include/leakage_ic.sp
+.include $ROOT/benches/include/read_reset.sp
 .include $ROOT/benches/include/leakage_stim.sp
 .include $ROOT/benches/include/storage_save.sp
 .include $ROOT/benches/include/leakage_meas.sp
@@ -16,6 +17,8 @@ GOMRA retention leakage: reset after a read that opposes every column, then the 
 * RST_N falls 3 ns into a write of word 15 with CLK stopped high, and after the second release
 * every word is read back. Each state is held for 4 us and averaged over its last microsecond.
 * In reset nothing switches for microseconds, so the time step may grow to 20 ns.
+* The reset state's .ic and nodesets (read_reset.sp) are included because the bitlines
+* float in reset: without them the operating point at ff took 1,747 iterations, with them 26.
 .save v(clk) v(rst_n) i(vdd) i(viref) i(varray) i(vpch) i(vsense) i(vout) i(vdec) i(vctl) i(vdl)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

@@ -68,6 +68,7 @@ def deck(name, stop_ns):
         ".param trim0=1 trim1=0 trim2=1",
         ".include $ROOT/benches/include/gomra_macro_tb.sp",
         f".include $ROOT/build/leakage_cases/{name}/ic.sp",
+        ".include $ROOT/benches/include/read_reset.sp",
         f".include $ROOT/build/leakage_cases/{name}/stim.sp",
         f".include $ROOT/build/leakage_cases/{name}/meas.sp",
         ".save v(clk) i(vdd) i(viref) i(varray) i(vpch) i(vsense) i(vout) i(vdec) i(vctl) i(vdl)",
