@@ -166,8 +166,9 @@ precharges the bitlines and sense nodes.
 - In a read, DWL starts the delay line, so the window from wordline to
   sense-enable does not depend on the decoder's speed. SAE is SEN AND the delay
   line's output. It fires the 16 sense amplifiers and cuts the read wordline at
-  the drivers, so the bitline swing stays near the split. The output latches
-  take the data while SAE is high.
+  the drivers, so the bitline swing stays near the split. ISO rises beside SAE
+  from a driver of its own and turns the isolation devices off, so each latch
+  is free of its bitlines. The output latches take the data while SAE is high.
 - In a write, the write drivers pull BL or BLB from the registered data for the
   whole high phase, enabled by WDEN and DWL.
 - CLK falls, and SAE falls one gate after SEN. Precharge returns only when the
@@ -175,11 +176,15 @@ precharges the bitlines and sense nodes.
 
 In reset every wordline, DWL, SAE and the write enable are low, the output
 latches hold 0, the wordline supply is at ground and the delay-line mirror legs
-are cut. The stored words are kept. The leakage bench starts from the
-checkerboard, asserts RST_N 3 ns into a write (which carries the word's own data), stops CLK
-high, releases reset with CLK high and reads all 16 words back. No bit was lost
-at ff_1v32_85 and ss_1v08_m40, and no storage node sat more than 10% of VDD
-away from its rail in retention (sign-off run at commit 8f31ad2).
+are cut. ISO is high, so the isolation devices are off and the bitlines float
+whatever the last access left in the sense amplifiers. The stored words are
+kept. The leakage bench holds two states. In the first, word 15 opposes words 0
+to 14 in every column, and RST_N falls 6 ns into a read of word 15, after SAE.
+In the second, the checkerboard is written and RST_N falls 3 ns into a write of
+a word's own data with CLK stopped high. Reset is then released with CLK high
+and all 16 words are read back. No bit was lost at ff_1v32_85 and ss_1v08_m40,
+and no storage node sat more than 10% of VDD away from its rail in either state
+(leakage bench, sign-off run at commit d6428e6).
 
 Timing
 ------
@@ -189,7 +194,7 @@ runs the pattern on the macro level at that code, and its figures are the
 datasheet's timing. It integrates with xtrtol=2, which reads access up to 2.3%
 long against the pattern bench's setting (Run times, "Trim and model benches").
 
-.. list-table:: Timing at the trimmed code, macro level, extracted column, trim bench, sign-off run at commit 0511890
+.. list-table:: Timing at the trimmed code, macro level, extracted column, trim bench, sign-off run at commit d6428e6
    :header-rows: 1
 
    * - Parameter
@@ -205,14 +210,14 @@ long against the pattern bench's setting (Run times, "Trim and model benches").
      - 3
      - 3
      - 4
-     - 3
+     - 2
    * - Read access, CLK 50% to DOUT 50%, slowest bit of any read, ns
-     - 2.42
-     - 3.77
-     - 3.84
-     - 1.76
-     - 3.02
-     - 3.04
+     - 2.43
+     - 3.80
+     - 3.88
+     - 1.77
+     - 3.05
+     - 2.98
    * - CLK 50% to the selected wordline 50%, ns
      - 0.83
      - 1.17
@@ -221,19 +226,18 @@ long against the pattern bench's setting (Run times, "Trim and model benches").
      - 0.99
      - 1.04
    * - Selected wordline 50% to SAE 50%, ns
+     - 0.52
+     - 0.78
+     - 0.75
+     - 0.38
+     - 0.70
      - 0.51
-     - 0.77
-     - 0.73
-     - 0.37
-     - 0.69
-     - 0.59
 
-The figures below are at trim code 5 on the extracted column, from the sign-off
-run at commit 8f31ad2, whose circuit is that of the run above. Read access and
-CLK to wordline come from the pattern bench, which reads every word twice, and
-CLK to SAE from the read bench.
+The figures below are at trim code 5 on the extracted column, from the same
+sign-off run. Read access and CLK to wordline come from the pattern bench, which
+reads every word twice, and CLK to SAE from the read bench.
 
-.. list-table:: Timing at trim code 5, extracted column, sign-off run at commit 8f31ad2
+.. list-table:: Timing at trim code 5, extracted column, sign-off run at commit d6428e6
    :header-rows: 1
 
    * - Parameter
@@ -244,32 +248,32 @@ CLK to SAE from the read bench.
      - fs_1v08_85
      - Bench
    * - Read access, CLK 50% to DOUT 50%, slowest bit of any read, ns
-     - 2.54
+     - 2.55
      - 3.95
-     - 1.86
-     - 3.04
-     - 3.13
+     - 1.87
+     - 3.06
+     - 3.15
      - pattern
    * - CLK 50% to the selected wordline 50%, ns
      - 0.80
      - 1.12
-     - 0.63
+     - 0.64
      - 0.94
      - 0.99
      - pattern
    * - CLK 50% to SAE 50%, ns
      - 1.50
-     - 2.17
-     - 1.14
-     - 1.73
+     - 2.18
+     - 1.15
+     - 1.74
      - 1.77
      - read
    * - Selected wordline 50% to SAE 50%, ns
      - 0.71
-     - 1.04
-     - 0.51
-     - 0.80
-     - 0.78
+     - 1.05
+     - 0.52
+     - 0.81
+     - 0.79
      - pattern
 
 The inputs are timed in the sequencer's OpenROAD flow as arriving 4 ns after the
@@ -283,7 +287,7 @@ and temperature at code 5, the longest read access was 3.96 ns (ss, 1.08 V,
 section "Crossings").
 
 A read at code 5, not to scale. At tt the wordline rises 0.80 ns, SAE 1.50 ns
-and the slowest DOUT 2.54 ns after the rising edge of CLK. The read wordline falls soon
+and the slowest DOUT 2.55 ns after the rising edge of CLK. The read wordline falls soon
 after SAE, while DWL and SAE stay high until CLK falls::
 
                     setup hold
@@ -306,7 +310,8 @@ after SAE, while DWL and SAE stay high until CLK falls::
    the bitlines and sense nodes of column 0, and DOUT0. Read bench,
    tt_1v20_27, code 5, extracted column, commit 5608243 (whose circuit is that of
    8f31ad2), 2,752 Newton iterations and 739 timepoints. The run printed the
-   same figures as the sign-off run (access 2.53 ns, CLK to SAE 1.50 ns).
+   same figures as the sign-off run at 8f31ad2 (access 2.53 ns, CLK to SAE
+   1.50 ns).
 
 Specification rows
 ------------------
@@ -325,7 +330,7 @@ open stands on signoff/pending with the reason given there.
 
 The bl_split figure is the least over the five sign-off corners. The trim bench
 also runs the pattern at ss, 1.08 V and 85 C for the read_access row, and the
-bitline split is lower there.
+least bitline split there is 143.2 mV (the same sign-off run).
 
 The read static noise margin is the mean less 3 sigma of 30 mismatch samples of
 the schematic bitcell. The nominal butterfly at tt gives 269.60 mV in read and
@@ -351,6 +356,12 @@ ss, 1.08 V and 85 C.
 
 .. include:: trim_table.rst
 
+The table comes from ``make trim-sweep`` at commits a93850c and e05a39e, before
+the isolation devices had an enable of their own, and was not run again. The
+trim bench of the sign-off run at commit d6428e6 gives the same codes except at
+fs, where the model's weakest-cell split at code 2 is now 90.3 mV and the
+trimmed code is 2 (Timing, above).
+
 The pattern reads without error at code 0 at every corner, so the trimmed code
 is the model's. The model's weakest-cell split is lowest at 1.08 V and 85 C in
 every process, and that point sets the code. The trim bench repeats the
@@ -367,13 +378,13 @@ in the read-bench sweeps notes (section "Trim procedure").
 Energy
 ------
 
-A read costs 3.28 pJ from VDD at tt, against the specification's 1.5 pJ, which is
+A read costs 3.30 pJ from VDD at tt, against the specification's 1.5 pJ, which is
 not met (see Limits and open items). The energy bench counts the cycle of a read
 of word 1 after a read of word 0, so every output toggles, at code 5. The
 sequencer is excluded and runs from a supply of its own. Each block group has its
 own supply pin in the netlist, so the bench meters them apart.
 
-.. list-table:: Read energy by block group, energy bench, tt_1v20_27, code 5, extracted column, sign-off run at commit 8f31ad2
+.. list-table:: Read energy by block group, energy bench, tt_1v20_27, code 5, extracted column, sign-off run at commit d6428e6
    :header-rows: 1
 
    * - Block group
@@ -381,7 +392,7 @@ own supply pin in the netlist, so the bench meters them apart.
    * - Bitline restore (precharge supply)
      - 0.50
    * - Sense amplifiers and write drivers
-     - 0.76
+     - 0.77
    * - Output latches, with 20 fF and a kit inverter on every DOUT
      - 1.03
    * - Decoder and dummy wordline
@@ -389,11 +400,11 @@ own supply pin in the netlist, so the bench meters them apart.
    * - Phase control
      - 0.20
    * - Delay line
-     - 0.47
+     - 0.49
    * - Bitcell array (VDDAR)
      - 0.002
    * - Read, VDD pin
-     - 3.28
+     - 3.30
 
 The reference current is not part of the read energy. It flows whenever RST_N is
 high, whether or not the macro reads: 10 uA from a 1.2 V source is 12 uW, or
@@ -403,56 +414,71 @@ took 0.0014 pJ from VDD.
 Leakage
 -------
 
-The leakage bench holds the macro in reset with IREF off and averages each
-supply current over 250 ns of a settled transient. The VDD figure counts the IREF
-pin, which the bench's off reference still feeds through its 10 MOhm into the
-mirror diode.
+The leakage bench holds the macro in reset with IREF off in two states, each for
+4 us, and averages each supply current over the last microsecond of each (see
+Operation). The VDD figure counts the IREF pin, which the bench's off reference
+still feeds through its 10 MOhm into the mirror diode. The current of each state
+changes by at most 0.25% between the two halves of its window (row
+leakage_settled at ff).
 
-.. list-table:: Retention current by block group in uA, leakage bench, extracted column, sign-off run at commit 8f31ad2
+.. list-table:: Retention current by block group in uA, leakage bench, extracted column, sign-off run at commit d6428e6
    :header-rows: 1
 
    * - Block group
-     - ff_1v32_85
-     - ss_1v08_m40
+     - ff_1v32_85, checkerboard
+     - ff_1v32_85, opposed word read
+     - ss_1v08_m40, opposed word read
    * - Bitcell array (VDDAR)
-     - 0.352
-     - -0.006 (negative)
+     - 0.689
+     - 0.265
+     - 0.0004
    * - Bitline restore (precharge supply)
-     - 0.012
-     - -0.0005 (negative)
+     - 0.022
+     - 0.019
+     - 0.00001
    * - Sense amplifiers and write drivers
-     - 1.019
-     - 0.018
-   * - Output latches
-     - 0.139
-     - 0.0035
-   * - Decoder and dummy wordline
+     - 0.129
      - 0.137
-     - 0.0003
+     - 0.0002
+   * - Output latches
+     - 0.130
+     - 0.129
+     - 0.0001
+   * - Decoder and dummy wordline
+     - 0.141
+     - 0.141
+     - 0.0002
    * - Phase control
      - 0.038
-     - 0.0002
+     - 0.039
+     - 0.0001
    * - Delay line
-     - 0.084
+     - 0.069
+     - 0.069
      - 0.0001
    * - IREF pin
      - 0.120
+     - 0.120
      - 0.077
    * - VDD and IREF pins
-     - 1.902
-     - 0.093
+     - 1.337
+     - 0.918
+     - 0.078
    * - Sequencer, from the kit's Liberty (not added)
+     - 0.118 (fast_1p32V_m40C)
      - 0.118 (fast_1p32V_m40C)
      - 0.198 (slow_1p08V_125C)
 
 The specification's limit is 2 uA at ff, 1.32 V and 85 C, for array and
-periphery together. The array takes 0.352 uA and the periphery 1.550 uA,
-including the IREF pin. The sense-amplifier group leads because in reset its
-pull-ups feed the bitlines through the isolation devices, into the cells that
-store a 0. At ss the array and bitline averages came out negative. A supply
-cannot take back current from a macro in retention, so these two figures hold
-the averaging error of the transient, whose size was not measured. They stay in
-the total as printed.
+periphery together, and the checkerboard state takes 1.337 uA of it: 0.689 uA
+in the array and 0.648 uA in the periphery, including the IREF pin. In reset the
+isolation devices are off and the bitlines float, so the stored data sets the
+array's share. A floating bitline carries the most current between the cells of
+its column when they hold as many ones as zeros, which makes the checkerboard
+the worst pattern. At ss the checkerboard state gives 0.078 uA as well. The
+sweep of four stored patterns against four reset times (``make leakage-cases``,
+read-bench sweeps notes, section "Retention cases") found no state above
+1.338 uA at ff.
 
 The sequencer's leakage is reported apart and not added. It comes from the kit's
 Liberty through OpenSTA's power report of the routed sequencer with every input
@@ -465,28 +491,27 @@ typical view gives 79 nW. The sum of the sequencer's cells in kit SPICE at ff,
 Area
 ----
 
-The drawn column is 5.80 um wide and 149.35 um high, 866.23 um2, read from the
+The drawn column is 5.80 um wide and 149.77 um high, 868.67 um2, read from the
 bounding box of its GDS. Columns abut at a pitch of 5.40 um, since the periphery
 n-wells reach 0.2 um past each side into the neighbour's same well. The 16
 bitcells take the top 64.8 um at 4.05 um each, and the periphery (precharge,
 bitline load, write driver, sense amplifier and output latch) the lower
-84.40 um.
+84.82 um.
 
 .. figure:: column_layout.png
 
    The drawn column, from layout/gomra_column.tcl by layout/snapshot.py, commit
-   5ab003f (the drawing of 8f31ad2). Periphery at the bottom, the 16 bitcells
-   above.
+   6e2ca09. Periphery at the bottom, the 16 bitcells above.
 
 The rest of the macro is not drawn, so its area is an estimate. Each block's
 devices are taken from its schematic netlist, and each device is given the
 footprint that the kit's Magic generator draws for it, from a fit to the boxes
 that doc/footprints.tcl prints (exact across the gates and within 9% in height).
 The sum of the footprints is divided by the utilisation of the drawn column's
-periphery, whose 43 devices have 61.9 um2 of footprint in 455.8 um2, which is
-0.136. The delay line's seven MIM
-trim capacitors are counted at their own footprint of 4.4 by 4.4 um, side by
-side. doc/area.py makes the estimate, at commit 5608243.
+periphery, whose 43 devices have 61.9 um2 of footprint in 458.0 um2, which is
+0.135. The delay line's seven MIM trim capacitors are counted at their own
+footprint of 4.4 by 4.4 um, side by side. doc/area.py makes the estimate, at
+commit 6e2ca09.
 
 .. list-table:: Area, drawn column and estimate of the rest
    :header-rows: 1
@@ -496,30 +521,30 @@ side. doc/area.py makes the estimate, at commit 5608243.
      - Footprint, um2
      - Area, um2
      - Source
-   * - 16 columns, 86.80 by 149.35 um
+   * - 16 columns, 86.80 by 149.77 um
      - 16 x 160 (extracted)
      -
-     - 12,964
+     - 13,000
      - drawn
    * - Row decoder and wordline drivers
      - 222
      - 327.0
-     - 2,406
+     - 2,418
      - estimate
    * - Dummy wordline
      - 24
      - 57.8
-     - 425
+     - 427
      - estimate
    * - Phase control
      - 34
      - 65.0
-     - 478
+     - 480
      - estimate
    * - Delay line
-     - 33
-     - 229.6, of which MIM 135.5
-     - 828
+     - 37
+     - 239.2, of which MIM 135.5
+     - 902
      - estimate
    * - Sequencer, placed and routed
      - 2,653 um2 of cells
@@ -529,18 +554,18 @@ side. doc/area.py makes the estimate, at commit 5608243.
    * - Macro without the sequencer
      -
      -
-     - 17,100
+     - 17,200
      - estimate
    * - Macro with the sequencer
      -
      -
-     - 23,100
+     - 23,200
      - estimate
 
 Placed as a rectangle, with the wordline drivers beside the array rows and the
 other blocks beside the column periphery, the decoder strip is the wider at
-37.0 um, so the outline is about 123.8 by 149.35 um, 18,500 um2, before the
-sequencer, and about 24,500 um2 with the sequencer's routed core (seq_flow bench,
+37.2 um, so the outline is about 124.0 by 149.77 um, 18,600 um2, before the
+sequencer, and about 24,600 um2 with the sequencer's routed core (seq_flow bench,
 commit 50f50df) beside it. The estimate leaves out the wiring between blocks and the supply
 rings, and fitting the wordline drivers to the 4.05 um row pitch may need more
 room than the column's utilisation allows.
@@ -548,8 +573,8 @@ room than the column's utilisation allows.
 Limits and open items
 ---------------------
 
-- Read energy. 3.28 pJ at tt against at most 1.5 pJ (energy bench, sign-off run
-  at commit 8f31ad2). The loads of this architecture alone take about 1.78 pJ:
+- Read energy. 3.30 pJ at tt against at most 1.5 pJ (energy bench, sign-off run
+  at commit d6428e6). The loads of this architecture alone take about 1.78 pJ:
   one full-swing sense node in every column, the outputs with a full-swing SAEB
   in every output latch, and the bitline restore. Meeting the limit needs a
   change of architecture (Design failures, section "Read energy above its
@@ -568,5 +593,6 @@ Limits and open items
 - Schematic blocks. The decoder, dummy wordline, phase control and delay line are
   schematics with estimated wire loads, and the read static noise margin and
   sense-amplifier offset come from schematic mismatch.
-- Retention leakage. 1.902 uA at ff leaves 5% to the limit.
+- Retention leakage. 1.337 uA at ff, in the checkerboard state, leaves 33% to
+  the limit (leakage bench, sign-off run at commit d6428e6).
 - Area. Only the column is drawn, and the rest of the area is an estimate.

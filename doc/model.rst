@@ -118,7 +118,7 @@ Assumptions and limits
 - Capacitances are linear, and C_X lumps a coupling that goes partly through the
   latch's tail device; both come from the probe runs at the read's own levels.
 - The latch's regeneration and the isolation devices' charge injection before
-  SAE 50% are not modelled. The model stays 1.6 to 3.4% above the transistors
+  SAE 50% are not modelled. The model stays 2.7 to 3.8% above the transistors
   at every corner, most of it from that edge.
 - The wordline waveform is taken up to SAE of the code-0 path run, where SAE
   starts to cut the wordline, and held flat after.
@@ -147,7 +147,7 @@ split, the lower of BL and BLB reading, against the read bench's so_split_mv,
 the least of 16 columns over its three reads, both at SAE 50% on the sense nodes.
 Where no code reaches 90 mV it compares at code 7.
 
-.. list-table:: Model bench, commit d23848a, each corner's own supply and temperature
+.. list-table:: Model bench, sign-off run at commit d6428e6, each corner's own supply and temperature
    :header-rows: 1
 
    * - Corner
@@ -159,46 +159,46 @@ Where no code reaches 90 mV it compares at code 7.
      - WL to SAE, model and transistors (ps)
    * - tt_1v20_27
      - 3
-     - 147.9
-     - 144.4
-     - 2.42
-     - 180.8, 180.3
-     - 521.7, 521.4
+     - 149.0
+     - 144.6
+     - 3.06
+     - 183.9, 183.4
+     - 527.5, 526.6
    * - ss_1v08_m40
      - 3
-     - 138.2
-     - 136.0
-     - 1.58
-     - 169.1, 171.1
-     - 768.8, 770.8
+     - 138.8
+     - 135.2
+     - 2.66
+     - 170.7, 173.9
+     - 775.3, 779.8
    * - ff_1v32_85
      - 3
-     - 143.3
-     - 138.6
-     - 3.35
-     - 173.1, 170.2
-     - 381.0, 379.9
+     - 144.1
+     - 139.1
+     - 3.56
+     - 175.3, 173.7
+     - 385.2, 384.9
    * - sf_1v08_m40
      - 4
-     - 156.0
-     - 151.6
-     - 2.89
-     - 183.6, 183.2
-     - 703.4, 701.1
+     - 156.6
+     - 151.9
+     - 3.11
+     - 185.2, 187.4
+     - 708.8, 709.9
    * - fs_1v08_85
-     - 3
-     - 126.4
-     - 122.5
-     - 3.23
-     - 159.7, 160.0
-     - 596.0, 592.0
+     - 2
+     - 102.5
+     - 98.8
+     - 3.79
+     - 135.9, 136.0
+     - 509.2, 505.3
 
-The model agrees with the transistors within 3.4% at every corner, against the
-15% of the model_agreement row. Its window agrees within 4 ps and its bitline
-split within 1.7%; the sense-node split runs 1.6 to 3.4% high, because the
-model leaves out what happens on the sense nodes as SAE rises.
+The model agrees with the transistors within 3.8% at every corner, against the
+15% of the model_agreement row. Its window agrees within 5 ps and its bitline
+split within 1.9%; the sense-node split runs 2.7 to 3.8% high, because the
+model leaves out what happens on the sense nodes as ISO and SAE rise.
 
-.. list-table:: Spread at code M, model, each corner's own supply and temperature (mV)
+.. list-table:: Spread at code M, model, each corner's own supply and temperature (mV), sign-off run at commit d6428e6
    :header-rows: 1
 
    * - Corner
@@ -209,50 +209,49 @@ model leaves out what happens on the sense nodes as SAE rises.
      - Weakest split
      - p_fail_bit
    * - tt_1v20_27
-     - 4.82
-     - 3.97
+     - 4.85
+     - 4.12
      - 12.07
      - 1.18
-     - 130.3
-     - 1.1e-27
+     - 131.0
+     - 7.1e-28
    * - ss_1v08_m40
-     - 5.64
-     - 4.09
+     - 5.68
+     - 4.03
      - 12.30
      - 1.05
-     - 118.5
-     - 9.4e-23
+     - 119.1
+     - 5.9e-23
    * - ff_1v32_85
-     - 4.00
-     - 3.70
+     - 4.02
+     - 3.68
      - 10.55
      - 1.28
-     - 127.9
-     - 1.8e-33
+     - 128.7
+     - 8.2e-34
    * - sf_1v08_m40
-     - 5.94
-     - 4.40
+     - 5.98
+     - 4.52
      - 12.52
      - 1.03
-     - 135.1
-     - 5.1e-27
+     - 135.4
+     - 4.8e-27
    * - fs_1v08_85
-     - 4.19
-     - 2.97
+     - 3.48
+     - 2.57
      - 11.96
      - 1.31
-     - 111.9
-     - 2.1e-22
+     - 90.3
+     - 5.4e-16
 
 The offset sigma from sensitivities, 10.5 to 12.5 mV, lands near the 10.4 to
 12.0 mV that the sa_offset row measured with 30 samples, though on the drawn
 bitline's capacitance rather than that bench's schematic load.
 
-The trimmed code is 3 for tt, ss, ff and fs and 4 for sf, so the stretch row
-trim_code_max (at most 5) holds on the model. At every process the binding
-point is 1.08 V and 85 C. There code 2 falls short everywhere, fs by less than
-0.05 mV, and code 3 reaches 97.5 (ss) to 111.9 mV (fs); sf reaches only 87.3 mV
-at code 3 and 104.3 mV at code 4.
+The trimmed code is 3 for tt, ss and ff, 2 for fs and 4 for sf, so the stretch
+row trim_code_max (at most 5) holds on the model. At every process the binding
+point is 1.08 V and 85 C, where fs reaches 90.3 mV at code 2 (trim bench of the
+same run).
 
 Against seeded runs
 -------------------

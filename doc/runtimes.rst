@@ -445,9 +445,9 @@ bench has no row and is counted at all five corners.
      - tt measured (45,673), four corners estimated
    * - leakage
      - 2
-     - 52,264
-     - 19
-     - ff and ss measured
+     - 40,639
+     - 15
+     - ff and ss measured in the CI run at d6428e6, two states of 4 us each
    * - energy
      - 1
      - 6,490
@@ -465,8 +465,8 @@ bench has no row and is counted at all five corners.
      - all three measured, extracted column
    * - whole-macro total
      - 16
-     - 316,000
-     - 124
+     - 304,000
+     - 120
      -
 
 Before these changes the pattern alone was 276,000 iterations and 99 CPU
@@ -476,83 +476,88 @@ fault are not counted here.
 
 With eight runs side by side on eight cores an iteration costs about 43 ms, so
 the five patterns, which start together, end after about 34 minutes. A machine
-with two cores runs the same work in no less than half of its 124 CPU minutes,
-about 62 minutes for the whole-macro benches, and the patterns still set
+with two cores runs the same work in no less than half of its 120 CPU minutes,
+about 60 minutes for the whole-macro benches, and the patterns still set
 the end of the run. Each bench's ``minutes`` in signoff/gomra.toml is about
 twice the time of its slowest run at 43 ms an iteration. The address race is
 the exception, because an iteration on its extracted columns costs about 2.4
 times as much. Its 30 minutes are five times its slowest run alone (ss, 5.5
 minutes), which leaves room for a loaded two-core machine.
 
-Since commit 0511890 the leakage bench no longer writes the checkerboard. The
-cells start in it, held by ``.ic`` as in the read bench, and the bench writes only
-word 9, whose write the reset interrupts; the pattern shows every word written
-and read at every corner. The reset, release and read-back are as before, 320 ns
-earlier.
+The leakage bench of commit f374be5 onward holds two retention states, each for
+4 us, and averages over the last microsecond of each. The cells start with word
+15 opposing words 0 to 14, held by ``.ic``; word 15 is read and the reset falls
+after SAE. After the release, seven writes give the checkerboard and the reset
+falls 3 ns into an eighth, and every word is read back after the second release.
+Nothing switches in reset for microseconds, so the deck lets the time step grow
+to 20 ns (``.tran 20n``), and the 8 us of reset cost about a thousand timepoints.
 
-.. list-table:: Leakage bench, 16 writes against the checkerboard from .ic
+.. list-table:: Leakage bench, one state of 250 ns against two of 4 us
    :header-rows: 1
 
    * - Corner
      - Iterations
+     - Timepoints
      - i_vdd_ua
-     - retention_errors, mid_rail_nodes
    * - ff_1v32_85
-     - 23,617 / 15,041
-     - 1.9021 / 1.9039
-     - 0, 0 / 0, 0
+     - 15,041 / 19,395
+     - 4,373 / 5,426
+     - 1.904 / 1.337
    * - ss_1v08_m40
-     - 26,471 / 16,479
-     - 0.093 / 0.094
-     - 0, 0 / 0, 0
+     - 16,479 / 21,244
+     - 4,690 / 5,667
+     - 0.094 / 0.078
 
-The first figure of each pair is the CI run at 0511890, the second the bench of
-the next change, run alone with ``signoff sim`` on the same extracted column.
-Every block group's current at ff moved by less than 1.6%. This shortens the
-run that ended last in the CI run at 0511890, but no whole CI run has been made
-with it yet.
+The first figure of each pair is the bench of commit 9375ecc, the second the CI
+run at d6428e6, each on its own circuit of the time. The bench of f374be5 on the
+earlier circuit took 19,457 iterations at ff and gave 2.292 uA in the opposed
+state (signoff sim, run alone).
 
 Whole CI run
 ------------
 
 ``bash .ci/run`` in a clean clone with an empty HOME, on this 8-core machine with
-nothing else running, passed at commit 50f50df in 3,924 s and at commit 0511890
-in 3,650 s (60.8 minutes), against the 60 minutes that we allow. Both ended
-SIGNOFF PASS for the column and SIGNOFF OPEN for the macro, with only the read
-energy failing. At 0511890 the macro's spec check took 3,347 s and its faults
-199 s (590 s at 50f50df, before the dline bench's step cap). The run at commit
-8f31ad2, before the trim, model and sequencer benches, took 2,026 s.
+nothing else running, passed at commit 50f50df in 3,924 s, at commit 0511890 in
+3,650 s (60.8 minutes) and at commit d6428e6 in 4,062 s (67.7 minutes), against
+the 60 minutes that we aim at. Each ended SIGNOFF PASS for the column and
+SIGNOFF OPEN for the macro, with only the read energy failing. At d6428e6 the
+macro's spec check took 3,702 s and its faults 240 s. The run at commit 8f31ad2,
+before the trim, model and sequencer benches, took 2,026 s.
 
 signoff starts the runs in the order of the rows in the limits: the pattern,
 then the trim bench, then the 150 offset and 150 SNM samples, and only then
-the leakage bench, whose ss run (26,471 iterations, about 15 minutes with the
-machine full) is last to end before the faults. In the run at 0511890 the
-pattern and the first trim runs ended 15 to 24 minutes in, the second trim wave
-and the samples about 40 minutes in, and the leakage run at ss 56 minutes in.
+the model, energy, dline, read, address-race and leakage benches. In the run at
+d6428e6 the patterns ended 20 to 28 minutes in, the trim runs 17 to 43 minutes
+in, the samples 41 minutes in, the address race at ss 59 minutes in and the
+leakage runs last, 60 and 61 minutes in. The leakage run at ff spent 626 of its
+1,187 s in the operating point (1,747 iterations), because the bitlines float in
+reset and the deck did not yet start from the reset state's nodesets. Commit
+2d751d8 adds them, which brought the operating point to 26 iterations with the
+same figures (signoff sim, run alone).
 
 The whole-macro benches and the address race ran on 16 extracted columns:
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench (extracted column, commit 0511890)
+   * - Bench (extracted column, commit d6428e6)
      - Iterations
      - Timepoints
    * - pattern tt_1v20_27, ss_1v08_m40, ff_1v32_85, sf_1v08_m40, fs_1v08_85
-     - 44,617, 46,881, 41,062, 44,037, 40,816
-     - 11,546, 11,731, 10,727, 11,189, 10,605
+     - 44,828, 46,514, 41,078, 43,369, 41,297
+     - 11,422, 11,512, 10,735, 11,050, 10,727
    * - trim, the same five corners and ss at 85 C (ss at -40 C twice)
-     - 34,655, 36,070, 35,707, 34,730, 33,251, 34,222
+     - 34,580, 35,277, 35,426, 34,649, 32,954, 34,269
      -
    * - read, the same five corners
-     - 2,714, 2,781, 2,515, 2,698, 2,522
-     - 739, 733, 686, 723, 686
+     - 2,741, 2,699, 2,498, 2,686, 2,549
+     -
    * - leakage ff_1v32_85, ss_1v08_m40
-     - 23,617, 26,471
-     - 6,651, 7,117
+     - 19,395, 21,244
+     - 5,426, 5,667
    * - addr_race tt_1v20_27, ss_1v08_m40, ff_1v32_85
      - 5,601, 5,814, 5,488
-     - 1,539, 1,543, 1,496
+     -
 
 The pattern at tt stays under its budget of 60,000 iterations. The 40 runs of
 ``make split-sweep`` took 105,213 iterations.

@@ -377,7 +377,7 @@ after its rising edge: 6 ns into a read, after SAE has fired (read_high), 0.5 ns
 into a read, before SAE (read_early), 6 ns into a write of the inverse of word 0
 (write_high), and 16 ns after the edge, in the low phase with precharge under way
 (low_phase). The opposed pattern holds 0x5555 in words 0 to 14 and 0xAAAA in word
-15. The 16 runs used the extracted column at commit 6e2ca09.
+15. The 16 runs used the extracted column at commit 2d751d8.
 
 .. list-table:: Retention current in uA at ff_1v32_85, and the change between the halves of the window
    :header-rows: 1
@@ -395,10 +395,10 @@ into a read, before SAE (read_early), 6 ns into a write of the inverse of word 0
      - 0.131
      - 0.161
    * - checker, read_early
-     - 1.317
-     - 0.700
-     - 0.616
-     - 0.099
+     - 1.320
+     - 0.697
+     - 0.623
+     - 0.105
      - 0.007
    * - checker, write_high
      - 1.338
@@ -419,11 +419,11 @@ into a read, before SAE (read_early), 6 ns into a write of the inverse of word 0
      - 0.136
      - 0.248
    * - opposed, read_early
-     - 0.864
-     - 0.270
-     - 0.594
-     - 0.080
-     - 0.080
+     - 0.876
+     - 0.269
+     - 0.607
+     - 0.092
+     - 0.095
    * - opposed, write_high
      - 0.957
      - 0.307
@@ -446,7 +446,7 @@ into a read, before SAE (read_early), 6 ns into a write of the inverse of word 0
      - 0.770
      - 0.186
      - 0.584
-     - 0.071
+     - 0.072
      - 0.044
    * - zeros, write_high
      - 0.963
@@ -465,11 +465,11 @@ into a read, before SAE (read_early), 6 ns into a write of the inverse of word 0
      - 0.186
      - 0.602
      - 0.090
-     - 0.319
+     - 0.320
    * - ones, read_early
      - 0.772
      - 0.187
-     - 0.585
+     - 0.586
      - 0.073
      - 0.044
    * - ones, write_high
@@ -492,5 +492,7 @@ zeros. With words of one value each bitline faces cells that store the same valu
 on its side, and the array draws 0.19 uA. Reset in a write gives 0.95 to 0.96 uA
 for the opposed and uniform patterns, the most of their four reset times. The
 reset time moves the figure by at most 0.19 uA, and no case comes within 0.6 uA of
-the 2 uA limit. The runs took
-1,161 to 1,574 Newton iterations each.
+the 2 uA limit. The runs took 1,158 to 1,573 Newton iterations each. A first run
+of the sweep at commit 6e2ca09, whose operating point started without the reset
+state's nodesets, agreed within 0.012 uA in every case and gave the same worst
+case.
