@@ -533,7 +533,10 @@ leakage runs last, 60 and 61 minutes in. The leakage run at ff spent 626 of its
 1,187 s in the operating point (1,747 iterations), because the bitlines float in
 reset and the deck did not yet start from the reset state's nodesets. Commit
 2d751d8 adds them, which brought the operating point to 26 iterations with the
-same figures (signoff sim, run alone).
+same figures (signoff sim, run alone). The CI run at commit 50bf83d, with that
+change, passed in 4,048 s (67.5 minutes; spec check 3,624 s, faults 294 s) with
+the same figures. There the leakage run at ff ended 52 minutes in, and the
+address race at ss was the last to end, 60 minutes in.
 
 The whole-macro benches and the address race ran on 16 extracted columns:
 
